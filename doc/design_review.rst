@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
+second reading of the plan and the specification added four more cases. Every finding below was worked by hand
+at the time, so its numbers are estimates. The last column says which test or run covers it now, and which
+findings still wait for later work.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CEN from a sequencer flop lands one cycle behind A, D and WEN, so a write of word 3 followed by a read
+       of word 5 writes nothing.
+     - high
+     - CEN is made from the request through one NAND enabled by the registered ready bit. No access signal is
+       registered in the sequencer.
+     - Covered now. The Icarus bench (tb/baril_sequencer_tb.sv) runs write 3, read 5, read 3 against a macro
+       model that samples at the clock edge, and the access deck runs the same sequence through the
+       synthesised sequencer gates.
+   * - R2
+     - Lowering FOOT_EN while the follower's bias is still starting leaves VVSS undriven, and at the fast
+       corner the array charges it past code 15 in about 0.3 us.
+     - high
+     - REG_EN rises first with the footer on, and FOOT_EN falls only after the bias wait of 64 cycles.
+       Overshoot is held to one code (40 mV).
+     - Covered now at the order level by the sequencer bench and the retention bench (entry through the
+       gates). The startup deck prints settle_us and overshoot_mv at every corner, and the project row
+       startup_overshoot holds the latter to 40 mV.
+   * - R3
+     - Phase margin is lowest where both input pairs conduct, because the input gm doubles there. VVSS carries
+       about 0.8 pF once each cell's storage node is counted.
+     - high
+     - The input stage keeps its total gm constant with a tail-current switch. VVSS capacitance is taken from
+       the array netlist.
+     - Covered now. The stability deck runs every code with no load, full load and the zero net load, at
+       every corner, and prints the lowest margin, its code and the measured VVSS capacitance.
+   * - R4
+     - A retention bench that clocks through the wait and the hold costs 30 to 65 minutes a run, and ten such
+       runs push CI past its limit.
+     - high
+     - CLK stops once retention is reported, and the bench holds for the start-up bound plus 2 us with no
+       edges.
+     - Covered now. The retention bench stops CLK after the footer opens. Its run time and the CI wall time
+       are recorded in the design notes.
+   * - R5
+     - A 2 us hold cannot show a statically unstable cell unless it is hot.
+     - high
+     - The search runs hot (125 C), where a statically unstable cell flips within the hold.
+     - Pending. The search runs at 125 C and 1.08 V (see case 1 below), but the forced-seed case that proves
+       the point has not been run yet.
+   * - R6
+     - The trim rule was stated two ways, and a non-monotonic table read in another order gave another answer.
+     - medium
+     - One rule: the first failing code F gives F minus 3, no failure gives 13, and the search sorts by code.
+     - Covered now by tests/test_trim_search.py, on synthetic tables in both orders, with a missing and a
+       garbled table that must fail.
+   * - R7
+     - The reject rule accepted any code of 0 or more, although a low code loses the source bias at the fast
+       corner.
+     - medium
+     - A die is rejected below c_min, read from a recorded sweep of retention current against code.
+     - Pending, with the corner work.
+   * - R8
+     - The retention budget had no bitline line, and the follower's current was given for no corner.
+     - medium
+     - Both data gates of the write driver are ANDed with the write pulse, so two devices are off in series.
+       The budget has lines for the bitline path, 1.2 uA of array and the follower at 0.3 uA typical.
+     - Covered now. The write driver gates both data devices, and the retention bench prints the array,
+       bitline, regulator and ladder branches beside the total.
+   * - R9
+     - At the slow corners the array leaks a few picoamperes, below ngspice's default abstol.
+     - medium
+     - The model's runs use tolerances fit for femtoampere currents.
+     - Pending, with the model.
+   * - R10
+     - The sense-amplifier offset was budgeted on threshold mismatch alone.
+     - medium
+     - Whole-amplifier budget of 8 mV, input pair at L of 0.26 um or more and about 1 um2 from repeated
+       instances, latch pairs of 0.3 um2 or more.
+     - Covered now by the sense_offset row over 30 seeds. The 300-seed make target is pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The search had no set supply, so a die trimmed at 1.20 V keeps its code at 1.08 V, where the cell again
+       sees the voltage that failed.
+     - high
+     - Every search runs at VDDARRAY = 1.08 V and 125 C, and that code serves the die at every supply.
+     - tools/trim_run.py runs the search at 1.08 V and 125 C. The fast-process hold at 1.08 V is pending.
+   * - C2
+     - The stability deck ran only no load and full load, missing the zero net load where the output devices
+       carry only their quiescent current.
+     - high
+     - Each code also runs the load that cancels the footer leakage, with points on either side.
+     - Covered now by the stability deck.
+   * - C3
+     - The entry hand-over saturates the follower, and no row limited the overshoot that follows.
+     - high
+     - The follower's source current is limited during entry and VREF ramps up only after FOOT_EN falls. A
+       project row holds the overshoot to 40 mV at every corner.
+     - Covered now by the startup deck and the row startup_overshoot.
+   * - C4
+     - A recorded trim code can belong to another mismatch die than the one the bench simulates.
+     - high
+     - The search and the retention bench use the same macro netlist and seed, and each code carries a hash
+       of the netlist and models. The bench fails when the hash differs.
+     - Covered now. The search runs through the retention bench itself, and a code found on another netlist
+       fails the bench.

@@ -1,0 +1,80 @@
+* baril_vreg: rail-to-rail input class-AB follower that holds VVSS in retention
+
+.subckt baril_vreg VREF FB VVSS REG_EN VDDARRAY VSS
+
+* enable
+XENP1 enb REG_EN VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XENN1 enb REG_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XENP2 en enb VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XENN2 en enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* bias core, 25 nA from the Vgs difference of XBN1 and XBN2 across RB
+XBP0 bd bd VDDARRAY VDDARRAY sg13_lv_pmos w=2.5u l=2u ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ 1.25 sq, 20 nA/sq weak inversion, long for mirror accuracy
+XBP1 bn bd VDDARRAY VDDARRAY sg13_lv_pmos w=2.5u l=2u ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ matches XBP0
+XBN1 bn bn VSS VSS sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 50 nA/sq, still weak inversion at L = 2 um
+XBN2 bd bn ba VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ eight times XBN1, so 72 mV across RB
+XRB ba VSS VSS rhigh w=0.5u l=1210u b=0  $ 3.9 MOhm
+
+* start-up
+* While REG_EN is low S is held at VSS. Once enabled, XSK feeds BN until the core's own
+* current, copied by XSC, lifts S and turns the kick off, so no current is left in this branch.
+XSP s enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XSC s bd VDDARRAY VDDARRAY sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 5 nA copy, sets the kick length on the node capacitance
+XSE nk enb VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XSK bn s nk VDDARRAY sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ kick into BN
+
+* bias off
+XDP bd en VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XDA bn enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* bias mirrors
+XPT tp bd VDDARRAY VDDARRAY sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 30 nA input tail
+XPC1 a1 bd VDDARRAY VDDARRAY sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 40 nA summing source
+XPC2 gp bd VDDARRAY VDDARRAY sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 40 nA summing source
+XPFN vfn bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA class-AB stack
+XPSW vsw bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA switch reference
+XPCN vcn bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA cascode reference
+XNFP vfp bn VSS VSS sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 12.5 nA, half of XBN1
+
+* input pairs
+XP1 nb2 VREF tp tp sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ long channel, weak inversion, own well
+XP2 nb1 FB tp tp sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XN1 gp VREF tn VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ long channel, weak inversion
+XN2 a1 FB tn VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* tail-current switch
+XPS nt vsw tp tp sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches the PMOS pair
+XNT1 nt nt VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNT2 tn nt VSS VSS sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* references
+XCN vcn vcn VSS VSS sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long and narrow, one Vdsat above a cascode Vgs
+XSW vsw vsw VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 0.32 V, where the tail moves to the NMOS pair
+XDN2 vfn vfn m1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica of XAN
+XDN1 m1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ one eighth of XON
+XDP2 vfp vfp m2 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica of XAP
+XDP1 m2 m2 VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ one eighth of XOP
+
+* summing
+XNK1 b1 vcn nb1 VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNK2 gn vcn nb2 VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNC1 nb1 b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNC2 nb2 b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* class-AB control
+XFP1 b1 vfp a1 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica branch of XAP
+XFN1 a1 vfn b1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica branch of XAN
+XAP gn vfp gp VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XAN gp vfn gn VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* output
+XOP VVSS gp VDDARRAY VDDARRAY sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 4 x XDP1
+XON VVSS gn VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 4 x XDN1
+XCP VVSS gp cap_cmim w=8.2u l=8.2u  $ 0.1 pF Miller
+XCN VVSS gn cap_cmim w=8.2u l=8.2u  $ 0.1 pF Miller
+
+* outputs off
+XGP gp en VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XGN gn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+.ends baril_vreg

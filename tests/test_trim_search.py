@@ -1,0 +1,90 @@
+from pathlib import Path
+
+import pytest
+
+import trim_search
+from trim_search import TrimError
+
+CASES = Path(__file__).parent / "cases" / "trim"
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize("name, expected", [
+    ("fail_at_9", 6),
+    ("fail_only_at_6", 3),
+    ("no_failure", 13),
+    ("fail_at_3", 0),
+    ("fail_at_2", None),
+])
+def test_known_answers(name, expected, order):
+    results = trim_search.read_results(CASES / f"{name}_{order}.csv")
+    assert trim_search.trim_code(results) == expected
+
+
+@pytest.mark.parametrize("name", ["garbled_result", "duplicated_code", "garbled_header"])
+def test_bad_tables_fail(name):
+    with pytest.raises(TrimError):
+        trim_search.read_results(CASES / f"{name}.csv")
+
+
+@pytest.mark.parametrize("name", ["skipped_code", "stopped_early"])
+def test_incomplete_searches_fail(name):
+    with pytest.raises(TrimError):
+        trim_search.trim_code(trim_search.read_results(CASES / f"{name}.csv"))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TrimError):
+        trim_search.read_results(tmp_path / "absent.csv")
+
+
+def test_cli_fails_on_missing_table(tmp_path, capsys):
+    import sys
+
+    argv, sys.argv = sys.argv, ["trim_search.py", str(tmp_path / "absent.csv")]
+    try:
+        assert trim_search.main() == 1
+    finally:
+        sys.argv = argv
+
+
+DIGEST = "ab" * 32
+
+
+def test_codes_round_trip(tmp_path):
+    path = tmp_path / "codes.csv"
+    trim_search.write_code(path, "typical", None, 13, DIGEST)
+    trim_search.write_code(path, "fast", 2, None, DIGEST)
+    assert trim_search.code_for(path, "typical", "") == (13, DIGEST)
+    assert trim_search.code_for(path, "fast", 2) == (None, DIGEST)
+    with pytest.raises(TrimError):
+        trim_search.code_for(path, "slow", None)
+
+
+@pytest.mark.parametrize("body", [
+    "typical,nominal,13,{d}\ntypical,nominal,12,{d}\n",
+    "typical,nominal,16,{d}\n",
+    "typical,nominal,13\n",
+    "typical,first,13,{d}\n",
+    "typical,nominal,13,notahash\n",
+])
+def test_bad_codes_files_fail(tmp_path, body):
+    path = tmp_path / "codes.csv"
+    path.write_text("corner,seed,code,netlist_sha256\n" + body.format(d=DIGEST))
+    with pytest.raises(TrimError):
+        trim_search.code_for(path, "typical", None)
+
+
+def test_missing_codes_file_fails(tmp_path):
+    with pytest.raises(TrimError):
+        trim_search.code_for(tmp_path / "codes.csv", "typical", None)
+
+
+def test_fingerprint_follows_contents(tmp_path):
+    first, second = tmp_path / "a.spice", tmp_path / "b.spice"
+    first.write_text("x1 a b c")
+    second.write_text("x2 a b c")
+    before = trim_search.fingerprint([first, second])
+    assert before == trim_search.fingerprint([second, first])
+    second.write_text("x2 a b d")
+    assert trim_search.fingerprint([first, second]) != before

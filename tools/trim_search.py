@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+"""Retention trim search: the code kept for a die from its pass/fail table, and trim/codes.csv."""
+
+import argparse
+import csv
+import hashlib
+import sys
+from pathlib import Path
+
+CODES = range(16)
+NO_FAILURE_CODE = 13
+MARGIN = 3  # highest passing code minus two, so first failing code minus three
+RESULTS = {"pass": True, "fail": False}
+CODES_HEADER = ["corner", "seed", "code", "netlist_sha256"]
+REJECT = "reject"
+
+
+class TrimError(ValueError):
+    pass
+
+
+def read_results(path):
+    """{code: passed} from a CSV of code,result rows; anything missing, repeated or garbled raises TrimError."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path}: no pass/fail table")
+    results = {}
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
+    if not rows or [cell.strip() for cell in rows[0]] != ["code", "result"]:
+        raise TrimError(f"{path}: the first row must be 'code,result'")
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 2:
+            raise TrimError(f"{path}:{number}: expected two fields, got {row}")
+        text, result = row[0].strip(), row[1].strip().lower()
+        if not text.isdigit() or int(text) not in CODES:
+            raise TrimError(f"{path}:{number}: code {text!r} is not 0 to 15")
+        if result not in RESULTS:
+            raise TrimError(f"{path}:{number}: result {result!r} is neither pass nor fail")
+        if int(text) in results:
+            raise TrimError(f"{path}:{number}: code {text} is listed twice")
+        results[int(text)] = RESULTS[result]
+    if not results:
+        raise TrimError(f"{path}: the table has no results")
+    return results
+
+
+def trim_code(results):
+    """The kept code, or None for a rejected die. The table is read in code order, whatever order it came in."""
+    ordered = sorted(results)
+    for expected, code in zip(CODES, ordered):
+        if code != expected:
+            raise TrimError(f"code {expected} was never tried, but code {code} was")
+    first_failure = next((code for code in ordered if not results[code]), None)
+    if first_failure is None:
+        if len(ordered) != len(CODES):
+            raise TrimError(f"the search stopped at code {ordered[-1]} without a failure")
+        return NO_FAILURE_CODE
+    kept = first_failure - MARGIN
+    return kept if kept >= 0 else None
+
+
+def fingerprint(paths):
+    """SHA-256 over the netlist and model files that a code was found with."""
+    digest = hashlib.sha256()
+    for path in sorted(Path(path) for path in paths):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def read_codes(path):
+    """{(corner, seed): (code or None, sha256)} from trim/codes.csv; a missing, repeated or garbled row raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrimError(f"{path}: no codes file")
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
+    if not rows or rows[0] != CODES_HEADER:
+        raise TrimError(f"{path}: the first row must be {','.join(CODES_HEADER)}")
+    codes = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(CODES_HEADER):
+            raise TrimError(f"{path}:{number}: expected {len(CODES_HEADER)} fields, got {row}")
+        corner, seed, code, digest = (cell.strip() for cell in row)
+        if not corner or not (seed == "nominal" or seed.isdigit()):
+            raise TrimError(f"{path}:{number}: corner {corner!r} and seed {seed!r} (a number or 'nominal')")
+        if code != REJECT and not (code.isdigit() and int(code) in CODES):
+            raise TrimError(f"{path}:{number}: code {code!r} is neither 0 to 15 nor {REJECT}")
+        if len(digest) != 64 or any(char not in "0123456789abcdef" for char in digest):
+            raise TrimError(f"{path}:{number}: {digest!r} is no SHA-256")
+        if (corner, seed) in codes:
+            raise TrimError(f"{path}:{number}: {corner} seed {seed} is listed twice")
+        codes[corner, seed] = (None if code == REJECT else int(code), digest)
+    return codes
+
+
+def code_for(path, corner, seed):
+    codes = read_codes(path)
+    key = (corner, str(seed) if seed not in (None, "") else "nominal")
+    if key not in codes:
+        raise TrimError(f"{path}: no row for {key[0]} seed {key[1]}")
+    return codes[key]
+
+
+def write_code(path, corner, seed, code, digest):
+    """Add or replace one row of trim/codes.csv, keeping the rows sorted."""
+    path = Path(path)
+    codes = read_codes(path) if path.is_file() else {}
+    codes[corner, str(seed) if seed not in (None, "") else "nominal"] = (code, digest)
+    with open(path, "w", newline="") as handle:
+        handle.write("# written by tools/trim_search.py from the retention search; do not edit\n")
+        writer = csv.writer(handle)
+        writer.writerow(CODES_HEADER)
+        for (corner_name, seed_name), (value, hash_text) in sorted(codes.items()):
+            writer.writerow([corner_name, seed_name, REJECT if value is None else value, hash_text])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="CSV of code,result rows")
+    args = parser.parse_args()
+    try:
+        code = trim_code(read_results(args.table))
+    except TrimError as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {REJECT if code is None else code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
