@@ -19,6 +19,7 @@ HOLD = STARTUP_BOUND + 2e-6
 QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each hold
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Port positions (from 1) of VDDARRAY and VVSS on the blocks whose branch currents are printed
 ARRAY_VDDARRAY, PRECHARGE_VDDARRAY, CORE_VDDARRAY, CORE_VVSS = 49, 4, 9, 8
 
@@ -44,7 +45,8 @@ def deck(program, code, header, netlist):
     bits = range(stimulus.BITS)
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in bits] + [f"q{bit}" for bit in bits]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
-    lines = [f"* BARIL retention at code {code}", f".include {header}", f".include {netlist}"]
+    # A command bench's netlist holds only our cells, so the kit cells of the drivers and sequencer come here
+    lines = [f"* BARIL retention at code {code}", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
     lines += [f".include {ROOT / level}" for level in LEVELS + [SEQUENCER]]
     lines += ["vvdd vdd 0 {vdd}", "vvddarray vddarray 0 {vdd}", "vvladder vladder 0 {vladder}", "vvseq vseq 0 {vdd}",
               "vvio vio 0 {vdd}"]
@@ -139,7 +141,8 @@ def retention_sources(header, netlist, folder):
     models = folder / "models.spice"
     models.write_text("".join(line for line in header.read_text().splitlines(keepends=True)
                               if line.startswith((".lib", ".include", ".option"))))
-    return [netlist, models, ROOT / "spice" / "baril_macro.spice", *(ROOT / level for level in LEVELS), ROOT / SEQUENCER]
+    return [netlist, models, ROOT / "spice" / "baril_macro.spice", *(ROOT / level for level in LEVELS), ROOT / SEQUENCER,
+            STDCELLS]
 
 
 if __name__ == "__main__":

@@ -62,9 +62,17 @@ XQ slave Q VDD VSS baril_control_inv wn=0.74u wp=1.12u
 XCKB CLK ckb VDD VSS baril_control_inv wn=1.0u wp=1.5u
 XCK ckb ck VDD VSS baril_control_inv wn=1.0u wp=1.5u
 
-* Write-driver clock
+* Write-driver clock, gated to write cycles
+* The sixteen data flip-flops and their clock wire switch about 0.2 pF, some 30 uA at 100 MHz, so DCLK
+* pulses only when a write is sampled. The enable latch is open while CLK is low and closes at the rising
+* edge, so DCLK can neither glitch nor cut a pulse short.
+XWRQ CEN WEN write_request VDD VSS baril_control_nor2
+XWRL write_request write_latch ckb ck VDD VSS baril_control_pass
+XWRI write_latch write_latchb VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XWRF write_latchb write_latchf VDD VSS baril_control_inv wn=0.3u wp=0.3u
+XWRK write_latchf write_latch ck ckb VDD VSS baril_control_pass
 * Sixteen data flip-flops (0.75 um of gate each) and 58 um of wire make about 30 fF.
-XDCLK1 CLK dclkb VDD VSS baril_control_inv wn=0.42u wp=0.64u
+XDCLK1 CLK write_latch dclkb VDD VSS baril_control_nand2 wn=0.64u wp=0.64u
 XDCLK2 dclkb DCLK VDD VSS baril_control_inv wn=1.2u wp=2.0u
 
 * Input flip-flops
@@ -85,25 +93,43 @@ XST1 run start_b VDD VSS baril_control_inv wn=0.42u wp=0.64u
 XST2 start_b start VDD VSS baril_control_inv wn=0.42u wp=0.64u
 
 * Sense-enable delay chain
-* Sized for the slow corner, where a bitline of about 25 fF and 10 uA of cell current need
-* 0.35 ns of word line for 130 mV. The chain gives about 0.4 ns from word line to SAE there.
-* L = 0.26 um makes each stage about 60 ps at typical, against 47 ps for a loaded FO4 stage
-* (tables/fo4_typical.csv), so few stages are needed. Add or remove stages in pairs.
-XCH1 start chain1 VDD VSS baril_control_inv wn=0.3u wp=0.45u l=0.26u
-XCH2 chain1 chain2 VDD VSS baril_control_inv wn=0.3u wp=0.45u l=0.26u
-XCH3 chain2 chain3 VDD VSS baril_control_inv wn=0.3u wp=0.45u l=0.26u
-XCH4 chain3 chain4 VDD VSS baril_control_inv wn=0.3u wp=0.45u l=0.26u
-XCH5 chain4 chain5 VDD VSS baril_control_inv wn=0.3u wp=0.45u l=0.26u
-XCH6 chain5 chain6 VDD VSS baril_control_inv wn=0.3u wp=0.45u l=0.26u
+* Minimum length, so that the chain slows from fast to slow about as much as the cell read
+* current falls (2.4 times). FO4 delay rises 2.0 times over the same corners (36.8 to 73.0 ps,
+* tables/fo4_fast.csv and tables/fo4_slow.csv), but L = 0.26 um stages slow by only 1.45 times
+* and give 990 mV of bitline differential at fast for 560 mV at slow. Six stages leave about
+* 220 mV at sf, the corner with the least cell current for its gate delay, and 320 mV at
+* typical and fast. XCH5 and XCH6 are larger because chain6 also drives the write extension.
+* Add or remove stages in pairs.
+XCH1 start chain1 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH2 chain1 chain2 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH3 chain2 chain3 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH4 chain3 chain4 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH5 chain4 chain5 VDD VSS baril_control_inv wn=0.42u wp=0.64u
+XCH6 chain5 chain6 VDD VSS baril_control_inv wn=0.6u wp=0.9u
+
+* Write extension
+* A write ends six stage delays later than a read. A cell needs 0.32 ns of word line to flip
+* at sf and 0.37 ns at slow, and the read timing holds the word line for only 0.37 ns at sf
+* (0.61 ns with the extension). write_done stays high in a read and rises after chain11 falls
+* in a write.
+XCH7 chain6 chain7 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH8 chain7 chain8 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH9 chain8 chain9 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH10 chain9 chain10 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XCH11 chain10 chain11 VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XWRITE read write VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XWRDONE write chain11 write_done VDD VSS baril_control_nand2 wn=0.64u wp=0.42u
+
 * The last stage drives both flip-flop resets, the sense-enable gate and done_b.
-XCHEND chain6 done_b_chain VDD VSS baril_control_inv wn=0.42u wp=0.64u
+* Series NMOS at 0.84 um pull down like a 0.42 um inverter.
+XCHEND chain6 write_done done_b_chain VDD VSS baril_control_nand2 wn=0.84u wp=0.42u
 XDONE done_b_chain done VDD VSS baril_control_inv wn=0.74u wp=1.12u
 XDONEB done done_b VDD VSS baril_control_inv wn=0.42u wp=0.64u
 
 * Word-line enable
-* WLEN only drives four predecoder inputs, so a small gate serves.
-XWL1 start done_b wlen_b VDD VSS baril_control_nand2 wn=0.64u wp=0.42u
-XWL2 wlen_b WLEN VDD VSS baril_control_inv wn=0.74u wp=1.12u
+* WLEN drives the four high predecoder gates, 2 um of gate each.
+XWL1 start done_b wlen_b VDD VSS baril_control_nand2 wn=0.84u wp=0.64u
+XWL2 wlen_b WLEN VDD VSS baril_control_inv wn=1.0u wp=1.5u
 
 * Release chain
 * Holds WP and then PCB past the fall of the access pulse. WP must outlast the word line,

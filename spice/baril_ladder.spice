@@ -1,4 +1,4 @@
-* baril_ladder: 0.60 V rhigh ladder with a 16-to-1 trim selector
+* Written by tools/gen_ladder.py: 0.60 V rhigh ladder with a 16-to-1 trim selector
 
 .subckt baril_ladder VLADDER TRIM0 TRIM1 TRIM2 TRIM3 VREF VDDARRAY VSS
 

@@ -146,7 +146,7 @@ def retention_program(hold):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g} {value}" for time, value in points)
+    return " ".join(f"{time:.10g} {value}" for time, value in points)
 
 
 def level_points(program, name, high="{vdd}"):
