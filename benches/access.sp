@@ -5,12 +5,14 @@ BARIL access: alternating writes and reads at 100 MHz through the sequencer gate
 .include ../build/sequencer/baril_sequencer_gates.spice
 .include access_stimulus.inc
 
-* supplies; the sequencer, drivers and loads have their own, so the macro's draw stands apart
-vvdd vdd 0 {vdd}
-vvddarray vddarray 0 {vdd}
-vvladder vladder 0 {vladder}
-vvseq vseq 0 {vdd}
-vvio vio 0 {vdd}
+* Supplies; the sequencer, drivers and loads have their own, so the macro's draw stands apart.
+* They ramp up over 2 ns, because a step from 0 V under uic left the kit's clock buffer unable to take
+* its first edge at -40 C ("timestep too small").
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvddarray vddarray 0 pwl(0 0 2n {vdd})
+vvladder vladder 0 pwl(0 0 2n {vladder})
+vvseq vseq 0 pwl(0 0 2n {vdd})
+vvio vio 0 pwl(0 0 2n {vdd})
 
 * sequencer
 xsequencer clk rst_n req we ret_req cen_n wen_n foot_en reg_en ready retained vseq 0 baril_sequencer_gates
@@ -46,8 +48,10 @@ xload15 qn15 q15 vio 0 sg13g2_inv_1
 
 * The macro runs from all nodes at 0 V, because its operating point converges only by source stepping and
 * leaves the control's pulse loop unsettled. Reset and the first writes set every state. The looser reltol
-* halves the run time and still resolves the edges to a few picoseconds.
-.options reltol=1e-3
+* halves the run time and still resolves the edges to a few picoseconds. rshunt ties every node to ground
+* through 1 TOhm. Without it the slow corner at -40 C stopped at the first clock edge with "timestep too
+* small", and it adds at most a few nA over the whole macro.
+.options reltol=1e-3 rshunt=1e12
 .tran 0.2n {t_stop} uic
 
 .control

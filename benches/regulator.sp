@@ -53,8 +53,10 @@ xarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 + vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddarray vvss 0 baril_array
 
-* bench load out of VVSS, off for the first part of every step and on for the rest
-iload vvss 0 pwl(0 0 {tlead+tcode} 0 {tlead+tcode+tedge} {iload} {tlead+tstep-tedge} {iload} {tlead+tstep} 0
+* Bench load into VVSS, as the array's own leakage flows, off for the first part of every step and on for
+* the rest. 1.9 uA is the fast-corner array leakage at code 0, the largest over codes, and the follower must
+* sink it.
+iload 0 vvss pwl(0 0 {tlead+tcode} 0 {tlead+tcode+tedge} {iload} {tlead+tstep-tedge} {iload} {tlead+tstep} 0
 + {tlead+tstep+tcode} 0 {tlead+tstep+tcode+tedge} {iload} {tlead+2*tstep-tedge} {iload} {tlead+2*tstep} 0
 + {tlead+2*tstep+tcode} 0 {tlead+2*tstep+tcode+tedge} {iload} {tlead+3*tstep-tedge} {iload} {tlead+3*tstep} 0
 + {tlead+3*tstep+tcode} 0 {tlead+3*tstep+tcode+tedge} {iload} {tlead+4*tstep-tedge} {iload} {tlead+4*tstep} 0

@@ -48,8 +48,9 @@ def deck(program, code, header, netlist):
     # A command bench's netlist holds only our cells, so the kit cells of the drivers and sequencer come here
     lines = [f"* BARIL retention at code {code}", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
     lines += [f".include {ROOT / level}" for level in LEVELS + [SEQUENCER]]
-    lines += ["vvdd vdd 0 {vdd}", "vvddarray vddarray 0 {vdd}", "vvladder vladder 0 {vladder}", "vvseq vseq 0 {vdd}",
-              "vvio vio 0 {vdd}"]
+    # supplies ramp up over 2 ns, as in the access deck
+    lines += [f"v{name} {name} 0 pwl(0 0 2n {{{level}}})" for name, level in
+              (("vdd", "vdd"), ("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"), ("vio", "vdd"))]
     lines += stimulus.sources(program)
     lines.append("xsequencer clk rst_n req we ret_req cen_n wen_n foot_en reg_en ready retained vseq 0 baril_sequencer_gates")
     for bit in range(4):
@@ -62,8 +63,8 @@ def deck(program, code, header, netlist):
     saved += [f"v(q{bit})" for bit in bits]
     # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. The 5 ns
     # step limit lets the holds pass in large steps; every clock edge is a breakpoint, so accesses still get
-    # picosecond steps.
-    lines += [".options reltol=1e-3", f".tran 5n {program.edges[-1] + stimulus.PERIOD:.6g} uic",
+    # picosecond steps. rshunt is there for the same reason as in the access deck.
+    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 5n {program.edges[-1] + stimulus.PERIOD:.6g} uic",
         ".control", "set filetype=binary", "save " + " ".join(saved) + " all#branch", "run", "write retention.raw",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -161,3 +161,92 @@ Run time
    runs, for the five corners and the five typical seeds, cost about 430 core-minutes, so with the access runs
    CI would need well over an hour on 8 cores. The trim search costs 16 such runs for each die. This is the
    largest open cost of the design, and the design review's estimate of 30 to 65 minutes a run holds.
+
+Regulator bench
+---------------
+
+Operating points replaced by a transient
+   Because every operating point with the follower and the array lost the cell states, benches/regulator.sp
+   is a transient from ``uic``, with the cells set by the checkerboard's ``.ic`` lines. The code steps from 0
+   to 15 through kit buffers, 5 us with no bench load and 4 us with the load in each step, and VVSS is sampled
+   10 ns before each step ends. Code steps took 4 to 5 us to settle within 0.1 mV and load steps 2.1 to
+   3.4 us (8 us holds at 25 C and 1.2 V, which the bench's own samples match within 0.02 to 0.14 mV at
+   codes 8 to 15). reltol 1e-3 stopped the run at 0.97 us with "timestep too small", so the bench keeps the
+   configuration's 1e-4. A run takes about 77 s.
+
+Bench load in the wrong direction
+   The first transient version drew its 1.9 uA test load out of VVSS. The array's leakage flows into VVSS,
+   and the follower must sink it, so the load now injects into VVSS. In a scratch run at 25 C and 1.2 V the
+   injected load gave 7.3 mV of error at code 0, 2.0 mV at code 1 and at most 1.7 mV above that.
+
+VVSS runs away at the fast corner and 125 C
+   In the regulator bench at fast (``signoff sim signoff/baril.toml regulator --corner fast``), with the load
+   still drawn out of VVSS, the follower held VVSS within 5 mV up to code 8 at 125 C and 1.32 V. Above that
+   the error grew to 9.6 mV at code 9, 28 mV at code 11, 104 mV at code 12, 192 mV at code 13 and 613 mV at
+   code 15, VVSS ended near 1.26 V and the cells lost their data. At -40 C and 25 C the fast corner stayed
+   within 4.3 mV. The follower cannot sink the hot array's leakage at high codes. This is open: it fails
+   retention at the fast corner whatever the trim code above 8.
+
+Access bench
+------------
+
+Clock buffer stalled at -40 C
+   With every supply stepped from 0 V under ``uic``, the access run at typical and -40 C stopped at 5.39 ns,
+   the first clock edge, with "timestep too small" inside the kit's sg13g2_buf_8 that drives CLK
+   (``signoff sim signoff/baril.toml access --corner typical``, the ``temp=-40`` point). On a 30 ns slice of
+   the same deck the supplies ramped over 2 ns passed that edge, while the step failed again at 5.39 ns. Both
+   macro benches now ramp their supplies over 2 ns.
+
+Active current over its limit
+   With the retuned chain and the write-driver clock gated to write cycles, the access run at typical
+   printed 195.5 uA against 180 uA (158.8 uA from VDD, 35.9 uA from VDDARRAY), up from 189.9 uA before the
+   retune. A breakdown run over 35 to 115 ns (the same deck with the macro's blocks at the top level and a
+   ``.probe`` on each block's supply pin, 4 min 13 s) gave 63 uA in the sense amplifiers, 23 uA in the write
+   drivers, 10 uA in the decoder and about 61 uA in the control block, from VDD, and 33 uA through the
+   precharge and 3.6 uA into the retention core, from VDDARRAY. Against the architecture's budget of about
+   90 uA, the sense amplifiers (16 uA budgeted) and the control block (20 uA budgeted) are each three times
+   over. The sense amplifiers switch about 66 fF each per read, most of it in their large offset-driven input
+   pair and in the Q driver. The control block drives PCB, SAE and WP across 16 columns (about 50 fF, 100 fF
+   and 100 fF) and clocks six flip-flops every cycle. The 3.6 uA into the core while REG_EN is low has not
+   been traced yet. This is open.
+
+Slow corner stalled at the first clock edge
+   With the supply ramp, the access run at slow (``signoff sim signoff/baril.toml access --corner slow``)
+   still stopped at 5.87 ns at -40 C (slow and slow at -40 C), with "timestep too small" at the clock
+   buffer, while slow at 125 C passed (0 errors, 1.98 ns, 234 mV, 170.2 uA, 17 min). On 30 ns slices of that
+   deck, reltol 1e-4, trapezoidal integration, 150 ps clock edges and gmin = 1e-10 all failed between 5.87 and
+   6.18 ns, and rshunt = 1e15 failed too. rshunt = 1e12 passed. A lone rhigh, whose thermal node has nothing
+   else on it, was seen to need rshunt before (see the retention core notes), but which node stalls here was
+   not found. Both macro benches set rshunt = 1e12, which draws at most a few nA over all the macro's nodes.
+
+Start-up, three attempts
+   The follower slewed at about 0.15 V/us, so start-up took 5.80 us at code 13 and 5.98 us at code 15 at
+   typical. A timed bias boost was added: the bias resistor is split into 1.3 MOhm and 2.6 MOhm, and XBST
+   shorts the larger part while a 0.2 pF timer node is high, so the whole bias runs at about three times its
+   current after REG_EN rises. The timer is drained by a copy of the bias, so the boost lasts longer where
+   the bias is weak (about 2.6 us at typical, 8 to 9 us at slow, 1.5 us at fast), and the branch draws
+   nothing once it has drained.
+
+   1. Timer drained straight from the bias mirror, 0.1 pF: 5.87 us at typical, code 15. The start-up kick
+      emptied the timer in about 100 ns. The drain now waits for the kick to end (XTS, gated by S).
+   2. Drain gated, 0.1 pF: 3.53 us at typical, code 15, with no overshoot. At slow the follower input itself
+      rose with a time constant of about 1.9 us, because the ladder selector adds about 2 MOhm to the 1 MOhm
+      ramp resistor, so no follower could settle in time behind the 0.5 pF ramp capacitor. It is now 0.1 pF,
+      and the timer 0.2 pF.
+   3. Final: ``signoff sim signoff/baril.toml startup --corner NAME``. Typical 2.35 us (overshoot 12.0 mV,
+      263 s), fs 4.09 us (6.3 mV, 237 s), fast 7.08 us at code 15 (missed, 260 s). Slow and sf stopped at the
+      bench's 20-minute limit after code 13, which had settled in 4.78 us (23.4 mV) at slow and 3.19 us
+      (15.0 mV) at sf.
+
+   At fast and fs the follower cannot sink at 125 C: its NMOS output gate stays at 0.27 to 0.29 V while VVSS
+   climbs past VREF, and code 15 runs away at fast (0.82 V) with or without the boost. This is the same fault
+   that the regulator bench shows at fast and 125 C. Quiescent current of follower and bias at typical is
+   0.293 uA after the change (0.357 uA during the boost). The bias now reaches 90 % of its current 5 ns after
+   REG_EN at slow and settles within 10 % of its boosted level by 0.43 us, inside the 640 ns wait. The
+   stability run at typical (374 s) gave the same valid margins as before, 57.5 degrees at the lowest.
+
+Stability bench still loses the array at full load
+   At typical the operating point at full load loses the cells at codes 0 and 2 to 5, and the bench then
+   prints pm_deg = -1000 on purpose. Its valid points give 58.8 to 70.7 degrees with no load over codes 1 to
+   15 (unity gain at 230 to 415 kHz), 57.5 degrees at the lowest (code 7, 11 nA of net sourcing) and 80.7 to
+   89.5 degrees at the valid full-load points. VVSS carries 0.36 pF, not the 0.8 pF the plan assumed.

@@ -33,25 +33,28 @@ First review
      - high
      - REG_EN rises first with the footer on, and FOOT_EN falls only after the bias wait of 64 cycles.
        Overshoot is held to one code (40 mV).
-     - Covered now at the order level by the sequencer bench and the retention bench (entry through the
-       gates). The startup deck prints settle_us and overshoot_mv at every corner, and the project row
-       startup_overshoot holds the latter to 40 mV.
+     - Partly covered. The sequencer bench checks the order, and the startup deck prints settle_us and
+       overshoot_mv at every corner, with the project row startup_overshoot holding the latter to 40 mV.
+       The retention bench at fast waits for a searched trim code.
    * - R3
      - Phase margin is lowest where both input pairs conduct, because the input gm doubles there. VVSS carries
        about 0.8 pF once each cell's storage node is counted.
      - high
      - The input stage keeps its total gm constant with a tail-current switch. VVSS capacitance is taken from
        the array netlist.
-     - Covered now. The stability deck runs every code with no load, full load and the zero net load, at
-       every corner, and prints the lowest margin, its code and the measured VVSS capacitance.
+     - Partly covered. The stability deck runs every code with no load, full load and the zero net load, at
+       every corner, and prints the lowest margin, its code and the measured VVSS capacitance (0.36 pF). At
+       full load its operating point still loses the array at some codes, and the deck then fails on purpose,
+       so the row stays open.
    * - R4
      - A retention bench that clocks through the wait and the hold costs 30 to 65 minutes a run, and ten such
        runs push CI past its limit.
      - high
      - CLK stops once retention is reported, and the bench holds for the start-up bound plus 2 us with no
        edges.
-     - Covered now. The retention bench stops CLK after the footer opens. Its run time and the CI wall time
-       are recorded in the design notes.
+     - Covered. The retention bench stops CLK after the footer opens. Even so, one run took 43 minutes of
+       one core (design notes), so the estimate stands, and CI runs the retention rows only once codes are
+       searched.
    * - R5
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high
@@ -75,8 +78,9 @@ First review
      - medium
      - Both data gates of the write driver are ANDed with the write pulse, so two devices are off in series.
        The budget has lines for the bitline path, 1.2 uA of array and the follower at 0.3 uA typical.
-     - Covered now. The write driver gates both data devices, and the retention bench prints the array,
-       bitline, regulator and ladder branches beside the total.
+     - Partly covered. The write driver gates both data devices (40 nA of stack leakage at fast in a column
+       run), and the retention bench prints the array, bitline, regulator and ladder branches beside the
+       total, but it has not yet finished a run.
    * - R9
      - At the slow corners the array leaks a few picoamperes, below ngspice's default abstol.
      - medium
@@ -112,17 +116,20 @@ Second review
        carry only their quiescent current.
      - high
      - Each code also runs the load that cancels the footer leakage, with points on either side.
-     - Covered now by the stability deck.
+     - Partly covered. The stability deck runs the zero net load and 10 nA either side at codes 7 and 13,
+       with the array capacitance in every run, but its full-load operating points still fail.
    * - C3
      - The entry hand-over saturates the follower, and no row limited the overshoot that follows.
      - high
      - The follower's source current is limited during entry and VREF ramps up only after FOOT_EN falls. A
        project row holds the overshoot to 40 mV at every corner.
-     - Covered now by the startup deck and the row startup_overshoot.
+     - Covered by the startup deck and the row startup_overshoot. The follower input is held at VSS while
+       the footer is on and ramps after it. Overshoot was 12.0 mV at typical and 6.3 mV at fs.
    * - C4
      - A recorded trim code can belong to another mismatch die than the one the bench simulates.
      - high
      - The search and the retention bench use the same macro netlist and seed, and each code carries a hash
        of the netlist and models. The bench fails when the hash differs.
-     - Covered now. The search runs through the retention bench itself, and a code found on another netlist
-       fails the bench.
+     - Covered. The search runs through the retention bench itself, and each code carries a SHA-256 of the
+       leaf cells, the levels above them, the sequencer gates, the kit cells and the model libraries. A code
+       found on another netlist fails the bench (tests/test_trim_search.py, tests/test_retention.py).

@@ -8,7 +8,9 @@ XLADDER VLADDER TRIM0 TRIM1 TRIM2 TRIM3 vref_tap VDDARRAY VSS baril_ladder
 * The follower input is held at VSS while the footer is on, so the loop is balanced at the
 * hand-over and does not wind up. It then rises with the RC below once FOOT_EN falls.
 XRRAMP vref_tap vref VSS rhigh w=0.5u l=310u b=0  $ 1 MOhm, limits the tap current during the hold
-XCRAMP vref VSS cap_cmim w=18u l=18u  $ 0.5 pF, 0.5 us ramp with XRRAMP
+* Keep XCRAMP small. At the slow corner the ladder mux adds about 2 MOhm to XRRAMP, and 0.5 pF
+* gave a 2 us ramp that alone missed the start-up bound.
+XCRAMP vref VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF
 XHOLD vref FOOT_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, its leakage drops only about 1 mV on XRRAMP
 
 XVREG vref VVSS VVSS REG_EN VDDARRAY VSS baril_vreg

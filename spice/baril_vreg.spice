@@ -13,7 +13,8 @@ XBP0 bd bd VDDARRAY VDDARRAY sg13_lv_pmos w=2.5u l=2u ad=0.85p as=0.85p pd=5.68u
 XBP1 bn bd VDDARRAY VDDARRAY sg13_lv_pmos w=2.5u l=2u ad=0.85p as=0.85p pd=5.68u ps=5.68u  $ matches XBP0
 XBN1 bn bn VSS VSS sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 50 nA/sq, still weak inversion at L = 2 um
 XBN2 bd bn ba VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ eight times XBN1, so 72 mV across RB
-XRB ba VSS VSS rhigh w=0.5u l=1210u b=0  $ 3.9 MOhm
+XRB1 ba bx VSS rhigh w=0.5u l=400u b=0  $ 1.3 MOhm, left alone during the boost
+XRB2 bx VSS VSS rhigh w=0.5u l=810u b=0  $ 2.6 MOhm, shorted during the boost
 
 * start-up
 * While REG_EN is low S is held at VSS. Once enabled, XSK feeds BN until the core's own
@@ -22,6 +23,17 @@ XSP s enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 XSC s bd VDDARRAY VDDARRAY sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ 5 nA copy, sets the kick length on the node capacitance
 XSE nk enb VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XSK bn s nk VDDARRAY sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ kick into BN
+
+* entry boost
+* From REG_EN rising, XBST shorts XRB2 and the whole bias runs at three times its current, so the
+* follower slews VVSS to its code within the start-up bound. XTD drains TB with a copy of the bias,
+* so the boost lasts longer where the bias is weak (about 2.6 us at typical and 8 us at slow). Once TB
+* is at VSS the branch has no drain voltage and draws nothing.
+XTP tb en VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ recharges TB while disabled
+XTS tb s tx VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ waits for the kick, whose current would drain TB at once
+XTD tx bn VSS VSS sg13_lv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half of XBN1, 37 nA while boosted
+XTC tb VSS cap_cmim w=11.5u l=11.5u  $ 0.2 pF sets the boost length
+XBST bx tb VSS VSS sg13_lv_nmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ longer than minimum to leak little across XRB2 when hot
 
 * bias off
 XDP bd en VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -99,4 +99,19 @@ and records its code in trim/codes.csv.
 
 ## Not done
 
-NOT_DONE
+These parts are not built yet, and each stands on signoff/pending so that CI prints it:
+
+- Trim codes. The retention rows need a searched code for every corner and for five typical mismatch seeds,
+  and trim/codes.csv holds none yet. One retention run of the whole macro takes about 43 minutes of one core,
+  and a search takes 16 of them for each die, so the search must get cheaper first (see doc/design_notes.rst).
+- The leakage and read-error model, with its command bench and the row model_leakage.
+- The sequencer's pass through the stock OpenROAD flow, with the rows flow_setup, flow_hold and flow_routing.
+- The drawn retention core (gdstk script, DRC, LVS and the extracted runs) and its own configuration.
+- The datasheet.
+- The planted faults in the model, the layout and the logic. One planted circuit fault exists
+  (tests/faults/crossed_write_bitlines.patch).
+
+The specification also asks for two of the kit's rules (LU.b, and the spacing beside wide metal) to be
+measured by a script of our own. signoff's DRC runs the kit's KLayout deck, which measures both, and the
+project writes no second copy of a check that signoff makes, so no such script exists. Nothing is drawn yet
+in any case.
