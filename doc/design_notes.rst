@@ -250,3 +250,18 @@ Stability bench still loses the array at full load
    prints pm_deg = -1000 on purpose. Its valid points give 58.8 to 70.7 degrees with no load over codes 1 to
    15 (unity gain at 230 to 415 kHz), 57.5 degrees at the lowest (code 7, 11 nA of net sourcing) and 80.7 to
    89.5 degrees at the valid full-load points. VVSS carries 0.36 pF, not the 0.8 pF the plan assumed.
+
+Corners in CI
+-------------
+
+The one CI run of this state (``.ci/run`` on a clean clone of commit 4ef7b02) read every word back right at
+every corner. Access time was 2.08 ns at slow and -40 C and 2.00 ns at 125 C, the smallest bitline
+differential 203 mV (sf) and the active current at typical 195.5 uA. The stability deck printed -1000 at
+every corner. At slow, fast, sf and fs its VVSS capacitance came out between 14 and 544 pF, against 0.36 pF
+at typical, which shows that those operating points had lost the array cells, so none of those figures
+means anything. The startup deck finished at typical (2.35 us), fast (7.08 us) and fs (4.09 us), and stopped
+at its 20-minute limit at slow and sf. The spec check took 2598 s.
+The planted fault (bitlines crossed into write driver 5) failed function_typical in 959 s. The whole CI run,
+from the package installs to the last line (SIGNOFF OPEN), took 61 minutes on the 8-core machine, against an
+aim of 30. Most of it is the seven access runs (17 to 20 minutes each), the two startup runs that reach their
+20-minute limit, and the fault's access run after the spec check.

@@ -53,8 +53,8 @@ First review
      - CLK stops once retention is reported, and the bench holds for the start-up bound plus 2 us with no
        edges.
      - Covered. The retention bench stops CLK after the footer opens. Even so, one run took 43 minutes of
-       one core (design notes), so the estimate stands, and CI runs the retention rows only once codes are
-       searched.
+       one core (design notes), so the estimate stands. CI took 61 minutes with the retention rows stopping
+       at once for want of trim codes, so the retention runs must get cheaper before they join it.
    * - R5
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high

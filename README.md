@@ -28,7 +28,7 @@ synthesised to the kit's standard cells for the transistor-level runs.
  | drivers (VDD)    |   +---------------+----------------+
  +------------------+                   | VVSS
                                         |
- VLADDER --> rhigh ladder --VREF--> class-AB follower <-- REG_EN
+ V0.401 uA --> rhigh ladder --VREF--> class-AB follower <-- REG_EN
  TRIM[3:0] -> 16:1 mux                  |
                               footer <--+-- FOOT_EN
                                         |
@@ -38,7 +38,30 @@ synthesised to the kit's standard cells for the transistor-level runs.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulation, in one run of `signoff run signoff/baril.toml` from `.ci/run`
+on a clean clone of commit 4ef7b02 (the 8-core CI machine). Nothing is drawn or extracted yet. A row whose
+status is open stands on signoff/pending with its reason.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 | typical | met |
+| function | 0 errors | 0 | every corner | met |
+| read_access | at most 4 ns | 2.08 ns | slow, -40 C (2.00 ns at 125 C) | met |
+| read_access_stretch | at most 3 ns | 2.08 ns | slow, -40 C | met (stretch) |
+| bitline_differential | at least 90 mV | 203 mV | sf | met |
+| sense_offset | sigma at most 12 mV | 6.46 mV | typical, 30 seeds | met |
+| active_current | at most 180 uA | 195.5 uA | typical | open |
+| vvss_accuracy | at most 15 mV | 10.7 mV | typical, 125 C, 1.32 V (range 1.08 to 1.32 V, -40 to 125 C) | met |
+| ladder_current | 0.36 to 0.44 uA | 0.401 uA | typical | 0.401 uA_STATUS |
+| phase_margin | at least 50 degrees | no valid figure | every corner | open |
+| startup | at most 5 us | 7.08 us | fast (2.35 us typical, 4.09 us fs) | open |
+| startup_overshoot | at most 40 mV | 12.0 mV | typical (5.6 mV fast, 6.3 mV fs) | open, slow and sf not measured |
+| retention, retention_mismatch, retention_current | 0 errors, 3 uA | no trim code yet | | open |
+| model_leakage | at most 25 % | no model yet | | open |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | 0 failures, 0 unknowns_STATUS |
+| flow_setup, flow_hold, flow_routing | slack 0 ns, 0 violations | no flow yet | | open |
+
+The stretch goal for retention current (1.5 uA) waits for the trim codes like its binding row.
 
 ## Pins
 
@@ -55,7 +78,7 @@ RESULTS_TABLE
 | TRIM[3:0] | input | retention level, VVSS = 40 mV x code |
 | VDD | supply | control, decoder, word-line drivers, sense amplifiers and Q drivers |
 | VDDARRAY | supply | bitcells, precharge, regulator and its bias, ladder selector |
-| VLADDER | supply | 0.60 V ladder feed |
+| V0.401 uA | supply | 0.60 V ladder feed |
 | VSS | ground | common ground and substrate |
 
 FOOT_EN and REG_EN must never be low together. Retention is entered with REG_EN high first and FOOT_EN
