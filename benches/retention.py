@@ -61,17 +61,19 @@ def deck(program, code, header, netlist):
     lines += [f".probe i(xprecharge{bit},{PRECHARGE_VDDARRAY})" for bit in bits]
     saved = ["v(clk)", "v(vvss)", "v(foot_en)", "v(reg_en)", "v(retained)", "i(vvdd)", "i(vvddarray)", "i(vvladder)"]
     saved += [f"v(q{bit})" for bit in bits]
+    saved += ["xarray:vddarray#branch", "xcore:vddarray#branch", "xcore:vvss#branch"]
+    saved += [f"xprecharge{bit}:vddarray#branch" for bit in bits]
     # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. The 5 ns
     # step limit lets the holds pass in large steps; every clock edge is a breakpoint, so accesses still get
     # picosecond steps. rshunt is there for the same reason as in the access deck.
     lines += [".options reltol=1e-3 rshunt=1e12", f".tran 5n {program.edges[-1] + stimulus.PERIOD:.6g} uic",
-        ".control", "set filetype=binary", "save " + " ".join(saved) + " all#branch", "run", "write retention.raw",
+        ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write retention.raw",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def branch(vectors, pattern):
-    """Sum of the probe currents whose names match pattern."""
+    """Names of the probe currents that match pattern; none is an error."""
     names = [name for name in vectors if re.fullmatch(pattern, name)]
     if not names:
         raise measure.MeasureError(f"no probe current matches {pattern}")
