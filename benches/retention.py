@@ -20,8 +20,9 @@ QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each h
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-# Port positions (from 1) of VDDARRAY and VVSS on the blocks whose branch currents are printed
-ARRAY_VDDARRAY, PRECHARGE_VDDARRAY, CORE_VDDARRAY, CORE_VVSS = 49, 4, 9, 8
+# Supply pins whose currents are printed as branches: instance, port position (from 1), port name
+PROBES = ([("xarray", 49, "vddarray"), ("xcore", 9, "vddarray")]
+          + [(f"xprecharge{bit}", 4, "vddarray") for bit in range(stimulus.BITS)])
 
 
 def macro_body(bench_nets):
@@ -57,12 +58,10 @@ def deck(program, code, header, netlist):
         lines.append(f"xtrim{bit} trim{bit} vio 0 sg13g2_{'tiehi' if (code >> bit) & 1 else 'tielo'}")
     lines += macro_body(nets)
     lines += [f"xload{bit} qn{bit} q{bit} vio 0 sg13g2_inv_1" for bit in bits]
-    lines += [f".probe i(xarray,{ARRAY_VDDARRAY})", f".probe i(xcore,{CORE_VDDARRAY})", f".probe i(xcore,{CORE_VVSS})"]
-    lines += [f".probe i(xprecharge{bit},{PRECHARGE_VDDARRAY})" for bit in bits]
+    lines += [f".probe i({instance},{position})" for instance, position, _ in PROBES]
     saved = ["v(clk)", "v(vvss)", "v(foot_en)", "v(reg_en)", "v(retained)", "i(vvdd)", "i(vvddarray)", "i(vvladder)"]
     saved += [f"v(q{bit})" for bit in bits]
-    saved += ["xarray:vddarray#branch", "xcore:vddarray#branch", "xcore:vvss#branch"]
-    saved += [f"xprecharge{bit}:vddarray#branch" for bit in bits]
+    saved += [f"{instance}:{port}#branch" for instance, _, port in PROBES]
     # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. The 5 ns
     # step limit lets the holds pass in large steps; every clock edge is a breakpoint, so accesses still get
     # picosecond steps. rshunt is there for the same reason as in the access deck.
