@@ -2,12 +2,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= typical
-SEED ?=
+SAMPLES ?=
 JOBS ?= $(shell nproc)
 
 GATES := build/sequencer/baril_sequencer_gates.spice
 
-.PHONY: all generated sequencer test pytest signoff tables trim clean
+.PHONY: all generated sequencer test pytest signoff tables trim hold_margin offset300 clean
 
 all: generated sequencer
 
@@ -41,9 +41,20 @@ signoff: all
 tables:
 	$(PYTHON) tools/tables.py -j 2
 
-# Trim search at one corner and seed, recorded in trim/codes.csv
+# Trim search at one corner (SAMPLES=N for mismatch seeds 1 to N), checked on the whole macro and
+# recorded in trim/codes.csv
 trim: all
-	$(PYTHON) tools/trim_run.py --corner $(CORNER) $(if $(SEED),--seed $(SEED)) -j $(JOBS)
+	$(PYTHON) tools/trim_run.py --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES)) -j $(JOBS)
+
+# One cell's hold margin against VVSS, nominal and five seeds, hot and cold, into tools/hold_margin.csv
+hold_margin:
+	$(PYTHON) tools/hold_margin.py -j $(JOBS)
+
+# Sense-amplifier offset sigma over 300 mismatch seeds at typical, kept in tables/sense_offset_300.csv
+offset300: all
+	$(SIGNOFF) sim signoff/baril.toml sense_offset --corner typical --samples 300 -j $(JOBS) --out build/sim/offset300
+	{ echo '# written by make offset300 from signoff sim, sense_offset over 300 seeds at typical'; \
+	  cat build/sim/offset300/spec/values.csv; } > tables/sense_offset_300.csv
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ BARIL regulator: VVSS against its code in retention, every code, bench load from
 * supplies
 vvdd vdd 0 {vdd}
 vvddarray vddarray 0 {vdd}
+vvddcore vddcore 0 {vdd}
 vvladder vladder 0 {vladder}
 vvio vio 0 {vdd}
 
@@ -44,7 +45,7 @@ xbuf_trim1 trim1 trim1_src vio 0 sg13g2_buf_1
 xbuf_trim2 trim2 trim2_src vio 0 sg13g2_buf_1
 xbuf_trim3 trim3 trim3_src vio 0 sg13g2_buf_1
 
-xcore vladder trim0 trim1 trim2 trim3 reg_en foot_en vvss vddarray 0 baril_retention_core
+xcore vladder trim0 trim1 trim2 trim3 reg_en foot_en vvss vddcore 0 baril_retention_core
 
 * array in retention: bitlines at VDDARRAY, word lines at VSS
 xarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
@@ -83,7 +84,7 @@ iload 0 vvss pwl(0 0 {tlead+tcode} 0 {tlead+tcode+tedge} {iload} {tlead+tstep-te
 .tran 10n {tlead+16*tstep} 0 1u uic
 
 .control
-save v(vvss) i(vvladder)
+save v(vvss) i(vvladder) i(vvddcore) @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]
 save v(xarray.xc0_0.q) v(xarray.xc0_0.qb) v(xarray.xc5_10.q) v(xarray.xc5_10.qb)
 save v(xarray.xc10_5.q) v(xarray.xc10_5.qb) v(xarray.xc15_15.q) v(xarray.xc15_15.qb)
 run
@@ -136,6 +137,21 @@ while point lt 5
 end
 let ladder_ua = -ladder_sum / 5 * 1e6
 
+* core supply and bias at code 13 with no bench load, before the load step
+let t_quiet = tlead + 13 * tstep + tcode - 10e-9
+let core_i = 0
+let bias_i = 0
+meas tran core_i find i(vvddcore) at=$&t_quiet
+meas tran bias_i find @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids] at=$&t_quiet
+let core_ua = -core_i * 1e6
+let bias_ua = bias_i * 1e6
+if core_ua le 0
+  let missing = 1
+end
+if bias_ua le 0
+  let missing = 1
+end
+
 * sampled cells must still hold their data
 let last = length(v(vvss)) - 1
 let split = vector(4)
@@ -154,6 +170,8 @@ else
   else
     echo vvss_error_mv = $&error_worst
     echo ladder_ua = $&ladder_ua
+    echo core_ua = $&core_ua
+    echo bias_ua = $&bias_ua
   end
 end
 .endc

@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Retention bench: checkerboard and inverse held at the recorded trim code with CLK stopped, then read back."""
+"""Retention bench: the checkerboard and its inverse, each held at the die's recorded trim code with CLK stopped
+and read back, one run a pattern placed by initial conditions. With --check it is make trim's whole-macro run,
+both patterns written in one run, at the search table's highest passing code."""
 
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -20,53 +24,108 @@ QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each h
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-# Supply pins whose currents are printed as branches: instance, port position (from 1), port name
-PROBES = ([("xarray", 49, "vddarray"), ("xcore", 9, "vddarray")]
-          + [(f"xprecharge{bit}", 4, "vddarray") for bit in range(stimulus.BITS)])
+VVSS_BAND = 15e-3
+CODE_STEP = 40e-3
+SEARCH_VDD, SEARCH_TEMP = 1.08, 125
+
+
+def subckt(path, name):
+    """(ports, instance lines) of one subcircuit in a file, continuation lines joined and comments dropped."""
+    text = path.read_text().replace("\n+", " ")
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)\n(.*?)^\.ends", text)
+    if not match:
+        raise measure.MeasureError(f"{path.relative_to(ROOT)} holds no {name}")
+    lines = [line.split(" $", 1)[0] for line in match[2].split("\n")]
+    lines = [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    return match[1].split(), lines
+
+
+def inline(path, name, bench_nets, prefix=""):
+    """The instance lines of a subcircuit with its ports renamed to the bench's nets. With a prefix, its own
+    nets and instance names get the prefix, so the lines can sit beside other blocks at the top."""
+    ports, lines = subckt(path, name)
+    if len(ports) != len(bench_nets):
+        raise measure.MeasureError(f"{name} has {len(ports)} ports, the bench wires {len(bench_nets)}")
+    rename = {port.lower(): net for port, net in zip(ports, bench_nets)}
+    body = []
+    for line in lines:
+        words = line.split()
+        named = next((index for index, word in enumerate(words) if "=" in word), len(words)) - 1
+        nets = [rename.get(word.lower(), prefix + word if prefix else word) for word in words[1:named]]
+        body.append(" ".join([prefix + words[0] if prefix else words[0], *nets, *words[named:]]))
+    return body
 
 
 def macro_body(bench_nets):
-    """The lines of baril_macro with its ports renamed to the bench's nets, so its blocks sit at the top."""
-    text = (ROOT / "spice" / "baril_macro.spice").read_text()
-    match = re.search(r"(?ims)^\.subckt\s+baril_macro\s+(.*?)\n(?!\+)(.*?)^\.ends", text.replace("\n+", " "))
-    if not match:
-        raise measure.MeasureError("spice/baril_macro.spice holds no baril_macro")
-    ports = match[1].split()
-    if len(ports) != len(bench_nets):
-        raise measure.MeasureError(f"baril_macro has {len(ports)} ports, the bench wires {len(bench_nets)}")
-    rename = {port.lower(): net for port, net in zip(ports, bench_nets)}
+    """The lines of baril_macro with its ports renamed to the bench's nets, and the retention core opened one
+    level, so that the follower, ladder and footer sit at the top and their supply pins can be probed."""
     lines = []
-    for line in match[2].split("\n"):
-        if line.strip() and not line.startswith("*"):
-            lines.append(" ".join(rename.get(word.lower(), word) for word in line.split()))
+    for line in inline(ROOT / "spice" / "baril_macro.spice", "baril_macro", bench_nets):
+        words = line.split()
+        if words[-1].lower() == "baril_retention_core":
+            lines += inline(ROOT / "spice" / "baril_retention_core.spice", "baril_retention_core", words[1:-1],
+                            prefix=words[0] + "_")
+        else:
+            lines.append(line)
     return lines
 
 
-def deck(program, code, header, netlist):
+def probes(lines):
+    """(instance, port position from 1, port name) for each supply pin that a branch figure reads."""
+    wanted = {"baril_array": "vddarray", "baril_precharge": "vddarray", "baril_vreg": "vddarray",
+              "baril_ladder": "vddarray", "baril_footer": "vvss"}
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[-1].lower() in wanted:
+            ports = [port.lower() for port in subckt(ROOT / "spice" / f"{words[-1].lower()}.spice", words[-1])[0]]
+            found.append((words[0].lower(), ports.index(wanted[words[-1].lower()]) + 1, wanted[words[-1].lower()]))
+    for block in wanted:
+        if not any(block in line.split()[-1].lower() for line in lines):
+            raise measure.MeasureError(f"the macro holds no {block}")
+    return found
+
+
+def deck(program, code, header, netlist, raw="retention.raw"):
     bits = range(stimulus.BITS)
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in bits] + [f"q{bit}" for bit in bits]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
     # A command bench's netlist holds only our cells, so the kit cells of the drivers and sequencer come here
     lines = [f"* BARIL retention at code {code}", f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
     lines += [f".include {ROOT / level}" for level in LEVELS + [SEQUENCER]]
-    # supplies ramp up over 2 ns, as in the access deck
-    lines += [f"v{name} {name} 0 pwl(0 0 2n {{{level}}})" for name, level in
-              (("vdd", "vdd"), ("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"), ("vio", "vdd"))]
+    # Written patterns start with every supply ramped over 2 ns, as in the access deck. A placed pattern needs
+    # VDDARRAY up from the start, as in the regulator bench, or the cells would lose their initial conditions,
+    # and then every supply starts up: with only the logic supplies ramped, the kit clock buffer stopped with
+    # "timestep too small" in the first 3 ns at typical and at slow, -40 C.
+    placed = program.marks.get("placed")
+    lines += [f"v{name} {name} 0 {{{level}}}" if placed else f"v{name} {name} 0 pwl(0 0 2n {{{level}}})"
+              for name, level in (("vdd", "vdd"), ("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"),
+                                  ("vio", "vdd"))]
+    if placed:
+        for word, data in placed.items():
+            for bit in bits:
+                high, low = ("q", "qb") if (data >> bit) & 1 else ("qb", "q")
+                lines.append(f".ic v(xarray.xc{word}_{bit}.{high})={{vdd}} v(xarray.xc{word}_{bit}.{low})=0")
+        lines.append(".ic " + " ".join(f"v(bl{bit})={{vdd}} v(blb{bit})={{vdd}}" for bit in bits) + " v(vvss)=0")
     lines += stimulus.sources(program)
     lines.append("xsequencer clk rst_n req we ret_req cen_n wen_n foot_en reg_en ready retained vseq 0 baril_sequencer_gates")
     for bit in range(4):
         lines.append(f"xtrim{bit} trim{bit} vio 0 sg13g2_{'tiehi' if (code >> bit) & 1 else 'tielo'}")
-    lines += macro_body(nets)
+    body = macro_body(nets)
+    lines += body
     lines += [f"xload{bit} qn{bit} q{bit} vio 0 sg13g2_inv_1" for bit in bits]
-    lines += [f".probe i({instance},{position})" for instance, position, _ in PROBES]
+    branches = probes(body)
+    lines += [f".probe i({instance},{position})" for instance, position, _ in branches]
     saved = ["v(clk)", "v(vvss)", "v(foot_en)", "v(reg_en)", "v(retained)", "i(vvdd)", "i(vvddarray)", "i(vvladder)"]
     saved += [f"v(q{bit})" for bit in bits]
-    saved += [f"{instance}:{port}#branch" for instance, _, port in PROBES]
-    # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. The 5 ns
-    # step limit lets the holds pass in large steps; every clock edge is a breakpoint, so accesses still get
-    # picosecond steps. rshunt is there for the same reason as in the access deck.
-    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 5n {program.edges[-1] + stimulus.PERIOD:.6g} uic",
-        ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write retention.raw",
+    saved += [f"{instance}:{port}#branch" for instance, _, port in branches]
+    # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. Nothing
+    # switches in a hold, so the step may grow to 20 ns there; every clock edge is a breakpoint, so accesses
+    # still get picosecond steps. rshunt is there for the same reason as in the access deck. KLU is left out:
+    # it was 1.2 times faster, but stopped a typical run with "timestep too small" where REG_EN rises. A 5 ns
+    # print step made the first steps too coarse at slow, -40 C, and the clock buffer stopped at 0.77 ns.
+    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 20n uic",
+        ".control", "set filetype=binary", "save " + " ".join(saved), "run", f"write {raw}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -79,30 +138,88 @@ def branch(vectors, pattern):
     return names
 
 
-def figures(vectors, program, vdd):
+def probe(instance, port):
+    """Pattern of a .probe current's name; ngspice writes it as i(INSTANCE:PORT) or INSTANCE:PORT#branch."""
+    return rf"i\({instance}:{port}\)|{instance}:{port}#branch"
+
+
+def regulator_rise(vectors, start, vdd):
+    """When REG_EN rose for the hold that starts at start; it must have risen within the bias wait before it."""
+    earliest = start - (stimulus.BIAS_CYCLES + 4) * stimulus.PERIOD
+    rise = measure.first_crossing(vectors["time"], measure.need(vectors, "v(reg_en)"), vdd / 2, earliest, start, True)
+    if rise is None:
+        raise measure.MeasureError(f"REG_EN did not rise in the {stimulus.BIAS_CYCLES}-cycle wait before {start:g} s")
+    return rise
+
+
+def vvss_error(vectors, program, code, vdd):
+    """Largest |VVSS - 40 mV x code| in every hold, from the start-up bound after REG_EN rose to the hold's end."""
+    time, vvss = measure.need(vectors, "time"), measure.need(vectors, "v(vvss)")
+    worst = 0.0
+    for start, stop in program.marks["holds"]:
+        settled = regulator_rise(vectors, start, vdd) + STARTUP_BOUND
+        window = (time > settled) & (time < stop)
+        samples = np.concatenate(([measure.value_at(time, vvss, settled)], vvss[window],
+                                  [measure.value_at(time, vvss, stop)]))
+        worst = max(worst, float(np.max(np.abs(samples - CODE_STEP * code))))
+    return worst
+
+
+def figures(vectors, program, vdd, code):
     reads = []
     for index, word, data in program.reads:
         reads.append((program.edges[index], program.edges[index + 1], word, data))
     found = {"errors": measure.read_errors(vectors, reads, vdd)}
-    time = vectors["time"]
+    time = measure.need(vectors, "time")
     for start, stop in program.marks["holds"]:
         for name, wanted in (("v(foot_en)", False), ("v(reg_en)", True), ("v(retained)", True)):
             if (measure.value_at(time, measure.need(vectors, name), start + 0.1e-6) > vdd / 2) != wanted:
                 raise measure.MeasureError(f"{name} is not {'high' if wanted else 'low'} in the hold from {start:g} s")
+    # A rail outside its band is the follower's fault, and the cells read back say nothing about the die then.
+    error = vvss_error(vectors, program, code, vdd)
+    if error > VVSS_BAND:
+        raise measure.MeasureError(f"VVSS strayed {error * 1e3:.1f} mV from code {code} in a hold, over the "
+                                   f"{VVSS_BAND * 1e3:.0f} mV band")
     windows = [(stop - QUIET_WINDOW, stop) for _, stop in program.marks["holds"]]
 
     def draw(names, sign=-1):
         return max(sum(sign * measure.average(vectors, name, *window) for name in names) for window in windows) * 1e6
 
     found["i_retention_ua"] = draw(["i(vvddarray)", "i(vvladder)"])
-    found["i_array_ua"] = draw(branch(vectors, r"i\(xarray:[^)]*\)|xarray:\w+#branch"), sign=1)
-    found["i_bitline_ua"] = draw(branch(vectors, r"i\(xprecharge\d+:[^)]*\)|xprecharge\d+:\w+#branch"), sign=1)
-    core = branch(vectors, r"i\(xcore:[^)]*\)|xcore:\w+#branch")
-    found["i_regulator_ua"] = draw([name for name in core if "vddarray" in name], sign=1)
+    found["i_array_ua"] = draw(branch(vectors, probe("xarray", "vddarray")), sign=1)
+    found["i_bitline_ua"] = draw(branch(vectors, probe(r"xprecharge\d+", "vddarray")), sign=1)
+    found["i_regulator_ua"] = draw(branch(vectors, probe(r"\w*xvreg", "vddarray")), sign=1)
     found["i_ladder_ua"] = draw(["i(vvladder)"])
+    found["i_selector_ua"] = draw(branch(vectors, probe(r"\w*xladder", "vddarray")), sign=1)
+    found["i_footer_ua"] = draw(branch(vectors, probe(r"\w*xfooter", "vvss")), sign=1)
     found["i_vdd_ua"] = draw(["i(vvdd)"])
     found["vvss_mv"] = max(measure.average(vectors, "v(vvss)", *window) for window in windows) * 1e3
+    found["vvss_error_mv"] = error * 1e3
     return found
+
+
+def die_code(corner, seed, digest, checking, trim=ROOT / "trim"):
+    """The code to hold: the search table's highest passing code for the check of make trim, else the recorded
+    code. None only for the check of a die with no passing code."""
+    seed = seed or "nominal"
+    if checking:
+        return trim_search.check_code(trim_search.read_results(trim / "tables" / f"{corner}_{seed}.csv"))
+    code, found_with = trim_search.code_for(trim / "codes.csv", corner, seed)
+    if code is None:
+        raise trim_search.TrimError(f"{corner} seed {seed} is a rejected die; no retention code")
+    if found_with != digest:
+        raise trim_search.TrimError(f"the code for {corner} seed {seed} was found on another netlist "
+                                    f"or model set ({found_with[:12]}, now {digest[:12]}); run make trim again")
+    return code
+
+
+def simulate(folder, program, code, header, netlist, vdd, name):
+    (folder / f"{name}.sp").write_text(deck(program, code, header, netlist, raw=f"{name}.raw"))
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout + done.stderr):
+        raise measure.MeasureError(f"ngspice failed; see {folder / f'{name}.log'}")
+    return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
 
 
 def main():
@@ -111,30 +228,29 @@ def main():
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     digest = trim_search.fingerprint(retention_sources(header, netlist, folder))
-    searching = "--search" in sys.argv[1:]
-    if searching:
-        code = int(float(os.environ["SIGNOFF_TRIM_CODE"]))
-    else:
-        code, found_with = trim_search.code_for(ROOT / "trim" / "codes.csv", corner, seed)
-        if code is None:
-            raise trim_search.TrimError(f"{corner} seed {seed or 'nominal'} is a rejected die; no retention code")
-        if found_with != digest:
-            raise trim_search.TrimError(f"the code for {corner} seed {seed or 'nominal'} was found on another netlist "
-                                        f"or model set ({found_with[:12]}, now {digest[:12]}); run make trim again")
+    checking = "--check" in sys.argv[1:]
+    if checking and (vdd, float(os.environ["SIGNOFF_TEMP"])) != (SEARCH_VDD, SEARCH_TEMP):
+        raise trim_search.TrimError(f"the check runs at {SEARCH_VDD} V and {SEARCH_TEMP} C, as the search does")
+    code = die_code(corner, seed, digest, checking)
+    point = folder / "check_point.csv"
+    if code is None:
+        print(f"{corner} seed {seed or 'nominal'} fails at code 0, so there is no passing code to check")
+        point.write_text(f"corner,seed,code,errors,netlist_sha256\n{corner},{seed or 'nominal'},none,none,{digest}\n")
+        return
 
-    program = stimulus.retention_program(HOLD)
-    (folder / "retention.sp").write_text(deck(program, code, header, netlist))
-    done = subprocess.run(["ngspice", "-b", "retention.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "retention.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed; see {folder / 'retention.log'}")
-    found = figures(measure.read_raw(folder / "retention.raw"), program, vdd)
+    if checking:
+        found = simulate(folder, stimulus.retention_program(HOLD), code, header, netlist, vdd, "retention")
+    else:
+        # one run a pattern, each placed by initial conditions, to keep the bench inside its time
+        runs = [simulate(folder, stimulus.placed_program(HOLD, inverse), code, header, netlist, vdd, name)
+                for name, inverse in (("checkerboard", False), ("inverse", True))]
+        found = {name: (sum if name == "errors" else max)(run[name] for run in runs) for name in runs[0]}
     print(f"code = {code}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    if searching:
-        (folder / "trim_point.csv").write_text(f"corner,seed,code,errors,netlist_sha256\n"
-                                               f"{corner},{seed or 'nominal'},{code},{found['errors']},{digest}\n")
+    if checking:
+        point.write_text(f"corner,seed,code,errors,netlist_sha256\n"
+                         f"{corner},{seed or 'nominal'},{code},{found['errors']},{digest}\n")
 
 
 def retention_sources(header, netlist, folder):
@@ -143,7 +259,10 @@ def retention_sources(header, netlist, folder):
     models = folder / "models.spice"
     models.write_text("".join(line for line in header.read_text().splitlines(keepends=True)
                               if line.startswith((".lib", ".include", ".option"))))
-    return [netlist, models, ROOT / "spice" / "baril_macro.spice", *(ROOT / level for level in LEVELS), ROOT / SEQUENCER,
+    # signoff names the bench in the netlist's first comment, so comments are left out of the digest
+    cells = folder / "cells_digest.spice"
+    cells.write_text("".join(line for line in netlist.read_text().splitlines(keepends=True) if not line.startswith("*")))
+    return [cells, models, ROOT / "spice" / "baril_macro.spice", *(ROOT / level for level in LEVELS), ROOT / SEQUENCER,
             STDCELLS]
 
 

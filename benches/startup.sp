@@ -3,8 +3,8 @@ BARIL startup: retention core with the array, from off through the entry hand-ov
 .include ../spice/baril_array.spice
 .include array_checkerboard.inc
 
-.param t0=1 t1=0 t2=1 t3=1
-.param t_foot=650n
+.param t0=0 t1=0 t2=0 t3=0
+.param t_reg=10n t_foot=160n t_stop=6.5u
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -12,8 +12,9 @@ vvddarray vddarray 0 {vdd}
 vvladder vladder 0 {vladder}
 vvio vio 0 {vdd}
 
-* controls through kit buffers; REG_EN is released at 10 ns, FOOT_EN 640 ns later
-vreg_src reg_src 0 pwl(0 0 10n 0 10.1n {vdd})
+* controls through kit buffers: REG_EN rises at 10 ns with the footer still on, and FOOT_EN falls
+* 150 ns later, which covers the sequencer's bias wait
+vreg_src reg_src 0 pwl(0 0 {t_reg} 0 {t_reg+0.1n} {vdd})
 vfoot_src foot_src 0 pwl(0 {vdd} {t_foot} {vdd} {t_foot+0.1n} 0)
 xbuf_reg reg_en reg_src vio 0 sg13g2_buf_1
 xbuf_foot foot_en foot_src vio 0 sg13g2_buf_1
@@ -28,9 +29,13 @@ xbuf_trim1 trim1 trim1_src vio 0 sg13g2_buf_1
 xbuf_trim2 trim2 trim2_src vio 0 sg13g2_buf_1
 xbuf_trim3 trim3 trim3_src vio 0 sg13g2_buf_1
 
+* A 2 ns step also capped the timestep at 2 ns, and at slow the run passed its time limit. KLU takes
+* about 40 % off the rest.
+.options klu
+
 xcore vladder trim0 trim1 trim2 trim3 reg_en foot_en vvss vddarray 0 baril_retention_core
 
-* array in retention: bitlines at VDDARRAY through nothing, word lines at VSS
+* array in retention: bitlines at VDDARRAY, word lines at VSS
 xarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 + vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 + vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
@@ -38,57 +43,116 @@ xarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vddarray vvss 0 baril_array
 
 .control
-save v(vvss) v(reg_en) v(foot_en) v(vdd)
+* Every event below is preset, because a failed meas keeps its old value.
 * Figures that outlive one run are shell variables, since every run opens a plot of its own.
 set settle_worst = 0
 set overshoot_worst = -1000
-set vvss_peak = 0
+set bias_start = 0
+set split_worst = 1000
 set failed = 0
-foreach code 13 15
-  if $code = 13
-    alterparam t0=1
-    alterparam t1=0
-  else
-    alterparam t0=1
-    alterparam t1=1
-  end
+let t_stop = 6.5e-6
+foreach code 0 13 15
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4) % 2
+  let b3 = floor($code / 8) % 2
+  alterparam t0 = $&b0
+  alterparam t1 = $&b1
+  alterparam t2 = $&b2
+  alterparam t3 = $&b3
   reset
-  tran 2n 8u
-  meas tran vdd_value find v(vdd) at=1n
-  let half = vdd_value / 2
+  save v(vvss) v(reg_en) v(foot_en) @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]
+  save v(xarray.xc0_0.q) v(xarray.xc0_0.qb) v(xarray.xc0_1.q) v(xarray.xc0_1.qb)
+  tran 5n 6.5u 0 50n
+  let supply = v(xarray.xc0_0.qb)[0]
+  let half = supply / 2
+  let target = 0.04 * $code
+
+  * events
+  let t_reg = -1
+  let t_foot_fall = -1
+  let t_last = -1
+  let v_max = -1
+  let bias_final = -1
+  let t_bias = -1
   meas tran t_reg when v(reg_en)=$&half rise=1
   meas tran t_foot_fall when v(foot_en)=$&half fall=1
-  meas tran v_final avg v(vvss) from=7.5u to=8u
-  let band = abs(v(vvss) - v_final)
+  let band = abs(v(vvss) - target)
+  let band_end = band[length(band) - 1]
+  let band_after = -1
+  meas tran band_after max band from=$&t_foot_fall to=$&t_stop
   meas tran t_last when band=0.015 cross=last
-  meas tran v_max max v(vvss) from=$&t_foot_fall to=8u
+  if band_after ge 0
+    if band_after le 0.015
+      let t_last = t_foot_fall
+    end
+  end
+  meas tran v_max max v(vvss) from=$&t_foot_fall to=$&t_stop
+  let t_end = t_stop - 10e-9
+  meas tran bias_final find @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids] at=$&t_end
+  let bias_level = 0.9 * bias_final
+  meas tran t_bias when @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]=$&bias_level rise=1
+
+  * VVSS must end inside the band, and the band's last crossing must come after the hand-over
+  if band_end > 0.015
+    echo code $code: VVSS ends $&band_end V from its level
+    set failed = 1
+  end
+  if t_foot_fall < 0
+    set failed = 1
+  end
+  if t_reg < 0
+    set failed = 1
+  end
+  if band_after < 0
+    set failed = 1
+  end
   if t_last < t_foot_fall
+    echo code $code: no band crossing after the hand-over
+    set failed = 1
+  end
+  if t_bias < 0
+    echo code $code: bias did not reach 90 % of its final current
     set failed = 1
   end
   let settle = (t_last - t_reg) * 1e6
-  let overshoot = (v_max - v_final) * 1e3
-  echo code $code settle $&settle us overshoot $&overshoot mV final $&v_final V
-  let settle_old = $settle_worst
-  if settle > settle_old
+  let overshoot = (v_max - target) * 1e3
+  let bias_ns = (t_bias - t_reg) * 1e9
+  let bias_na = bias_final * 1e9
+
+  * cells at the end
+  let last = length(v(vvss)) - 1
+  let split = abs(v(xarray.xc0_0.q)[last] - v(xarray.xc0_0.qb)[last])
+  let split_other = abs(v(xarray.xc0_1.q)[last] - v(xarray.xc0_1.qb)[last])
+  if split_other < split
+    let split = split_other
+  end
+  echo code $code: settle $&settle us, overshoot $&overshoot mV, bias $&bias_na nA at the end, 90 % after $&bias_ns ns, cell split $&split V
+  let old = $settle_worst
+  if settle > old
     set settle_worst = "$&settle"
   end
-  let overshoot_old = $overshoot_worst
-  if overshoot > overshoot_old
+  let old = $overshoot_worst
+  if overshoot > old
     set overshoot_worst = "$&overshoot"
   end
-  let peak_old = $vvss_peak
-  if v_max > peak_old
-    set vvss_peak = "$&v_max"
+  let old = $bias_start
+  if bias_ns > old
+    set bias_start = "$&bias_ns"
   end
-  let min_cell = vdd_value - $vvss_peak
-  set min_cell = "$&min_cell"
+  let old = $split_worst
+  if split < old
+    set split_worst = "$&split"
+  end
 end
 if $failed = 1
-  echo settle measure missed its event
+  echo a start-up measure missed its event
   set settle_worst = 1000
+  set overshoot_worst = 1000
 end
 echo settle_us = $settle_worst
 echo overshoot_mv = $overshoot_worst
-echo min_cell_v = $min_cell
+echo bias_start_ns = $bias_start
+echo cell_split_v = $split_worst
 .endc
 .end

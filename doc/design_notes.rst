@@ -265,3 +265,554 @@ The planted fault (bitlines crossed into write driver 5) failed function_typical
 from the package installs to the last line (SIGNOFF OPEN), took 61 minutes on the 8-core machine, against an
 aim of 30. Most of it is the seven access runs (17 to 20 minutes each), the two startup runs that reach their
 20-minute limit, and the fault's access run after the spec check.
+
+
+Second circuit
+==============
+
+The notes below come from the second design pass, which fixed the follower's sink at the fast corner, moved the
+trim search onto the retention path alone, cut the bias wait and brought the active current under its limit.
+Every figure is from schematic simulation.
+
+Retention core
+--------------
+
+All figures below are from the schematic. Bench runs are ``signoff sim signoff/baril.toml BENCH --corner NAME
+-j 1 --out build/sim/core/RUN``, one core each, and the wall times are of that one core. Scratch decks are
+outside the tree, not kept (the follower alone in ``dc/dc.sp`` and ``dc/dbg.sp``, the core in active mode in
+``dc/act_tran0.sp``), with the kit's corner sections and ``num_threads=1``.
+
+Follower could not sink at the fast corner (R11)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure
+   The follower alone, its VREF set to 40 mV times the code and its output loaded with a current into
+   VVSS (``dc/dc.sp``, ff, 1.32 V, 125 C), read VVSS 12.6 mV high at code 11, 34.6 mV at code 13 and 708 mV
+   at code 15 with no load at all, so the output NMOS was not the limit. Its gate stalled at 0.20 to 0.28 V
+   because the loop had stopped working further back.
+
+Cause
+   Two weak-inversion diodes sat below 4 kT/q when hot. NT (the NMOS tail mirror, W/L = 1) was at 53 mV, so
+   XNT2 ran at 1.8 times XNT1 and the NMOS pair took 123 nA against 91 nA from XPC1. BN was at 72 mV, so
+   XNFP ran at twice its share and the output quiescent current rose to 0.54 uA. With the a1 branch
+   starved, the floating source's NMOS half (XFN1) took the whole branch, which it does once the branch
+   current falls below sqrt(2) times the XPFN current. XFP1 went off, a1 fell onto the NMOS tail node, XN2
+   went into triode and the input pair had no differential gain left. At code 15 that is a second stable
+   state with VVSS at 1.3 V.
+
+Fix
+   XNT1 and XNT2 are 0.5/4 um (NT at 0.14 V at fast). XBN1 and XBN2 are 0.5/8 and 4/8 um (BN at 0.14 V at
+   fast). XNFP and XTD are half of XBN1 by length (0.5/16 um). A narrower copy (0.25/8 um) ran at 0.40,
+   0.69 and 0.84 of XBN1 at slow, typical and fast, because of the narrow-width shift. XFN1 is 0.15 um like
+   XAN, so it takes half the share it took at 0.3 um, and XFP1 stays on at every corner. The output NMOS is
+   two 0.6/0.13 um devices, with XDN1 doubled to keep the class-AB ratio, because the array's own code-0
+   leakage plus the bench load (3.8 uA at fast) left 13.4 mV of error with one.
+
+Attempts
+   1. Tail mirror at 0.5/4 um, XFN1 at 0.15 um, bias NMOS at L = 8 um with XNFP and XTD at 0.25/8 um, in
+      ``dc/dc.sp``. Every code held at every corner (at most 9.5 mV at fast, code 0, 1.9 uA), but XNFP ran at
+      0.40 to 0.84 of XBN1 across the corners and follower plus bias drew 0.75 uA at fast.
+   2. XNFP and XTD at 0.5/16 um. ``regulator --corner fast`` (run reg_fast1, 587 s): 13.43 mV at 125 C and
+      1.08 V (code 0 with the bench load), 13.21 mV at the corner's own 1.32 V. ``regulator --corner typical``
+      (reg_typ1, 612 s): 11.73 mV at 125 C and 1.08 V. Met, with little margin at code 0.
+   3. Two output NMOS devices and XDN1 doubled. ``regulator --corner fast`` (reg_fast2, 585 s): 10.37 mV at
+      125 C and 1.08 V, 10.17 mV at the corner's own point. ``regulator --corner typical`` (reg_typ2, 610 s):
+      vvss_accuracy 9.24 mV at 125 C and 1.08 V (nine points 8.18 to 9.24 mV), 8.33 mV at 25 C and 1.2 V,
+      ladder 0.4005 uA.
+
+   A one-input deck at one ``op`` showed that the doubled output costs almost nothing at fast (0.70 uA
+   with one or two), while one 1.2 um device with a 0.3 um XDN1 drew 0.86 uA, again from the narrow-width
+   shift between the two widths.
+
+Current into the core in active mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure
+   With REG_EN low, FOOT_EN high and code 13 at typical, the core drew 3.72 uA from VDDARRAY on average
+   over 35 to 115 ns after a 2 ns supply ramp (``dc/act_tran0.sp``, the core alone, 12 s). A 1 mA read
+   bounce on VVSS every 10 ns did not change it (3.73 uA). The operating point drew only 23 nA, so the
+   current was the tail of a slow settling, 5.7 uA at 40 ns and 2.6 uA at 100 ns.
+
+Cause
+   With each supply on its own source the current was all in the follower, and all of it in XGP (2.64 uA
+   at 100 ns). XGP holds GP at VDDARRAY and XGN holds GN at VSS, but VFP is only pulled up by the XDP2 and
+   XDP1 diodes once XNFP is off, and it rises slowly. Until it does, XAP conducts from GP to GN, straight
+   between the two off switches. The same happens at every exit from retention, where VFP starts from its
+   biased level near 0.48 V.
+
+Fix
+   XOFP parks VFP at VDDARRAY and XOFN parks VFN at VSS while REG_EN is low, so XAP and XAN are off at
+   once.
+
+Stability bench operating points (R12)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure
+   The deck's operating points lost the array at full load and at most corners, and printed -1000.
+
+Cause
+   Three faults were found. (1) The operating point needs Newton to converge directly from the
+   nodesets, because gmin stepping leaves every cell metastable (VVSS near 0.24 V, both nodes near
+   0.71 V at typical). Even the follower alone took gmin stepping from a zero guess. (2) With guesses
+   from a settled transient, code 0 still failed. TN and NT sit on off devices once VREF is below the
+   tail switch's level, so the transient's TN (0.22 V) was far from its DC value (0.10 V), and that one
+   guess sent Newton away. Without nodesets on TN and NT the same point converged directly and every cell
+   held. (3) A vector made with ``let`` in one plot is not seen from another. The trim bits were made in
+   the AC plot of the code before and read in the transient's plot, where code 0's bits still stood, so
+   every code after 0 ran at code 0.
+
+Fix
+   benches/stability.sp starts with one transient from the checkerboard under ``uic``, with the loop
+   closed (the 1 GH break and the 1 F injection capacitor are shrunk by ``alter`` for it), stepping the
+   codes as the regulator bench does with the full fast-corner load in the second part of every step
+   (tlead 8 us, 3 us a part). Before every operating point the deck takes every follower node except TN
+   and NT, VVSS, VREF and both storage nodes of cell 0,0 from the end of the matching part, hands them to
+   the operating point as nodesets (benches/array_checkerboard_op.inc, typed out by tools/gen_array.py,
+   takes both storage nodes from ns_low and ns_high), and runs ``op`` with ``itl1=1000``. Every cell's
+   split is then checked against its own supply (VDDARRAY minus VVSS), and the deck fails under half. The
+   sweep starts at 1 Hz, because at code 0 the loop crosses unity near 9 kHz. The VVSS capacitance is now
+   the load admittance's imaginary part over omega at 100 kHz (the old figure divided the current alone,
+   without the AC voltage of VVSS). A point whose loop gain stays below unity at every frequency is printed
+   and counted (points_below_unity) rather than judged.
+
+Start-up bench (R19)
+~~~~~~~~~~~~~~~~~~~~
+
+Failure
+   The startup deck measured settling to its own final level, ran codes 13 and 15 only and passed its
+   20-minute limit at slow and sf. With the old 640 ns FOOT_EN delay it no longer matched the sequencer's
+   shortened bias wait.
+
+Fix
+   benches/startup.sp now runs codes 0, 13 and 15 from the active-mode operating point. REG_EN rises at
+   10 ns and FOOT_EN falls at 160 ns, 150 ns later. Settling is the last time VVSS crosses 15 mV from
+   40 mV times the code, VVSS must end inside that band, and a code that never leaves the band after the
+   hand-over counts as settled at FOOT_EN. Overshoot is the peak of VVSS above 40 mV times the code after
+   FOOT_EN falls. The bias start-up is REG_EN rising to XBN1 at 90 % of its current at the end of the run.
+   The deck also prints the smaller split of two sampled cells at the end.
+
+   The run time was set by the step. ``tran 2n 6.5u`` capped the timestep at 2 ns, and the slow corner did
+   not finish code 13 in 8 minutes. With ``tran 5n 6.5u 0 50n`` and KLU the slow corner took 54 s for all
+   three codes. Two more faults were found on the way. A device current saved before ``reset`` is not
+   saved by the next run (a two-device deck showed the same), so the saves follow the reset. A meas at
+   the run's last time point fails, so the bias is read 10 ns before it.
+
+Regulator bench
+~~~~~~~~~~~~~~~
+
+benches/regulator.sp now feeds the core from its own VDDARRAY source and prints core_ua (the core's
+VDDARRAY current at code 13 with no bench load) and bias_ua (XBN1's current at the same time), beside
+vvss_error_mv and ladder_ua. The row vvss_error_corners holds vvss_error_mv to 15 mV at every corner.
+signoff runs the bench at the corner's own point and at the nine supply and temperature points of
+vvss_accuracy, so a corner is ten runs of about a minute each.
+
+Results with the final follower (``signoff sim signoff/baril.toml regulator --corner NAME -j 1``).
+
+==========  ==============  ===================  ========  ========  ==========  =====
+Corner      error at the    worst of the nine    core      bias      ladder      wall
+            corner's point  points (where)       (uA)      (nA)      (uA)        (s)
+==========  ==============  ===================  ========  ========  ==========  =====
+typical     8.33 mV         9.24 mV (125 C, 1.08 V)  0.263  21.6     0.4005      610
+slow        11.01 mV        11.01 mV (-40 C, 1.08 V) 0.143  13.4     0.277       584
+fast        10.17 mV        10.37 mV (125 C, 1.08 V) 0.694  55.1     0.675       585
+fs          9.19 mV         10.82 mV (-40 C, 1.08 V) 0.443  37.2     0.506       573
+==========  ==============  ===================  ========  ========  ==========  =====
+
+The largest error is at code 0 with the bench load, where VVSS sits at VSS and the output NMOS is in
+triode. Above code 1 every code stays within about 1 mV at every corner. core_ua includes the ladder
+selector and the footer's gate driver besides follower and bias. At fast it is 0.69 uA, a little over the
+0.66 uA line of the architecture's budget, because the output quiescent current scales faster than the
+bias (about 0.2 uA of the 0.69 uA). With the array's 0.61 uA at code 13 and the ladder's 0.67 uA, that is
+about 2.0 uA against the 3 uA retention limit at fast.
+
+Stability bench run time
+   The first full version (3 us parts, sweep from 1 Hz at 8 points a decade, a separate operating point
+   for every load) passed 10 minutes at typical after code 12 (run stab_typ4, 601 s) and at slow after code
+   13 (stab_slow1, 601 s). It then got KLU, 2 us parts and a sweep from 100 Hz at 5 points a decade, and
+   the zero net load point reuses the unloaded point's guesses without a reset. A smallest-split
+   B source for each row and one for the array (benches/array_checkerboard_op.inc) replaced a 256-cell
+   loop in the control language, which took 2.8 s a point. A single ``op`` with the loop, and the ``ac``
+   sweep, took about 2 s each at typical, and every ``reset`` about 2.5 s.
+
+   A version that also reused the unloaded guesses for the full load, with no reset, and a transient
+   without load parts was tried at slow on codes 0, 7, 13 and 15 (a scratch copy of the deck, 295 s). It
+   lost the cells at code 0 (from guesses taken 2 us after the lead) and at code 7 with the full load, so
+   it was dropped, and the full load keeps its own guesses and reset.
+
+Start-up results (``signoff sim signoff/baril.toml startup --corner NAME -j 1``), the largest settling and
+overshoot over codes 0, 13 and 15, and the bias start-up (REG_EN rising to 90 % of the bias current).
+
+==========  ===================  ===================  ============  ====
+Corner      settling             overshoot            bias start    wall
+==========  ===================  ===================  ============  ====
+slow        4.29 us (code 13)    17.0 mV (code 0)     6.5 ns        54 s
+fast        0.61 us (code 13)    37.8 mV (code 0)     2.6 ns        58 s
+fs          1.00 us (code 15)    21.0 mV (code 0)     5.0 ns        62 s
+sf          2.61 us (code 15)    39.4 mV (code 0)     4.7 ns        54 s
+==========  ===================  ===================  ============  ====
+
+At typical the deck ran before its last two fixes (run start_typ1, 285 s, 2 ns step, bias not read):
+1.78 us (code 15) and 20.4 mV (code 0). The bias reaches 90 % of its current 6.5 ns after REG_EN at slow,
+so the 150 ns FOOT_EN delay, and any bias wait of a few tens of cycles at 100 MHz, covers it many times
+over.
+
+Open: code 0 overshoot
+   The code-0 overshoot is 39.4 mV at sf and 37.8 mV at fast, against 40 mV. At sf (-40 C) the array
+   leaks almost nothing, so the peak is not the follower picking up the leakage. It is the follower's
+   state during the hold: with the footer on and VREF held at VSS, the follower's own offset decides
+   whether its output rests sourcing or sinking, and if it sources, VVSS jumps when the footer lets go.
+   A clamp that holds GP at VDDARRAY while FOOT_EN is high would remove it, but it needs FOOT_EN on
+   baril_vreg, a port change that the retention and trim benches also see, so it was not made before
+   the circuit files were frozen.
+
+Stability results (``signoff sim signoff/baril.toml stability --corner NAME -j 1``)
+   fast (stab_fast1, 553 s, all 16 codes): phase_margin 64.7 degrees at code 15 with the zero net load,
+   VVSS capacitance 0.61 pF beside it, every cell held, one point (code 0, zero net load) below unity
+   everywhere. slow and sf (stab_slow2, stab_sf2) stopped at their 10-minute limit at codes 13 and 14, with
+   54.5 degrees (slow, code 10, zero net load, 0.60 pF) and 57.5 degrees (sf, code 9, 0.62 pF) at the
+   lowest of the points reached, and both lost the cells at code 0 (VVSS not yet back at its level when
+   the 8 us lead ended at -40 C). The regulator bench holds code 0 for 12 us for the same reason, and the
+   deck now does too, but that version was not run. typical (stab_typ4, earlier settings, codes 0 to 12):
+   63.6 degrees at code 8 and every cell held. fs was stopped unfinished. The bench's limit is now 15
+   minutes, against the 10-minute target, which is missed.
+
+   fs (stab_fs2, stopped by hand before its limit): 62.2 degrees at code 15 at the lowest of the points
+   reached, every cell held.
+
+Active-mode current after the fix
+   The same deck with the final follower (``dc/act_tran0.sp``, typical, 12 s) draws 2.5 nA from VDDARRAY
+   over 35 to 115 ns, against 3.72 uA before.
+
+Retention and trim search
+-------------------------
+
+All figures below come from schematic simulation on this machine, one core a run unless stated.
+
+Bias wait
+~~~~~~~~~
+
+Bias start-up at the slow corner
+   A scratch deck held the retention core alone at the slow corner (ss, rhigh and cmim at wcs, 1.08 V) with
+   the footer on, raised REG_EN through a kit sg13g2_buf_1 at 10 ns and read the bias current as the voltage
+   across the 1.3 MOhm part of the bias resistor (two scratch decks, not kept,
+   ``ngspice -b``, 11 s each). Referred to REG_EN's half-supply crossing, the bias reached 90 % of its
+   boosted level after 3.2 ns at -40 C and 3.4 ns at 125 C. The start-up kick then carries it to 2.7 to 3.1
+   times that level, and it comes back within 10 % of it by 0.43 us (-40 C) and 0.20 us (125 C). After the
+   first 14 ns the bias never fell below 0.98 times its boosted level at either temperature, so the wait only
+   has to cover the rise, and the overshoot helps the follower.
+
+BIAS_CYCLES from 64 to 16
+   16 cycles at 100 MHz are 160 ns, about 47 times the measured 90 % point, and the wait no longer costs 128
+   clock edges a retention run (two entries). The parameter changed together in rtl/baril_sequencer.sv,
+   tools/stimulus.py and the Icarus testbench. ``python3 tb/run_sequencer_tb.py`` after ``make all``:
+   failures = 0, reset_unknowns = 0; the testbench still checks that REG_EN rises one edge after the request,
+   FOOT_EN falls BIAS_CYCLES edges later, both change at one wake edge, and reset gives FOOT_EN high and
+   REG_EN low. Yosys now maps the sequencer to 61 cells (77 before, the counter is two bits shorter).
+
+Trim search
+~~~~~~~~~~~
+
+Search on the retention path alone
+   The search bench (benches/retention_search.py, bench trim_search) holds one code and one pattern a run. It
+   keeps every block of baril_macro that touches a bitline or VVSS in retention: the array, the 16 precharge
+   units, write drivers and sense amplifiers, the row decoder and the retention core. The control block is
+   taken out, and its outputs sit at their idle levels with CLK stopped low (PCB, WLEN, WP, DCLK and SAE low),
+   held by kit tie cells. D carries the last word written. REG_EN and FOOT_EN come from PWL sources with
+   50 ps edges through kit buffers: REG_EN rises at 50 ns, FOOT_EN falls 16 cycles later, the hold lasts the
+   5 us start-up bound plus 2 us, and both change at one wake edge. The run ends 80 ns (the 8 wake cycles)
+   after the wake. Every storage node is placed by ``.ic`` as the write leaves it, the bitlines at VDDARRAY,
+   and FOOT_EN, REG_EN and VVSS in their active-mode state, because from ``uic`` the follower's output PMOS
+   is on for the first few picoseconds and lifted VVSS to 0.30 V before the enable settled.
+
+   A cell fails when its storage nodes have the wrong sign 1 ns before the wake, or less than half the supply
+   of the right sign 1 ns before the end of the run. A VVSS more than 15 mV from 40 mV x code at any point
+   from 5 us after REG_EN to the wake stops the run with an error and writes no result, so make trim cannot
+   record the follower's limit as the die's. The run's result carries the same netlist and model digest as
+   the retention bench (both list the same cells and use retention_sources()).
+
+Search run time
+   ``signoff sim signoff/baril.toml trim_search --corner typical --at trim_code=13 --at pattern=0 --at vdd=1.08
+   --at temp=125 -j 1``: 37.7 s wall for the whole command, 484 timepoints, errors = 0, VVSS within 3.3 mV
+   of 520 mV. Code 15 with the inverse: 30.9 s, errors = 0, 4.8 mV. The hold needs few points because
+   nothing switches in it and the step may grow to 20 ns.
+
+Full search at typical
+   ``signoff sim signoff/baril.toml trim_search --corner typical --at trim_code=0,...,15 --at pattern=0,1 --at
+   vdd=1.08 --at temp=125 -j 1``: 32 runs in 16 min 26 s on one core (30.8 s a run), against the budget of 40
+   core-minutes a die. No cell failed at any code with either pattern, and VVSS stayed within 0.2 to 4.8 mV of
+   its code in every hold (4.8 mV at codes 0 and 15). The search therefore gives 13 at typical.
+
+The search bench has not yet seen a cell flip
+   No run of this design has lost a cell, so the bench's failure path is covered by the pytest cases only. An
+   attempt to force failures by lowering the supply at code 15 (125 C) showed how far the cells hold: at
+   VDDARRAY = 0.75 V (0.15 V across the cells) every cell held with VVSS within 7.4 mV, and at 0.66 V and
+   0.63 V the follower let VVSS sag 32 and 60 mV below 0.60 V, which stopped both runs with the bench error
+   as intended. Read from those raw files anyway, every cell still held. These runs are at supplies outside
+   the specification and only show the judge at work.
+
+Netlist digest named the bench
+   The first whole-macro run and the search printed different digests for one netlist, because signoff writes
+   "The cells of bench NAME" as the first line of $SIGNOFF_NETLIST. The digest now leaves comment lines of the
+   netlist out, and a test checks that the trim, trim_search and retention netlists of one cell set agree.
+
+Hold margin against VVSS
+   ``make hold_margin`` (tools/hold_margin.py, 5.6 s on one core) breaks the loop of one bitcell, with its
+   access devices off on precharged bitlines, sweeps both halves at VDDARRAY = 1.08 V for VVSS = 40 mV x code,
+   and writes the side of the smaller butterfly square to tools/hold_margin.csv. At typical the margin falls
+   from 411.5 mV at code 0 to 180.0 mV at code 15 at 125 C, and from 465.0 to 200.4 mV at -40 C (nominal
+   devices). Over mismatch seeds 1 to 5 of this one cell it is 167.6 to 177.9 mV at code 15 and 125 C, and
+   188.8 to 199.1 mV at -40 C. No cell reaches zero margin inside the ladder's range, so the failure point
+   lies above code 15 on every die measured, and the search returns 13. The seeds are draws of one cell on
+   its own, not the cells of the macro at the same seed.
+
+Whole-macro retention run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+KLU in the whole-macro run
+   The written program (both patterns written, held and read back, 124 clock edges with the 16-cycle wait) at
+   code 13, typical, 1.08 V and 125 C: with ``.options klu``, ``signoff sim signoff/baril.toml trim --corner
+   typical --at trim_code=13 --at vdd=1.08 --at temp=125 -j 1`` took 19 min 38 s for the whole command (11,992
+   timepoints, errors = 0, 1.10 uA in retention). The same deck without KLU, run by hand with ngspice, took
+   23 min 34 s (11,984 timepoints), so KLU is 1.20 times faster here and stays in. The bias wait of 64 cycles
+   had cost 42 min 53 s for 220 edges before.
+
+Where the timepoints go
+   Of those 11,992 points, the two writes of the pattern took 1,637 and 1,495, the entries (18 edges each)
+   1,001 and 910, the wakes and read-backs 2,054 and 2,095, and each 7 us hold 1,400. The holds were held to
+   the 5 ns step limit of ``.tran 5n``. The step limit is now 20 ns (``.tran 5n T 0 20n``), as in the search.
+
+CI run time over its budget with writes
+   The retention bench of CI must stay within 15 minutes of one core. The written program took 19 min 38 s
+   with KLU at 1.08 V and 125 C (11,992 timepoints), and 9,882 timepoints once the hold step limit was raised
+   to 20 ns (the first make trim check run). The writes of the two patterns alone cost about 3,100 points.
+   The CI bench now runs one ngspice run a pattern, each started from its pattern placed by ``.ic`` on every
+   storage node, with VDDARRAY and VLADDER up from t = 0 as in the regulator bench (the logic supplies still
+   ramp over 2 ns). The last word is placed inverted and written at the retention request, so the write in
+   flight at entry must still flip it. A run then has 49 clock edges. make trim's check keeps the written
+   program, because it confirms the search table on the whole macro as a write leaves it.
+
+KLU stopped a typical run at the regulator's enable
+   The placed checkerboard with KLU at typical (1.2 V, 25 C), run by hand with ngspice, had not finished after
+   17 min and was stopped. A 60 ns slice of it stopped at 47.8 ns, where REG_EN rises, with "timestep too
+   small" (reported at the footer's probe branch, and at the follower's once that probe was removed). The same
+   slice without KLU ran through in 64 s. KLU is left out of the retention deck, although it was 1.2 times
+   faster on the written program at 125 C. One failure mode in a CI bench costs more than the 20 %.
+
+Search at the fast corner, one pattern
+   ``signoff sim signoff/baril.toml trim_search --corner fast --at trim_code=0,4,8,9,10,11,12,13,14,15 --at
+   pattern=0 --at vdd=1.08 --at temp=125 -j 1`` (checkerboard only, 10 runs): no cell failed, and the present
+   follower held VVSS within 1.1 to 1.4 mV of its code from code 4 to 15 (7.9 mV at code 0). The runaway
+   above code 8 that the first follower showed at fast and 125 C is gone at 1.08 V. The inverse and the full
+   make trim at fast were not run.
+
+Clock buffer stopped at the start, slow and -40 C
+   60 ns slices of the retention decks at slow (1.08 V, -40 C), run by hand with ngspice. The written deck as
+   it was (every supply ramped over 2 ns, ``.tran 5n``) stopped at 0.77 ns with "timestep too small" at
+   xclk_buffer.net1, the kit buffer that drives CLK. With a 0.2 ns print step (``.tran 0.2n T 0 20n``, the
+   first steps follow it) it ran through (516 points, 85 s). The placed deck with VDDARRAY steady and the
+   logic supplies ramped stopped at 1.35 ns at typical (2 ns ramp) and at 2.5 to 2.6 ns at slow (5 ns ramp,
+   either print step). With every supply up from t = 0, as in the regulator and search benches, it ran
+   through at slow (404 points, 58 s) and at typical (399 points). The retention deck therefore uses
+   ``.tran 0.2n``, the written program keeps its 2 ns ramp, and a placed run starts with every supply up.
+   The written deck at typical and the placed deck at sf were not sliced.
+
+CI retention run time, first placed runs
+   The inverse, placed, at typical (1.2 V, 25 C), code 13, logic supplies ramped over 2 ns and ``.tran 5n``,
+   run by hand with ngspice: 9 min 02 s, 3,782 timepoints, errors = 0, i_retention_ua = 0.665 (array 0.0016,
+   bitline path 0.0006, follower and bias 0.262, ladder 0.401), VVSS 520.2 mV, within 0.24 mV of its code.
+   Both patterns would take about 18 minutes, over the 15-minute budget.
+
+CI retention run time, final deck
+   The final placed decks (every supply up from t = 0, ``.tran 0.2n T 0 20n``, no KLU), run by hand with
+   ngspice on the netlist of 17:10 at code 13. Typical (1.2 V, 25 C): checkerboard 7 min 39 s (3,772
+   timepoints), inverse 7 min 36 s, so 15 min 15 s for the pair, just over the 15-minute budget. Both read
+   back with errors = 0, i_retention_ua = 0.665, VVSS 520.2 mV (0.24 mV from its code). Slow (1.08 V, -40 C),
+   checkerboard only: 8 min 14 s, 3,832 timepoints, errors = 0, VVSS within 6.3 mV, 0.421 uA. The bench's
+   minutes are set to 30. The budget stays open: the remaining lever is KLU (1.2 times faster on the written
+   program) once the stop at the regulator's enable is understood.
+
+make trim
+~~~~~~~~~
+
+make trim at typical
+   ``time make trim CORNER=typical JOBS=2``: 30 min 58 s wall, 38 min 16 s of CPU. The search (32 runs on 2
+   cores) took about 8.5 minutes and found no failing code, so the table gives 13 and the check runs at 15.
+   The check, ``signoff sim signoff/baril.toml trim --corner typical --at vdd=1.08 --at temp=125`` with both
+   patterns written, held and read back (no KLU, ``.tran 5n``, 2 ns ramps), took about 22 minutes: errors = 0,
+   i_retention_ua = 1.006 (array 0.047, bitline path 0.010, follower and bias 0.434, ladder 0.506, selector
+   0.004, footer 0.024), VVSS 599.98 mV. It agrees with the table, and trim/codes.csv holds typical, nominal,
+   13. The first attempt (28 min 13 s) stopped at the recording step because the branch names were looked up
+   as NAME#branch, where the raw file holds i(NAME:PORT); both spellings are now accepted and tested.
+   The integrator's run after the freeze uses the ``.tran 0.2n`` deck of the check, which was not timed.
+
+Retention bench at typical through signoff
+   ``signoff sim signoff/baril.toml retention --corner typical -j 1`` on the code from make trim: 15 min 29.5 s
+   wall for the command (checkerboard 7 min 36 s, inverse 7 min 51 s, 3,772 timepoints each), row retention
+   met with errors = 0, i_retention_ua = 0.665 (array 0.0016, bitline path 0.0006, follower and bias 0.262,
+   ladder 0.401, selector 0.0001, footer 0.0003), i_vdd_ua = 0.016, VVSS 520.24 mV (0.24 mV from code 13).
+   The five mismatch seeds of retention_mismatch stopped at once, because trim/codes.csv has no row for them
+   (``make trim CORNER=typical SAMPLES=5`` was not run). No other corner was searched or recorded.
+
+Not run
+   make trim at slow, fast, sf, fs and at the five seeds; the inverse at fast; the written check deck at
+   ``.tran 0.2n``; the placed decks at fast, sf and fs; KLU on the placed deck past its failure.
+
+Columns, control and active current
+-----------------------------------
+
+All figures come from schematic simulation on this machine, one core a run. Slice runs are the access deck
+cut at 120 ns, with its figures and block currents taken over 35 to 115 ns (four write and read pairs)
+instead of the bench's 35 to 355 ns. They were made by a scratch driver around ``benches/access.py``
+(``run_slice.py``, not kept), with the kit's corner libraries and no
+mismatch. Offset runs used the sense_offset deck that signoff writes for a sample, with the amplifier
+swapped and the seed set (a scratch script, not kept, seeds 1 to 30, sigma with n - 1). On the present
+amplifier it gave 6.457 mV, the figure of the sense_offset row.
+
+Block currents in the access bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Probes cannot reach into the macro
+   ngspice 45 places ``.probe`` only on top-level instances. ``.probe i(xmacro.xsense0,5)`` prints "Could
+   not find the instance line" and is dropped. The access bench is therefore a command bench
+   (``benches/access.py``), like the retention bench. It reads ``spice/baril_macro.spice``, renames its
+   ports to the bench nets and places its blocks at the top, then probes every pin that meets VDD,
+   VDDARRAY or VLADDER (53 probes). Because the macro file is read at run time, the planted fault on that
+   file still reaches the bench. ``benches/access_post.py`` sums the probes into sense amplifiers, write
+   drivers, decoder, control, precharge, array and retention core, and fails when a group has no probe,
+   when a probe fits no group or when the groups miss the supply total by more than 0.05 uA.
+
+   Baseline slice at typical (``run_slice.py base_typ``, 3 min 15 s): 195.8 uA in all, sense amplifiers
+   63.0, write drivers 22.9, decoder 10.4, control 61.0, precharge 32.8, array 1.3 and core 4.5 uA. The
+   whole bench printed 195.5 uA before, so the slice stands in for it.
+
+KLU
+   The baseline slice with ``.options klu`` stopped at 2.24 ns with "timestep too small" at the clock
+   buffer (``run_slice.py base_typ_klu --klu``), before the checkerboard start described below. On the
+   final circuit with the checkerboard start, the slice ran in 3 min 01 s without KLU (``run_slice.py
+   D_typ``) and had not finished after 23 min 48 s with it (``D_typ_klu --klu``), when it was stopped.
+   KLU was not kept.
+
+Active current
+~~~~~~~~~~~~~~
+
+Control breakdown
+   A slice with the control block flattened and each gate's VDD probed (``run_slice.py A_ctl --flatctl``,
+   typical, 3 min 03 s, first design step below) gave 59.9 uA: WP driver 9.9, PCB 9.8, SAE 7.9,
+   flip-flops 6.7 (3.9 of it the access flip-flop, whose output drives the PCB gate), clock phases 5.1,
+   start and delay chain 5.6, release chain 4.1, write clock 3.8, word-line enable 3.7, done logic 3.3.
+   No single gate dominates.
+
+Design steps
+   Figures are slice runs unless a full bench run is named, offsets are 30 seeds at typical.
+
+   1. Amplifier at about 0.65 times its area (input pair 4 x 1.0/0.26 um, NMOS latch 2 x 1.0/0.3 um,
+      PMOS latch 0.8/0.26 um, resets 0.3 um), the read word line ended from chain4, SAE driver 3.0/4.5 um:
+      170.2 uA at typical (``run_slice.py A_typ``, 3 min 08 s), amplifiers
+      44.9, precharge 26.5, control 59.9 uA. Lowest read bitline 0.41 V (0.25 V before), 360 mV at SAE.
+      sf 154.4 uA, 269 mV at SAE. Offset 9.38 mV (3 min 52 s), over the 8 mV budget.
+   2. Word line ended from chain2: 16 wrong bits at typical and 56 at sf, 0.1 mV at SAE. The word-line
+      pulse is set by WLEN's width (rise two stages after the access pulse, fall three stages after the
+      tap), and chain2 left it three stage delays wide, so the cells never drove the bitlines. Back to
+      chain4.
+   3. Offset sweep on the amplifier alone: input pair shrunk with the latch kept, 8.31 mV; latch shrunk with
+      the pair kept, 7.73 mV; 0.6 um tail, 8.47 mV (step 1 sizes) and 7.63 mV (pair shrunk, latch kept).
+   4. Pair shrunk, latch kept, 0.6 um tail, WP driver 2.4/4.0 um: typical 175.0 uA (amplifiers 50.8),
+      sf 156.1 uA and 261 mV at SAE. Slow at -40 C stalled at 5.87 ns with rshunt = 1e12 and ran at 1e11
+      (152.7 uA, 301 mV), fast stalled at 1.50 ns with both.
+   5. Final: input pair 4 x 1.0/0.26 um (1.04 um2), NMOS latch 2 x 1.2/0.3 um (0.72 um2), PMOS latch
+      1.0/0.26 um, 0.5 um tail, resets 0.3 um, with the control of step 4. Offset 7.82 mV on the scratch
+      runner (4 min 05 s). All six conditions ran their first 12 ns on the scratch deck.
+
+Word line ended with sense enable
+   In a read WLEN now falls from chain4 through a NAND2 with the read flag and a NAND3 in place of the
+   former NAND2, so the word line falls about when SAE rises. Writes still end through write_done, and
+   the write pulse is unchanged. At typical the bitline still falls from 0.89 V at SAE to 0.42 V,
+   about 0.1 ns of full cell current plus the word line's falling edge.
+
+Start-up stalls of the flattened bench
+   With the blocks at the top level, the transient stalled with "timestep too small", reported at the
+   clock buffer (xclk_buffer.net1 or clk), at 1.39, 1.50, 1.61, 2.13, 2.15, 2.24, 5.87 and 6.20 ns in
+   the runs so far. The point moved with any change to the netlist, the include order or the stop time, so
+   a deck cut short is no test of it. With ``stop when time > 12n`` added before ``run``, the full deck
+   repeats its stall exactly and costs about a minute, and this was used for the tries below. The full run
+   at slow and -40 C (``signoff sim signoff/baril.toml access --corner slow --at temp=-40 -j 1 --out
+   build/sim/columns/acc_slowc2``) stalled at 6.20, 6.83 and 6.50 ns with 2, 3 and 2.5 ns supply ramps.
+   rshunt = 1e11, reltol = 1e-4 and trapezoidal integration all stalled between 5.87 and 6.23 ns.
+
+   The saved currents showed the cause. Up to the stall the array's VDDARRAY current rose from 80 to
+   236 uA while nothing else moved: the 256 cells, started at 0 V under uic, were resolving together from
+   their metastable point. The bench now includes the checkerboard's ``.ic`` lines (the file the regulator
+   and startup benches use), so every cell starts on one side. That deck ran past 12 ns in 32 s. Every word
+   is written before it is read, so the start state reaches no figure.
+
+   The bench also retries a stall before 35 ns, the first access, with a 3 ns and then a 2.5 ns supply
+   ramp, says so on stderr and in access.log, and fails on a later stall or any other error. The typical
+   run before the checkerboard change stalled at 1.39 ns with the 2 ns ramp and went on with 3 ns.
+
+Final figures
+~~~~~~~~~~~~~
+
+Whole access bench, ``signoff sim signoff/baril.toml access --corner NAME --at temp=T -j 1 --out
+build/sim/columns/RUN``, on the final sense amplifier and control, with the other blocks as they stood when the runs started
+(the retention core already held its newer regulator). Wall times are one core each, with two or three
+runs at a time.
+
+=====================  ======  ========  =======  ========  ===========  ===============
+Run (RUN)              errors  t_access  bl_diff  i_active  wall         note
+=====================  ======  ========  =======  ========  ===========  ===============
+typical (acc_typ2)     0       1.281 ns  321 mV   168.9 uA  16 min 16 s  3 ns ramp retry
+slow -40 (acc_slowc3)  0       2.096 ns  296 mV   145.4 uA  15 min 14 s  checkerboard
+slow 125 (acc_slow1)   0       2.062 ns  265 mV   148.7 uA  14 min 42 s
+sf (acc_sf3)           0       1.660 ns  248 mV   147.9 uA  15 min 39 s
+fast 125 (acc_fast)    0       0.934 ns  325 mV   208.8 uA  12 min 41 s  checkerboard
+fs 125 (acc_fs)        0       1.655 ns  330 mV   157.7 uA  12 min 39 s  checkerboard
+=====================  ======  ========  =======  ========  ===========  ===============
+
+Block currents at typical (acc_typ2), against the baseline slice: sense amplifiers 47.2 uA (63.0), write
+drivers 23.2 (22.9), decoder 10.9 (10.4), control 58.8 (61.0), precharge 26.9 (32.8), array 1.2 (1.3),
+retention core 0.8 (4.5), 168.9 uA in all (195.8). The limit of 180 uA is met. The design budget of
+160 uA is not: control and the write drivers, 82 uA together, were barely touched. The core's drop
+came with the regulator change made alongside, not from these blocks.
+
+The typical and sf runs and slow at 125 C ran before the checkerboard start was added, the others after
+it. typical at -40 C, which ``--corner typical`` also runs, was not run.
+
+Sense offset after the resize: ``signoff sim signoff/baril.toml sense_offset --corner typical -j 2 --out
+build/sim/columns/so30``, sigma 7.82 mV over 30 seeds (limit 12 mV, budget 8 mV), 2 min 01 s.
+
+Offset at 300 seeds
+   ``make offset300 JOBS=2`` (``signoff sim signoff/baril.toml sense_offset --corner typical --samples 300
+   -j 2 --out build/sim/offset300``, 19 min 29 s) gave a sigma of 9.73 mV over 300 seeds, all of which
+   returned a figure, against 7.82 mV over the first 30. The largest single offset was 31.8 mV, and
+   dropping the two largest and two smallest leaves 9.22 mV, so no single seed explains the gap. The
+   30-seed sample was low, which is within the roughly 13 % spread of a 30-sample sigma. The row's limit
+   of 12 mV at 30 seeds is met, and the design budget of 8 mV is missed at 300 seeds. This stays open.
+   The circuit files were frozen before this result came in, so no resize was tried. The amplifier as it
+   was before the resize was not run at 300 seeds, so its own 300-seed sigma is not known.
+   The table is tables/sense_offset_300.csv.
+
+Integration runs
+----------------
+
+These runs were made on the final circuit of this commit, after the circuit files were frozen.
+
+Trim codes at typical and fast
+   ``make trim CORNER=typical JOBS=3`` and ``make trim CORNER=fast JOBS=3``, run side by side, took 26 min
+   55 s and 26 min 39 s. Neither search found a failing code with either pattern, so both give 13, and both
+   whole-macro checks at code 15 (1.08 V, 125 C, both patterns written, held and read back) read 0 errors and
+   agree. The fast check drew 1.81 uA in retention at 1.08 V (array 0.48 uA), with VVSS 1.3 mV off its code.
+
+Retention at fast
+   ``signoff sim signoff/baril.toml retention --corner fast -j 1`` (909 s): 0 errors at code 13, and
+   i_retention_ua = 2.03 against 3 uA (array 0.616, bitline path 0.045, follower and bias 0.644, ladder
+   0.675, selector 0.020, footer 0.088 uA). VVSS sat at 518.8 mV, 1.2 mV from its code. VDD drew 3.2 uA
+   beside it. The stretch goal of 1.5 uA is missed, because the array and the ladder alone come to 1.29 uA.
+   The five seeds of retention_mismatch stopped at once, having no code.
+
+Stability with the final deck
+   ``signoff sim signoff/baril.toml stability --corner NAME -j 1``: typical 63.0 degrees at code 15 (590 s),
+   sf 57.5 degrees at code 9 (610 s), both with every cell held and 0.59 to 0.62 pF on VVSS. At slow
+   (672 s) one point lost the cells (smallest split ratio about 0) and one stayed below unity gain, so the
+   deck printed -1000. The 12 us settling lead did not cure code 0 at -40 C, and phase_margin stays open.
+   fast and fs were not run with the final deck. Each corner takes 10 to 11 minutes, over the 10-minute
+   target, and the bench's limit is 15 minutes.

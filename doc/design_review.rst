@@ -31,11 +31,11 @@ First review
      - Lowering FOOT_EN while the follower's bias is still starting leaves VVSS undriven, and at the fast
        corner the array charges it past code 15 in about 0.3 us.
      - high
-     - REG_EN rises first with the footer on, and FOOT_EN falls only after the bias wait of 64 cycles.
+     - REG_EN rises first with the footer on, and FOOT_EN falls only after the bias wait, now 16 cycles.
        Overshoot is held to one code (40 mV).
      - Partly covered. The sequencer bench checks the order, and the startup deck prints settle_us and
        overshoot_mv at every corner, with the project row startup_overshoot holding the latter to 40 mV.
-       The retention bench at fast waits for a searched trim code.
+       The retention bench runs at fast on its searched code.
    * - R3
      - Phase margin is lowest where both input pairs conduct, because the input gm doubles there. VVSS carries
        about 0.8 pF once each cell's storage node is counted.
@@ -52,9 +52,8 @@ First review
      - high
      - CLK stops once retention is reported, and the bench holds for the start-up bound plus 2 us with no
        edges.
-     - Covered. The retention bench stops CLK after the footer opens. Even so, one run took 43 minutes of
-       one core (design notes), so the estimate stands. CI took 61 minutes with the retention rows stopping
-       at once for want of trim codes, so the retention runs must get cheaper before they join it.
+     - Covered. The retention bench stops CLK after the footer opens. One written run took 43 minutes of
+       one core, and the cuts of R13 bring a die to 15.5 minutes (design notes).
    * - R5
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high
@@ -78,9 +77,9 @@ First review
      - medium
      - Both data gates of the write driver are ANDed with the write pulse, so two devices are off in series.
        The budget has lines for the bitline path, 1.2 uA of array and the follower at 0.3 uA typical.
-     - Partly covered. The write driver gates both data devices (40 nA of stack leakage at fast in a column
-       run), and the retention bench prints the array, bitline, regulator and ladder branches beside the
-       total, but it has not yet finished a run.
+     - Covered. The write driver gates both data devices (40 nA of stack leakage at fast in a column
+       run), and the retention bench prints the array, bitline path, follower and bias, ladder, selector and
+       footer branches beside the total at every die it runs.
    * - R9
      - At the slow corners the array leaks a few picoamperes, below ngspice's default abstol.
      - medium
@@ -91,7 +90,9 @@ First review
      - medium
      - Whole-amplifier budget of 8 mV, input pair at L of 0.26 um or more and about 1 um2 from repeated
        instances, latch pairs of 0.3 um2 or more.
-     - Covered now by the sense_offset row over 30 seeds. The 300-seed make target is pending.
+     - Covered by the sense_offset row over 30 seeds (7.82 mV). make offset300 ran 300 seeds and gave
+       9.73 mV (tables/sense_offset_300.csv), under the 12 mV limit and over the 8 mV design budget, which
+       stays open.
 
 Second review
 -------------
@@ -133,3 +134,88 @@ Second review
      - Covered. The search runs through the retention bench itself, and each code carries a SHA-256 of the
        leaf cells, the levels above them, the sequencer gates, the kit cells and the model libraries. A code
        found on another netlist fails the bench (tests/test_trim_search.py, tests/test_retention.py).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists, benches, notes and waveforms, and the revised plan went to one more
+reader with only the specification, the plan and the project. The cases below come from measured runs of
+that circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At fast and 125 C the follower could not sink the array's leakage. VVSS ran away above code 8, to
+       1.26 V at code 15.
+     - high
+     - Two weak-inversion diodes (the NMOS tail mirror and the bias NMOS) sat below 4 kT/q when hot and
+       starved one branch of the floating class-AB source. Both are now long and narrow, XFN1 is halved and
+       the output NMOS is doubled (design notes, second circuit).
+     - Covered. The project row vvss_error_corners holds the regulator bench to 15 mV at every corner, and
+       the search and retention benches stop with a bench error when VVSS leaves its code by more than
+       15 mV during a hold.
+   * - R12
+     - The stability deck's operating points lost the array at full load and printed -1000.
+     - high
+     - The deck settles a transient with the loop closed and hands its end state to every operating point
+       as nodesets. It fails when any cell holds less than half its supply.
+     - Partly covered. phase_margin stays open until the deck finishes at every corner inside its minutes
+       (signoff/pending gives the figures reached).
+   * - R13
+     - One whole-macro retention run took 43 minutes, and a search needed 16 of them a die.
+     - high
+     - The bias wait is 16 cycles (the bias reaches 90 % in 3.4 ns at slow), the search runs on the
+       retention path alone, one run per code and pattern, and the CI bench places each pattern by initial
+       conditions.
+     - Covered by timed runs in the design notes: about 31 s a search run, 15.5 minutes for the CI
+       retention bench at typical (over its 15-minute budget by 29 s), and the CI wall time.
+   * - R14
+     - A search that held one pattern a code, checked only at the die's own corner, could record a code two
+       too high.
+     - high
+     - Both patterns at every code, and make trim runs one whole-macro check at 1.08 V and 125 C at the highest
+       passing code, failing on disagreement.
+     - Covered. tests/test_trim_search.py records a disagreeing pair from tests/cases/trim and must fail, and
+       trim/checks/ holds the check of every recorded die.
+   * - R15
+     - The failure point may lie above the ladder's range, so the search returns 13 everywhere.
+     - medium
+     - Measure and report the failure point and the margin left at code 15.
+     - Covered at typical. make hold_margin writes tools/hold_margin.csv: 180 mV of hold margin at code 15
+       and 125 C (168 to 178 mV over five seeds of one cell), so no code inside the ladder fails.
+   * - R16
+     - The lifted rail saves only about 3 times at fast, because the off pull-up is relieved only through
+       DIBL.
+     - medium
+     - A longer pull-up is the designer's choice for the stretch row.
+     - Pending. The bitcell is unchanged. The retention bench at fast prints the array branch.
+   * - R17
+     - The follower's bias scales as T/R, 2.24 times typical at fast.
+     - medium
+     - Budget the follower as T/R and size the entry boost for the slow corner.
+     - Covered. The regulator bench prints bias_ua and core_ua at every corner (55 nA and 0.69 uA at fast),
+       and startup at slow settles in 4.29 us.
+   * - R18
+     - Active current was 195.5 uA against 180 uA.
+     - high
+     - Smaller sense amplifier, word line ended with sense enable in reads, smaller SAE and WP drivers, and a
+       fix for 3.7 uA that flowed through the follower's output switches in active mode.
+     - Covered. The access bench prints each block's current, and active_current is met (168.9 uA in the
+       design run). The 160 uA design budget is missed, because control and write drivers were barely cut.
+   * - R19
+     - The startup deck stopped at its limit at slow and sf and measured settling to its own final level.
+     - medium
+     - Settling to 40 mV times the code at codes 0, 13 and 15, and a larger time step in the holds.
+     - Covered by startup and startup_overshoot at every corner, about a minute a corner.
+   * - R20
+     - The README read "V0.401 uA" for VLADDER and left two status cells unfilled.
+     - low
+     - The text is corrected.
+     - Reading the README.

@@ -5,7 +5,7 @@
 // Wake closes the footer and turns the regulator off in one edge, then holds ready low for a few cycles.
 
 module baril_sequencer #(
-    parameter int BIAS_CYCLES = 64,
+    parameter int BIAS_CYCLES = 16,
     parameter int WAKE_CYCLES = 8
 ) (
     input  logic clk,

@@ -15,6 +15,15 @@ XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={
 XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68e-6} ps={2*wp+0.68e-6}
 .ends baril_control_nand2
 
+.subckt baril_control_nand3 A B C Y VDD VSS wn=0.84u wp=0.42u
+XNA Y A mid1 VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68e-6} ps={2*wn+0.68e-6}
+XNB mid1 B mid2 VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68e-6} ps={2*wn+0.68e-6}
+XNC mid2 C VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68e-6} ps={2*wn+0.68e-6}
+XPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68e-6} ps={2*wp+0.68e-6}
+XPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68e-6} ps={2*wp+0.68e-6}
+XPC Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*wp+0.68e-6} ps={2*wp+0.68e-6}
+.ends baril_control_nand3
+
 .subckt baril_control_nor2 A B Y VDD VSS wn=0.42u wp=1.0u
 XNA Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68e-6} ps={2*wn+0.68e-6}
 XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*wn+0.68e-6} ps={2*wn+0.68e-6}
@@ -128,7 +137,11 @@ XDONEB done done_b VDD VSS baril_control_inv wn=0.42u wp=0.64u
 
 * Word-line enable
 * WLEN drives the four high predecoder gates, 2 um of gate each.
-XWL1 start done_b wlen_b VDD VSS baril_control_nand2 wn=0.84u wp=0.64u
+* In a read the word line is ended from chain4, so that it falls with SAE and the bitlines stop
+* near their differential at SAE instead of running on to a full swing that precharge must restore.
+* Series NMOS at 1.2 um keep the rising edge of WLEN as fast as the former NAND2.
+XWLS chain4 read read_stop_b VDD VSS baril_control_nand2 wn=0.64u wp=0.42u
+XWL1 start done_b read_stop_b wlen_b VDD VSS baril_control_nand3 wn=1.2u wp=0.64u
 XWL2 wlen_b WLEN VDD VSS baril_control_inv wn=1.0u wp=1.5u
 
 * Release chain
@@ -151,8 +164,8 @@ XRL12 release11 release12 VDD VSS baril_control_inv wn=0.3u wp=0.45u
 XWP1 start release6 wp_hold_b VDD VSS baril_control_nor2 wn=0.42u wp=1.0u
 XWP2 wp_hold_b read wp_int VDD VSS baril_control_nor2 wn=0.42u wp=1.0u
 XWP3 wp_int wp_b VDD VSS baril_control_inv wn=0.74u wp=1.12u
-* 16 write drivers load WP with about 6 fF each plus 12 fF of wire, a fanout near 5.
-XWP4 wp_b WP VDD VSS baril_control_inv wn=3.0u wp=5.0u
+* 16 write drivers load WP with about 6 fF each plus 12 fF of wire, a fanout near 6.
+XWP4 wp_b WP VDD VSS baril_control_inv wn=2.4u wp=4.0u
 
 * Precharge release, from the access pulse until release12
 * Two stages only, so PCB rises ahead of WLEN.
@@ -166,8 +179,8 @@ XPC2 pcb_b PCB VDD VSS baril_control_inv wn=2.0u wp=3.5u
 XSE1 done read sae_set_b VDD VSS baril_control_nand2 wn=0.64u wp=0.42u
 XSE2 sae_set_b sae_hold_b sae_hold VDD VSS baril_control_nand2 wn=0.84u wp=0.84u
 XSE3 ck sae_hold sae_hold_b VDD VSS baril_control_nand2 wn=0.64u wp=0.42u
-XSE4 sae_hold sae_b VDD VSS baril_control_inv wn=1.5u wp=2.5u
-* Sixteen StrongARM tails and resets (4 um of gate each) and 12 fF of wire make about 110 fF.
-XSE5 sae_b SAE VDD VSS baril_control_inv wn=4.0u wp=6.0u
+XSE4 sae_hold sae_b VDD VSS baril_control_inv wn=1.1u wp=1.8u
+* Sixteen StrongARM tails and resets (1.7 um of gate each) and 12 fF of wire make about 55 fF.
+XSE5 sae_b SAE VDD VSS baril_control_inv wn=3.0u wp=4.5u
 
 .ends baril_control

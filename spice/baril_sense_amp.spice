@@ -4,37 +4,39 @@
 
 * The tail is kept narrow so that the tail node stays up and the input pair, whose gates
 * sit near VDDARRAY, runs at a lower gate drive. gm/ID is 1.7 /V at VGS = 1.2 V and 5.3 /V
-* at 0.7 V (tables/gmid_nmos_typical.csv, L = 0.26 um), and the NMOS latch offset referred
-* to the input falls with it (0.96 at 1.0 um, 0.85 at 0.6 um). 136 mV still resolves to Q
-* in 0.66 ns at the slow corner.
-XTAIL tail SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* at 0.7 V (tables/gmid_nmos_typical.csv, L = 0.26 um), and the latch offset referred to the
+* input falls with it. With the other sizes fixed, a 0.6 um tail gave 0.7 to 0.9 mV less
+* sigma than 1.0 um, for a slower decision that the access time can spare.
+XTAIL tail SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* Input pair, four repeated 1.5 um x 0.26 um devices a side (1.56 um2). The kit draws its
-* width and length errors once per instance, so splitting the device averages them.
-XINA1 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINA2 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINA3 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINA4 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB1 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB2 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB3 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB4 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+* Input pair, four repeated 1.0 um x 0.26 um devices a side (1.04 um2). The kit draws its
+* width and length errors once per instance, so splitting the device averages them. Each read
+* discharges both drain nodes, so the pair is kept at the smallest area that holds the 8 mV
+* budget together with the latch.
+XINA1 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINA2 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINA3 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINA4 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINB1 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINB2 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINB3 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+XINB4 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
 
 * Cross-coupled pairs. The NMOS pair refers its offset to the input with a gain near one,
-* so it gets two 1.5 um x 0.3 um instances a side (0.9 um2). The PMOS pair refers at about
-* a third and stays single at 0.31 um2.
-XLNA1 outa outb sidea VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XLNA2 outa outb sidea VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XLNB1 outb outa sideb VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XLNB2 outb outa sideb VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XLPA outa outb VDD VDD sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XLPB outb outa VDD VDD sg13_lv_pmos w=1.2u l=0.26u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* so it gets two 1.2 um x 0.3 um instances a side (0.72 um2). The PMOS pair refers at about
+* a third and stays single at 0.26 um2.
+XLNA1 outa outb sidea VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
+XLNA2 outa outb sidea VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
+XLNB1 outb outa sideb VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
+XLNB2 outb outa sideb VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
+XLPA outa outb VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLPB outb outa VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* reset while SAE is low
-XRSA outa SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRSB outb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRIA sidea SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XRIB sideb SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Reset while SAE is low. Minimum width, because these gates load SAE in all 16 columns.
+XRSA outa SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRSB outb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRIA sidea SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRIB sideb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Set-reset latch. outa falls when BL is above BLB and sets hold high, which reads as a 1.
 * The latch outputs sit at the bottom of each NAND stack, so that their gate load is the

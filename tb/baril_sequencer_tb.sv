@@ -3,7 +3,7 @@
 
 module baril_sequencer_tb;
 
-    localparam int BIAS_CYCLES = 64;
+    localparam int BIAS_CYCLES = 16;
     localparam int WAKE_CYCLES = 8;
     localparam real PERIOD = 10.0;
     localparam real OUTPUT_DELAY = 1.0;

@@ -27,6 +27,32 @@ def instances():
 def test_committed_netlist_is_current():
     assert GEN.ARRAY_PATH.read_text() == NETLIST
     assert GEN.CHECKERBOARD_PATH.read_text() == GEN.checkerboard()
+    assert GEN.CHECKERBOARD_OP_PATH.read_text() == GEN.checkerboard_op()
+
+
+def test_operating_point_nodesets_follow_the_pattern():
+    text = GEN.checkerboard_op()
+    assert ".nodeset v(xarray.xc0_0.q)={ns_low} v(xarray.xc0_0.qb)={ns_high}" in text
+    assert ".nodeset v(xarray.xc0_1.q)={ns_high} v(xarray.xc0_1.qb)={ns_low}" in text
+    assert ".ic v(xarray.xc0_0.qb)={vdd}" in text
+    assert ".ic v(xarray.xc15_14.q)={vdd}" in text
+    lines = text.splitlines()
+    assert sum(line.startswith(".nodeset ") for line in lines) == 256
+    assert sum(line.startswith(".ic ") for line in lines) == 256
+    rows = [line for line in lines if line.startswith("bsplit_row")]
+    assert len(rows) == 16
+    assert all(row.count("abs(") == 16 for row in rows)
+    assert "xarray.xc3_15.qb" in rows[3] and "xarray.xc4_0.q)" not in rows[3]
+    total = next(line for line in lines if line.startswith("bsplit "))
+    assert all(f"v(split_row{r})" in total for r in range(16))
+
+
+def test_smallest_pairs_every_term_once():
+    assert GEN.smallest(["a"]) == "a"
+    assert GEN.smallest(["a", "b", "c"]) == "min(min(a,b),c)"
+    tree = GEN.smallest([f"t{k}" for k in range(16)])
+    assert tree.count("min(") == 15
+    assert all(f"t{k}," in tree or f"t{k})" in tree for k in range(16))
 
 
 def test_first_line_names_generator():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -15,9 +17,14 @@ def test_macro_body_wires_the_bench_nets():
     ports = retention.ROOT.joinpath("spice/baril_macro.spice").read_text().split(".subckt baril_macro", 1)[1]
     count = len(ports.split("\n", 1)[0].split())
     lines = retention.macro_body(nets[:count])
-    core = next(line for line in lines if line.startswith("xcore "))
-    # VLADDER, TRIM0-3, REG_EN, FOOT_EN, vvss, VDDARRAY, VSS in the macro's own order
-    assert core.split()[1] == nets[count - 2] and core.split()[-2] == nets[count - 1]
+    assert not any(line.split()[-1] == "baril_retention_core" for line in lines)
+    # the core is opened one level: FOOT_EN, REG_EN, VDDARRAY, VLADDER and VSS from the macro's own port order
+    ladder = next(line.split() for line in lines if line.endswith(" baril_ladder"))
+    follower = next(line.split() for line in lines if line.endswith(" baril_vreg"))
+    footer = next(line.split() for line in lines if line.endswith(" baril_footer"))
+    assert ladder[1] == nets[count - 2] and ladder[6] == "xcore_vref_tap"
+    assert follower[0] == "xcore_XVREG" and follower[4] == nets[count - 9] and follower[1] == "xcore_vref"
+    assert footer[1:5] == ["vvss", nets[count - 10], nets[count - 3], nets[count - 1]]
     with pytest.raises(measure.MeasureError):
         retention.macro_body(nets[:count - 1])
 
@@ -29,19 +36,27 @@ def synthetic(program, vvss=0.52, array=-1e-6, ladder=-0.4e-6, wrong_bit=None):
     vectors = {"time": time}
     holds = program.marks["holds"]
     in_hold = np.zeros_like(time, dtype=bool)
+    regulating = np.zeros_like(time, dtype=bool)
+    held = np.zeros_like(time, dtype=bool)
     for start, stop in holds:
         in_hold |= (time >= start) & (time <= stop)
+        # the wake edge comes 5 ns after the hold, so the rail is still held at its end
+        held |= (time >= start) & (time <= stop + 2e-9)
+        regulating |= (time >= start - (stimulus.BIAS_CYCLES + 1) * stimulus.PERIOD) & (time <= stop)
     vectors["v(foot_en)"] = np.where(in_hold, 0.0, VDD)
-    vectors["v(reg_en)"] = np.where(in_hold, VDD, 0.0)
+    vectors["v(reg_en)"] = np.where(regulating, VDD, 0.0)
     vectors["v(retained)"] = np.where(in_hold, VDD, 0.0)
-    vectors["v(vvss)"] = np.where(in_hold, vvss, 0.0)
+    vectors["v(vvss)"] = np.where(held, vvss, 0.0)
     vectors["i(vvddarray)"] = np.where(in_hold, array, -50e-6)
     vectors["i(vvladder)"] = np.full_like(time, ladder)
     vectors["i(vvdd)"] = np.full_like(time, -0.1e-6)
-    vectors["xarray:vddarray#branch"] = np.where(in_hold, -array * 0.7, 0)
-    vectors["xcore:vddarray#branch"] = np.where(in_hold, -array * 0.2, 0)
+    # ngspice writes a probe as i(INSTANCE:PORT) in a raw file; the other spelling is kept for its own saves
+    vectors["i(xarray:vddarray)"] = np.where(in_hold, -array * 0.6, 0)
+    vectors["xcore_xvreg:vddarray#branch"] = np.where(in_hold, -array * 0.2, 0)
+    vectors["xcore_xladder:vddarray#branch"] = np.where(in_hold, -array * 0.05, 0)
+    vectors["xcore_xfooter:vvss#branch"] = np.where(in_hold, -array * 0.3, 0)
     for bit in range(16):
-        vectors[f"xprecharge{bit}:vddarray#branch"] = np.where(in_hold, -array * 0.1 / 16, 0)
+        vectors[f"i(xprecharge{bit}:vddarray)"] = np.where(in_hold, -array * 0.1 / 16, 0)
     for bit in range(16):
         level = np.zeros_like(time)
         for index, _, data in program.reads:
@@ -60,17 +75,21 @@ def program():
 
 
 def test_figures_of_a_clean_hold(program):
-    found = retention.figures(synthetic(program), program, VDD)
+    found = retention.figures(synthetic(program), program, VDD, 13)
     assert found["errors"] == 0
     assert found["i_retention_ua"] == pytest.approx(1.4, rel=1e-3)
-    assert found["i_array_ua"] == pytest.approx(0.7, rel=1e-3)
+    assert found["i_array_ua"] == pytest.approx(0.6, rel=1e-3)
     assert found["i_bitline_ua"] == pytest.approx(0.1, rel=1e-3)
+    assert found["i_regulator_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert found["i_selector_ua"] == pytest.approx(0.05, rel=1e-3)
+    assert found["i_footer_ua"] == pytest.approx(0.3, rel=1e-3)
     assert found["i_ladder_ua"] == pytest.approx(0.4, rel=1e-3)
     assert found["vvss_mv"] == pytest.approx(520, rel=1e-3)
+    assert found["vvss_error_mv"] == pytest.approx(0, abs=1e-6)
 
 
 def test_a_wrong_bit_counts_every_read(program):
-    found = retention.figures(synthetic(program, wrong_bit=7), program, VDD)
+    found = retention.figures(synthetic(program, wrong_bit=7), program, VDD, 13)
     assert found["errors"] == len(program.reads)
 
 
@@ -78,7 +97,50 @@ def test_a_hold_without_retention_fails(program):
     vectors = synthetic(program)
     vectors["v(foot_en)"] = np.full_like(vectors["time"], VDD)
     with pytest.raises(measure.MeasureError):
-        retention.figures(vectors, program, VDD)
+        retention.figures(vectors, program, VDD, 13)
+
+
+@pytest.mark.parametrize("offset", [0.016, -0.016])
+def test_vvss_outside_its_band_fails_the_run(program, offset):
+    with pytest.raises(measure.MeasureError):
+        retention.figures(synthetic(program, vvss=0.52 + offset), program, VDD, 13)
+    assert retention.figures(synthetic(program, vvss=0.52 + offset * 0.8), program, VDD, 13)["errors"] == 0
+
+
+def test_vvss_is_judged_at_its_own_code(program):
+    with pytest.raises(measure.MeasureError):
+        retention.figures(synthetic(program), program, VDD, 12)
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_vvss_is_judged_only_after_the_startup_bound(program, late):
+    vectors = synthetic(program)
+    time = vectors["time"]
+    start, stop = program.marks["holds"][1]
+    rise = start - (stimulus.BIAS_CYCLES + 1) * stimulus.PERIOD
+    when = rise + retention.STARTUP_BOUND + (0.5e-6 if late else -0.5e-6)
+    vectors["v(vvss)"] = np.where(np.abs(time - when) < 0.1e-6, 0.60, vectors["v(vvss)"])
+    if late:
+        with pytest.raises(measure.MeasureError):
+            retention.figures(vectors, program, VDD, 13)
+    else:
+        assert retention.figures(vectors, program, VDD, 13)["vvss_error_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_regulator_that_never_rose_fails(program):
+    vectors = synthetic(program)
+    vectors["v(reg_en)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError):
+        retention.vvss_error(vectors, program, 13, VDD)
+
+
+def test_probes_find_every_supply_branch():
+    nets = [f"n{index}" for index in range(45)] + ["vdd", "vddarray", "vladder", "0"]
+    found = {instance: (position, port) for instance, position, port in retention.probes(retention.macro_body(nets))}
+    assert found["xarray"] == (49, "vddarray")
+    assert found["xprecharge15"] == (4, "vddarray")
+    assert found["xcore_xvreg"][1] == "vddarray" and found["xcore_xfooter"] == (1, "vvss")
+    assert len(found) == 16 + 4
 
 
 def test_program_holds_the_checkerboard_and_its_inverse(program):
@@ -89,31 +151,165 @@ def test_program_holds_the_checkerboard_and_its_inverse(program):
 
 
 DIGEST = "cd" * 32
+CASES = retention.ROOT / "tests" / "cases" / "trim"
 
 
-def point(folder, name, code, errors, digest=DIGEST, seed="nominal"):
-    path = folder / name
+def point(folder, code, pattern, errors, digest=DIGEST, seed="nominal"):
+    path = folder / f"{seed}_{code}_{pattern}"
     path.mkdir()
-    (path / "trim_point.csv").write_text(f"corner,seed,code,errors,netlist_sha256\ntypical,{seed},{code},{errors},{digest}\n")
+    (path / "trim_point.csv").write_text(f"corner,seed,code,pattern,errors,netlist_sha256\n"
+                                         f"typical,{seed},{code},{pattern},{errors},{digest}\n")
 
 
-def test_trim_run_records_first_failure_minus_three(tmp_path):
+def search(folder, failing=(), digest=DIGEST):
+    """Points for every code and pattern; failing holds (code, pattern) pairs that lose bits."""
     for code in range(16):
-        point(tmp_path, f"p{code}", code, 5 if code in (9, 12) else 0)
+        for pattern in trim_run.PATTERNS:
+            point(folder, code, pattern, 5 if (code, pattern) in failing else 0, digest)
+
+
+def tables(folder, search_folder):
+    found = {}
+    for (corner, seed), points in trim_run.collect(search_folder).items():
+        rows, digest = trim_run.table(points)
+        path = folder / f"{corner}_{seed}.csv"
+        trim_run.write_table(path, corner, seed, rows)
+        found[corner, seed] = (path, digest)
+    return found
+
+
+@pytest.mark.parametrize("failing", [[(9, "inverse"), (12, "checkerboard")], [(12, "inverse"), (9, "checkerboard")]])
+def test_trim_run_records_first_failure_minus_three(tmp_path, failing):
+    (tmp_path / "runs").mkdir()
+    search(tmp_path / "runs", failing)
+    found = tables(tmp_path / "tables", tmp_path / "runs")
+    results = trim_search.read_results(found["typical", "nominal"][0])
+    assert trim_search.trim_code(results) == 6 and trim_search.check_code(results) == 8
     codes = tmp_path / "codes.csv"
-    trim_run.record(trim_run.collect(tmp_path), codes, tmp_path / "tables")
+    trim_run.record(found, {("typical", "nominal"): (8, 0, DIGEST)}, codes, tmp_path / "checks")
     assert trim_search.code_for(codes, "typical", None) == (6, DIGEST)
+    assert "agrees" in (tmp_path / "checks" / "typical_nominal.csv").read_text()
+
+
+def test_a_missing_pattern_fails(tmp_path):
+    search(tmp_path)
+    next(tmp_path.glob("nominal_7_inverse")).joinpath("trim_point.csv").unlink()
+    with pytest.raises(trim_search.TrimError):
+        trim_run.table(trim_run.collect(tmp_path)[("typical", "nominal")])
 
 
 def test_trim_run_refuses_mixed_netlists(tmp_path):
-    point(tmp_path, "a", 0, 0)
-    point(tmp_path, "b", 1, 3, digest="ef" * 32)
+    search(tmp_path)
+    path = next(tmp_path.glob("nominal_3_checkerboard")) / "trim_point.csv"
+    path.write_text(path.read_text().replace(DIGEST, "ef" * 32))
     with pytest.raises(trim_search.TrimError):
-        trim_run.record(trim_run.collect(tmp_path), tmp_path / "codes.csv", tmp_path / "tables")
+        trim_run.table(trim_run.collect(tmp_path)[("typical", "nominal")])
 
 
 def test_trim_run_refuses_a_repeated_code(tmp_path):
-    point(tmp_path, "a", 4, 0)
-    point(tmp_path, "b", 4, 0)
+    point(tmp_path, 4, "inverse", 0)
+    other = tmp_path / "again"
+    other.mkdir()
+    (other / "trim_point.csv").write_text((tmp_path / "nominal_4_inverse" / "trim_point.csv").read_text())
     with pytest.raises(trim_search.TrimError):
         trim_run.collect(tmp_path)
+
+
+@pytest.mark.parametrize("check", [
+    (15, 3, DIGEST),          # the whole macro loses bits where the search passed
+    (13, 0, DIGEST),          # run at another code than the table's highest pass
+    (15, 0, "ef" * 32),       # run on another netlist
+    None,                     # never finished
+])
+def test_a_check_that_disagrees_fails_the_recording(tmp_path, check):
+    (tmp_path / "runs").mkdir()
+    search(tmp_path / "runs")
+    found = tables(tmp_path / "tables", tmp_path / "runs")
+    codes = tmp_path / "codes.csv"
+    checks = {} if check is None else {("typical", "nominal"): check}
+    with pytest.raises(trim_search.TrimError):
+        trim_run.record(found, checks, codes, tmp_path / "checks")
+    assert not codes.exists()
+    assert "disagrees" in (tmp_path / "checks" / "typical_nominal.csv").read_text()
+
+
+@pytest.mark.parametrize("name, agrees", [("agreeing", True), ("disagreeing", False)])
+def test_recorded_cases(tmp_path, name, agrees):
+    table = CASES / f"{name}_table.csv"
+    check = trim_run.read_check(CASES / f"{name}_check.csv")
+    found = {("typical", "nominal"): (table, check[2])}
+    codes = tmp_path / "codes.csv"
+    if agrees:
+        trim_run.record(found, {("typical", "nominal"): check}, codes, tmp_path / "checks")
+        assert trim_search.code_for(codes, "typical", None)[0] == 6
+    else:
+        with pytest.raises(trim_search.TrimError):
+            trim_run.record(found, {("typical", "nominal"): check}, codes, tmp_path / "checks")
+
+
+def test_a_die_failing_at_code_0_is_a_reject_without_a_check(tmp_path):
+    (tmp_path / "runs").mkdir()
+    search(tmp_path / "runs", [(0, "checkerboard")])
+    found = tables(tmp_path / "tables", tmp_path / "runs")
+    codes = tmp_path / "codes.csv"
+    trim_run.record(found, {("typical", "nominal"): (None, None, DIGEST)}, codes, tmp_path / "checks")
+    assert trim_search.code_for(codes, "typical", None) == (None, DIGEST)
+
+
+@pytest.mark.parametrize("body", ["typical,nominal,15,none,{d}", "typical,nominal,none,0,{d}",
+                                  "typical,nominal,15,3", "typical,nominal,x,0,{d}"])
+def test_garbled_check_points_fail(tmp_path, body):
+    path = tmp_path / "check_point.csv"
+    path.write_text("corner,seed,code,errors,netlist_sha256\n" + body.format(d=DIGEST) + "\n")
+    with pytest.raises(trim_search.TrimError):
+        trim_run.read_check(path)
+
+
+def test_check_code_comes_from_the_table(tmp_path):
+    (tmp_path / "tables").mkdir()
+    rows = [(code, code < 11, 0 if code < 11 else 2, 0) for code in range(16)]
+    trim_run.write_table(tmp_path / "tables" / "typical_nominal.csv", "typical", "nominal", rows)
+    assert retention.die_code("typical", "", DIGEST, True, trim=tmp_path) == 10
+    with pytest.raises(trim_search.TrimError):
+        retention.die_code("typical", "", DIGEST, False, trim=tmp_path)
+    trim_search.write_code(tmp_path / "codes.csv", "typical", None, 7, "ef" * 32)
+    with pytest.raises(trim_search.TrimError):
+        retention.die_code("typical", "", DIGEST, False, trim=tmp_path)
+    trim_search.write_code(tmp_path / "codes.csv", "typical", None, 7, DIGEST)
+    assert retention.die_code("typical", "", DIGEST, False, trim=tmp_path) == 7
+
+
+def test_digest_ignores_the_bench_name_but_not_the_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical trim_code=3\n.lib models.lib mos_tt\n.option seed=1\n.temp 125\n.param trim_code=3\n")
+    digests = []
+    for bench, cells in (("trim", "x1 a b c\n"), ("trim_search", "x1 a b c\n"), ("retention", "x1 a b d\n")):
+        folder = tmp_path / bench
+        folder.mkdir()
+        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{cells}")
+        digests.append(trim_search.fingerprint(retention.retention_sources(header, folder / "cells.spice", folder)))
+    assert digests[0] == digests[1] != digests[2]
+
+
+@pytest.mark.parametrize("inverse", [False, True])
+def test_placed_program_reads_back_one_pattern(inverse):
+    placed = stimulus.placed_program(retention.HOLD, inverse)
+    assert [data for _, _, data in placed.reads] == [stimulus.checkerboard(word, inverse) for word in range(16)]
+    # the last word starts inverted, so only the write in flight at the request can make it read right
+    assert placed.marks["placed"][15] == stimulus.checkerboard(15, inverse) ^ 0xFFFF
+    assert all(placed.marks["placed"][word] == stimulus.checkerboard(word, inverse) for word in range(15))
+    assert len(placed.marks["holds"]) == 1
+    assert len(placed.edges) < len(stimulus.retention_program(retention.HOLD).edges) / 2
+
+
+def test_placed_deck_sets_every_cell_and_keeps_the_array_supplied(tmp_path):
+    placed = stimulus.placed_program(retention.HOLD, False)
+    text = retention.deck(placed, 13, tmp_path / "header.spice", tmp_path / "cells.spice", raw="checkerboard.raw")
+    highs = re.findall(r"v\(xarray\.xc(\d+)_(\d+)\.(qb?)\)=\{vdd\}", text)
+    assert len(highs) == 256
+    stored = {(int(word), int(bit)): side == "q" for word, bit, side in highs}
+    assert stored[0, 1] and not stored[0, 0] and not stored[15, 0] and stored[15, 1]
+    assert re.search(r"(?m)^vvddarray vddarray 0 \{vdd\}$", text) and re.search(r"(?m)^vvdd vdd 0 \{vdd\}$", text)
+    assert "write checkerboard.raw" in text
+    written = retention.deck(stimulus.retention_program(retention.HOLD), 13, tmp_path / "h", tmp_path / "c")
+    assert ".ic v(xarray" not in written and re.search(r"(?m)^vvddarray vddarray 0 pwl\(", written)

@@ -88,3 +88,36 @@ def test_fingerprint_follows_contents(tmp_path):
     assert before == trim_search.fingerprint([second, first])
     second.write_text("x2 a b d")
     assert trim_search.fingerprint([first, second]) != before
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+@pytest.mark.parametrize("name, expected", [
+    ("fail_at_9", 8),
+    ("fail_only_at_6", 5),
+    ("no_failure", 15),
+    ("fail_at_2", 1),
+])
+def test_check_codes(name, expected, order):
+    assert trim_search.check_code(trim_search.read_results(CASES / f"{name}_{order}.csv")) == expected
+
+
+def test_no_check_code_when_code_0_fails(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("code,result\n" + "".join(f"{code},fail\n" for code in range(16)))
+    assert trim_search.check_code(trim_search.read_results(path)) is None
+    assert trim_search.trim_code(trim_search.read_results(path)) is None
+
+
+def test_table_with_pattern_errors(tmp_path):
+    path = tmp_path / "table.csv"
+    path.write_text("code,result,checkerboard_errors,inverse_errors\n"
+                    + "".join(f"{code},{'fail' if code == 11 else 'pass'},0,{3 if code == 11 else 0}\n" for code in range(16)))
+    assert trim_search.trim_code(trim_search.read_results(path)) == 8
+
+
+@pytest.mark.parametrize("row", ["4,pass,0,2", "4,fail,0,0", "4,pass,0,x", "4,pass,0"])
+def test_table_whose_result_and_errors_disagree_fails(tmp_path, row):
+    path = tmp_path / "table.csv"
+    path.write_text("code,result,checkerboard_errors,inverse_errors\n" + row + "\n")
+    with pytest.raises(TrimError):
+        trim_search.read_results(path)

@@ -13,7 +13,7 @@ FIRST_EDGE = 5e-9
 INPUT_DELAY = 0.5e-9  # processor outputs move this long after its clock edge
 EDGE = 50e-12
 RESET_RELEASE = 12e-9
-BIAS_CYCLES = 64
+BIAS_CYCLES = 16
 WAKE_CYCLES = 8
 INPUTS = ["rst_n", "req", "we", "ret_req"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 
@@ -141,6 +141,26 @@ def retention_program(hold):
         program.hold_and_wake(hold)
         for word in range(WORDS):
             program.access(word)
+    program.idle(1)
+    return program
+
+
+def placed_program(hold, inverse):
+    """One pattern placed in the array by initial conditions, retention with a write in flight, and every word
+    read back. The last word is placed inverted, so the write in flight at the request must flip it."""
+    program = Program()
+    program.edge(FIRST_EDGE)
+    program.set(rst_n=0)
+    program.edge()
+    program.set(rst_n=1)
+    program.edge()
+    words = {word: checkerboard(word, inverse) for word in range(WORDS)}
+    program.marks["placed"] = words | {WORDS - 1: words[WORDS - 1] ^ 0xFFFF}
+    program.memory.update(words)
+    program.enter_retention(with_last_write=(WORDS - 1, words[WORDS - 1]))
+    program.hold_and_wake(hold)
+    for word in range(WORDS):
+        program.access(word)
     program.idle(1)
     return program
 

@@ -11,6 +11,7 @@ CODES = range(16)
 NO_FAILURE_CODE = 13
 MARGIN = 3  # highest passing code minus two, so first failing code minus three
 RESULTS = {"pass": True, "fail": False}
+TABLE_HEADER = ["code", "result", "checkerboard_errors", "inverse_errors"]
 CODES_HEADER = ["corner", "seed", "code", "netlist_sha256"]
 REJECT = "reject"
 
@@ -20,18 +21,20 @@ class TrimError(ValueError):
 
 
 def read_results(path):
-    """{code: passed} from a CSV of code,result rows; anything missing, repeated or garbled raises TrimError."""
+    """{code: passed} from a CSV of code,result rows, optionally with the errors of each pattern beside the result;
+    anything missing, repeated, garbled or inconsistent raises TrimError."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"{path}: no pass/fail table")
     results = {}
     with open(path, newline="") as handle:
         rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
-    if not rows or [cell.strip() for cell in rows[0]] != ["code", "result"]:
-        raise TrimError(f"{path}: the first row must be 'code,result'")
+    header = [cell.strip() for cell in rows[0]] if rows else []
+    if header not in (TABLE_HEADER[:2], TABLE_HEADER):
+        raise TrimError(f"{path}: the first row must be '{','.join(TABLE_HEADER[:2])}' or '{','.join(TABLE_HEADER)}'")
     for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 2:
-            raise TrimError(f"{path}:{number}: expected two fields, got {row}")
+        if len(row) != len(header):
+            raise TrimError(f"{path}:{number}: expected {len(header)} fields, got {row}")
         text, result = row[0].strip(), row[1].strip().lower()
         if not text.isdigit() or int(text) not in CODES:
             raise TrimError(f"{path}:{number}: code {text!r} is not 0 to 15")
@@ -39,25 +42,45 @@ def read_results(path):
             raise TrimError(f"{path}:{number}: result {result!r} is neither pass nor fail")
         if int(text) in results:
             raise TrimError(f"{path}:{number}: code {text} is listed twice")
+        errors = [cell.strip() for cell in row[2:]]
+        if any(not cell.isdigit() for cell in errors):
+            raise TrimError(f"{path}:{number}: pattern errors {errors} are not counts")
+        if errors and RESULTS[result] != all(int(cell) == 0 for cell in errors):
+            raise TrimError(f"{path}:{number}: result {result} disagrees with the pattern errors {errors}")
         results[int(text)] = RESULTS[result]
     if not results:
         raise TrimError(f"{path}: the table has no results")
     return results
 
 
-def trim_code(results):
-    """The kept code, or None for a rejected die. The table is read in code order, whatever order it came in."""
+def first_failure(results):
+    """The lowest failing code, or None; every code up to the last one listed must have been tried."""
     ordered = sorted(results)
     for expected, code in zip(CODES, ordered):
         if code != expected:
             raise TrimError(f"code {expected} was never tried, but code {code} was")
-    first_failure = next((code for code in ordered if not results[code]), None)
-    if first_failure is None:
-        if len(ordered) != len(CODES):
-            raise TrimError(f"the search stopped at code {ordered[-1]} without a failure")
+    failed = next((code for code in ordered if not results[code]), None)
+    if failed is None and len(ordered) != len(CODES):
+        raise TrimError(f"the search stopped at code {ordered[-1]} without a failure")
+    return failed
+
+
+def trim_code(results):
+    """The kept code, or None for a rejected die. The table is read in code order, whatever order it came in."""
+    failed = first_failure(results)
+    if failed is None:
         return NO_FAILURE_CODE
-    kept = first_failure - MARGIN
+    kept = failed - MARGIN
     return kept if kept >= 0 else None
+
+
+def check_code(results):
+    """The highest passing code below the first failure (15 when none fails), where the whole macro is run once
+    to confirm the table; None when code 0 already fails."""
+    failed = first_failure(results)
+    if failed is None:
+        return CODES[-1]
+    return failed - 1 if failed > 0 else None
 
 
 def fingerprint(paths):

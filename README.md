@@ -28,7 +28,7 @@ synthesised to the kit's standard cells for the transistor-level runs.
  | drivers (VDD)    |   +---------------+----------------+
  +------------------+                   | VVSS
                                         |
- V0.401 uA --> rhigh ladder --VREF--> class-AB follower <-- REG_EN
+ VLADDER --> rhigh ladder --VREF--> class-AB follower <-- REG_EN
  TRIM[3:0] -> 16:1 mux                  |
                               footer <--+-- FOOT_EN
                                         |
@@ -38,30 +38,37 @@ synthesised to the kit's standard cells for the transistor-level runs.
 
 ## Results
 
-All figures come from schematic simulation, in one run of `signoff run signoff/baril.toml` from `.ci/run`
-on a clean clone of commit 4ef7b02 (the 8-core CI machine). Nothing is drawn or extracted yet. A row whose
-status is open stands on signoff/pending with its reason.
+All figures come from schematic simulation, from single-bench runs of `signoff sim signoff/baril.toml BENCH
+--corner NAME` on the circuit of this commit, as listed in doc/design_notes.rst (section Second circuit), and
+the CI run of this commit is recorded there too. Nothing is drawn or extracted yet, so no figure is from an
+extracted layout. A row whose status is open stands on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0 | typical | met |
-| function | 0 errors | 0 | every corner | met |
-| read_access | at most 4 ns | 2.08 ns | slow, -40 C (2.00 ns at 125 C) | met |
-| read_access_stretch | at most 3 ns | 2.08 ns | slow, -40 C | met (stretch) |
-| bitline_differential | at least 90 mV | 203 mV | sf | met |
-| sense_offset | sigma at most 12 mV | 6.46 mV | typical, 30 seeds | met |
-| active_current | at most 180 uA | 195.5 uA | typical | open |
-| vvss_accuracy | at most 15 mV | 10.7 mV | typical, 125 C, 1.32 V (range 1.08 to 1.32 V, -40 to 125 C) | met |
-| ladder_current | 0.36 to 0.44 uA | 0.401 uA | typical | 0.401 uA_STATUS |
-| phase_margin | at least 50 degrees | no valid figure | every corner | open |
-| startup | at most 5 us | 7.08 us | fast (2.35 us typical, 4.09 us fs) | open |
-| startup_overshoot | at most 40 mV | 12.0 mV | typical (5.6 mV fast, 6.3 mV fs) | open, slow and sf not measured |
-| retention, retention_mismatch, retention_current | 0 errors, 3 uA | no trim code yet | | open |
+| function_typical | 0 errors | 0 | typical (access bench) | met |
+| function | 0 errors | 0 | typical, slow, fast, sf, fs | met |
+| read_access | at most 4 ns | 2.10 ns | slow, -40 C (2.06 ns at 125 C) | met |
+| read_access_stretch | at most 3 ns | 2.10 ns | slow, -40 C | met (stretch) |
+| bitline_differential | at least 90 mV | 248 mV | sf | met |
+| sense_offset | sigma at most 12 mV | 7.82 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300) | met |
+| active_current | at most 180 uA | 168.9 uA | typical | met |
+| vvss_accuracy | at most 15 mV | 9.24 mV | typical, 125 C, 1.08 V (nine supply and temperature points) | met |
+| vvss_error_corners (project row) | at most 15 mV | 11.01 mV | slow (10.17 mV fast) | met |
+| ladder_current (project row) | 0.36 to 0.44 uA | 0.4005 uA | typical | met |
+| phase_margin | at least 50 degrees | 57.5 degrees at sf, 63.0 at typical | slow loses cells at code 0 | open |
+| startup | at most 5 us | 4.29 us | slow (0.61 us fast) | met |
+| startup_overshoot (project row) | at most 40 mV | 39.4 mV | sf, code 0 (37.8 mV fast) | met |
+| retention | 0 errors | 0 | typical and fast at code 13; slow, sf and fs have no code yet | open |
+| retention_mismatch | 0 errors | no code yet | five typical seeds | open |
+| retention_current | at most 3 uA | 2.03 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, bitline path 0.04, follower and bias 0.64, ladder 0.67, selector 0.02, footer 0.09 uA) | met on the schematic |
 | model_leakage | at most 25 % | no model yet | | open |
-| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | 0 failures, 0 unknowns_STATUS |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | met |
 | flow_setup, flow_hold, flow_routing | slack 0 ns, 0 violations | no flow yet | | open |
 
-The stretch goal for retention current (1.5 uA) waits for the trim codes like its binding row.
+The trim search gives code 13 at typical and fast, because no cell fails at any code of the ladder. One
+cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin, tools/hold_margin.csv),
+so the failure point lies above the ladder's range. The stretch goal for retention current (1.5 uA) is missed
+at 2.03 uA.
 
 ## Pins
 
@@ -78,11 +85,11 @@ The stretch goal for retention current (1.5 uA) waits for the trim codes like it
 | TRIM[3:0] | input | retention level, VVSS = 40 mV x code |
 | VDD | supply | control, decoder, word-line drivers, sense amplifiers and Q drivers |
 | VDDARRAY | supply | bitcells, precharge, regulator and its bias, ladder selector |
-| V0.401 uA | supply | 0.60 V ladder feed |
+| VLADDER | supply | 0.60 V ladder feed |
 | VSS | ground | common ground and substrate |
 
 FOOT_EN and REG_EN must never be low together. Retention is entered with REG_EN high first and FOOT_EN
-lowered 64 cycles later, and left by lowering REG_EN and raising FOOT_EN at one edge. rtl/baril_sequencer.sv
+lowered 16 cycles later, and left by lowering REG_EN and raising FOOT_EN at one edge. rtl/baril_sequencer.sv
 does both.
 
 ## Building and testing
@@ -103,19 +110,21 @@ The project needs these tools of the machine:
 | Python 3.11 with numpy, scipy, matplotlib, pytest, gdstk | tables, generators, measures and tests (requirements.txt) |
 
 Other targets: `make tables` writes the sizing tables under tables/, `make generated` types out the
-regular netlists and the access stimulus again, and `make trim CORNER=typical` runs the retention trim search
-and records its code in trim/codes.csv.
+regular netlists and the access stimulus again, `make trim CORNER=typical` (add `SAMPLES=5` for the mismatch
+seeds) runs the retention search at one corner, checks its answer on the whole macro and records the code in
+trim/codes.csv, `make hold_margin` sweeps one cell's hold margin against VVSS, and `make offset300` runs the
+sense-amplifier offset over 300 seeds.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file; baril_array.spice, baril_ladder.spice and baril_macro.spice are typed out by scripts in tools/ |
-| benches/ | ngspice decks, the retention command bench and the waveform measures |
+| benches/ | ngspice decks, the access, retention and search command benches and the waveform measures |
 | rtl/, tb/ | the sequencer and its Icarus testbench |
 | tools/ | sizing tables, netlist generators, the gate-netlist converter and the trim search |
 | tables/ | gm/ID, off-current and FO4 tables at the five corners, written by tools/tables.py |
-| trim/ | trim/codes.csv and the search's pass/fail tables, written by make trim |
+| trim/ | codes.csv, each die's search table (tables/) and whole-macro check (checks/), written by make trim |
 | signoff/ | baril.toml, the locked baril.limits.toml and the pending list |
 | tests/ | pytest; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
 | doc/ | design review table and design notes |
@@ -124,9 +133,10 @@ and records its code in trim/codes.csv.
 
 These parts are not built yet, and each stands on signoff/pending so that CI prints it:
 
-- Trim codes. The retention rows need a searched code for every corner and for five typical mismatch seeds,
-  and trim/codes.csv holds none yet. One retention run of the whole macro takes about 43 minutes of one core,
-  and a search takes 16 of them for each die, so the search must get cheaper first (see doc/design_notes.rst).
+- Trim codes at slow, sf and fs and for the five typical mismatch seeds. trim/codes.csv holds typical and
+  fast. A die takes about 27 minutes of `make trim` on three cores (the search is 32 runs of about 31 s, the
+  whole-macro check about 20 minutes of one core).
+- A stability operating point that keeps every cell at the slow corner, so phase_margin is still open.
 - The leakage and read-error model, with its command bench and the row model_leakage.
 - The sequencer's pass through the stock OpenROAD flow, with the rows flow_setup, flow_hold and flow_routing.
 - The drawn retention core (gdstk script, DRC, LVS and the extracted runs) and its own configuration.
