@@ -816,3 +816,15 @@ Stability with the final deck
    deck printed -1000. The 12 us settling lead did not cure code 0 at -40 C, and phase_margin stays open.
    fast and fs were not run with the final deck. Each corner takes 10 to 11 minutes, over the 10-minute
    target, and the bench's limit is 15 minutes.
+
+CI run of the second circuit
+   ``.ci/run`` on a clean clone of commit 273d3a8, with ``HOME`` empty and ``CI=true``, exited 0 with SIGNOFF
+   OPEN after 2,906 s (48 minutes) on the 8-core machine, against the 75-minute bound and the 30-minute aim.
+   The spec check took 2,037 s and the planted fault (bitlines crossed into write driver 5, caught by
+   function_typical) 858 s after it. Its figures: 0 errors at every corner, read access 2.10 ns at slow and
+   -40 C, 248 mV of bitline differential at sf, 7.82 mV offset sigma, 169.8 uA of active current at typical,
+   VVSS error 9.24 mV (vvss_accuracy) and 11.01 mV (vvss_error_corners, slow), start-up 4.29 us at slow,
+   overshoot 39.4 mV at sf, ladder 0.4005 uA. Retention read back with 0 errors at typical (0.665 uA) and
+   fast (2.03 uA, retention_current met). Phase margin was 63.0, 64.8, 57.5 and 62.2 degrees at typical,
+   fast, sf and fs, and -1000 at slow, where the deck loses the cells. The retention runs at slow, sf, fs and
+   the five seeds stopped at once for want of a code.

@@ -38,27 +38,27 @@ synthesised to the kit's standard cells for the transistor-level runs.
 
 ## Results
 
-All figures come from schematic simulation, from single-bench runs of `signoff sim signoff/baril.toml BENCH
---corner NAME` on the circuit of this commit, as listed in doc/design_notes.rst (section Second circuit), and
-the CI run of this commit is recorded there too. Nothing is drawn or extracted yet, so no figure is from an
-extracted layout. A row whose status is open stands on signoff/pending with its reason.
+All figures come from schematic simulation, in one run of `.ci/run` (`signoff run signoff/baril.toml`) on a
+clean clone of commit 273d3a8 on the 8-core machine, 48 minutes in all. Nothing is drawn or extracted yet, so no
+figure is from an extracted layout. doc/design_notes.rst gives the single-bench runs behind each figure. A row
+whose status is open stands on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 | typical (access bench) | met |
 | function | 0 errors | 0 | typical, slow, fast, sf, fs | met |
-| read_access | at most 4 ns | 2.10 ns | slow, -40 C (2.06 ns at 125 C) | met |
+| read_access | at most 4 ns | 2.10 ns | slow, -40 C (2.08 ns at 125 C) | met |
 | read_access_stretch | at most 3 ns | 2.10 ns | slow, -40 C | met (stretch) |
 | bitline_differential | at least 90 mV | 248 mV | sf | met |
 | sense_offset | sigma at most 12 mV | 7.82 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300) | met |
-| active_current | at most 180 uA | 168.9 uA | typical | met |
+| active_current | at most 180 uA | 169.8 uA | typical | met |
 | vvss_accuracy | at most 15 mV | 9.24 mV | typical, 125 C, 1.08 V (nine supply and temperature points) | met |
 | vvss_error_corners (project row) | at most 15 mV | 11.01 mV | slow (10.17 mV fast) | met |
 | ladder_current (project row) | 0.36 to 0.44 uA | 0.4005 uA | typical | met |
-| phase_margin | at least 50 degrees | 57.5 degrees at sf, 63.0 at typical | slow loses cells at code 0 | open |
+| phase_margin | at least 50 degrees | -1000 (no valid figure) | slow, where the deck loses the cells (57.5 degrees at sf, 62.2 fs, 63.0 typical, 64.8 fast) | open |
 | startup | at most 5 us | 4.29 us | slow (0.61 us fast) | met |
 | startup_overshoot (project row) | at most 40 mV | 39.4 mV | sf, code 0 (37.8 mV fast) | met |
-| retention | 0 errors | 0 | typical and fast at code 13; slow, sf and fs have no code yet | open |
+| retention | 0 errors | 0 at typical and fast | code 13; slow, sf and fs have no code yet | open |
 | retention_mismatch | 0 errors | no code yet | five typical seeds | open |
 | retention_current | at most 3 uA | 2.03 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, bitline path 0.04, follower and bias 0.64, ladder 0.67, selector 0.02, footer 0.09 uA) | met on the schematic |
 | model_leakage | at most 25 % | no model yet | | open |
