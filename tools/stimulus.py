@@ -95,14 +95,20 @@ class Program:
         self.idle(WAKE_CYCLES + 1)
 
 
-def access_program():
-    """Alternating writes and reads over every word, the back-to-back case, then every word read again."""
+def reset_program():
+    """A program that starts at the first edge and takes the sequencer through reset."""
     program = Program()
     program.edge(FIRST_EDGE)
     program.set(rst_n=0)
     program.edge()
     program.set(rst_n=1)
     program.edge()
+    return program
+
+
+def access_program():
+    """Alternating writes and reads over every word, the back-to-back case, then every word read again."""
+    program = reset_program()
 
     first = program.edges[-1] + PERIOD
     for word in range(WORDS):
@@ -128,12 +134,7 @@ def word_pattern(word):
 
 def retention_program(hold):
     """Checkerboard, retention, read back; then the inverse the same way."""
-    program = Program()
-    program.edge(FIRST_EDGE)
-    program.set(rst_n=0)
-    program.edge()
-    program.set(rst_n=1)
-    program.edge()
+    program = reset_program()
     for inverse in (False, True):
         for word in range(WORDS - 1):
             program.access(word, checkerboard(word, inverse))
@@ -148,12 +149,7 @@ def retention_program(hold):
 def placed_program(hold, inverse):
     """One pattern placed in the array by initial conditions, retention with a write in flight, and every word
     read back. The last word is placed inverted, so the write in flight at the request must flip it."""
-    program = Program()
-    program.edge(FIRST_EDGE)
-    program.set(rst_n=0)
-    program.edge()
-    program.set(rst_n=1)
-    program.edge()
+    program = reset_program()
     words = {word: checkerboard(word, inverse) for word in range(WORDS)}
     program.marks["placed"] = words | {WORDS - 1: words[WORDS - 1] ^ 0xFFFF}
     program.memory.update(words)
