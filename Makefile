@@ -7,9 +7,9 @@ JOBS ?= $(shell nproc)
 
 GATES := build/sequencer/baril_sequencer_gates.spice
 
-.PHONY: all generated sequencer test pytest signoff tables trim hold_margin offset300 clean
+.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep clean
 
-all: generated sequencer
+all: generated sequencer layout
 
 # Committed files that scripts type out
 generated:
@@ -25,6 +25,14 @@ build/sequencer/baril_sequencer.v: rtl/baril_sequencer.sv tools/synth_sequencer.
 
 $(GATES): build/sequencer/baril_sequencer.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< $@
+
+# Retention core GDS (footer, ladder, follower), drawn by a script into build/layout/
+layout:
+	$(PYTHON) layout/baril_retention_core.py
+
+# Sequencer through the stock OpenROAD flow into build/flow, with its slack and routing figures
+flow:
+	$(PYTHON) flow/run_flow.py
 
 test: pytest signoff
 
@@ -55,6 +63,13 @@ offset300: all
 	$(SIGNOFF) sim signoff/baril.toml sense_offset --corner typical --samples 300 -j $(JOBS) --out build/sim/offset300
 	{ echo '# written by make offset300 from signoff sim, sense_offset over 300 seeds at typical'; \
 	  cat build/sim/offset300/spec/values.csv; } > tables/sense_offset_300.csv
+
+# Retention current and its branches against trim code at one corner's own supply and temperature, into
+# tables/retention_code_CORNER.csv; at fast it sets c_min, below which make trim rejects a die
+retention_sweep: all
+	$(SIGNOFF) sim signoff/baril.toml retention_sweep --corner $(CORNER) --at trim_code=$(shell seq -s, 0 15) \
+	  -j $(JOBS) --out build/sim/sweep_$(CORNER)
+	$(PYTHON) tools/retention_table.py --corner $(CORNER) --run build/sim/sweep_$(CORNER)/spec
 
 clean:
 	rm -rf build

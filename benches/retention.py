@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
+import access  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 import trim_search  # noqa: E402
@@ -86,7 +87,7 @@ def probes(lines):
     return found
 
 
-def deck(program, code, header, netlist, raw="retention.raw"):
+def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[0]):
     bits = range(stimulus.BITS)
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in bits] + [f"q{bit}" for bit in bits]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
@@ -98,7 +99,7 @@ def deck(program, code, header, netlist, raw="retention.raw"):
     # and then every supply starts up: with only the logic supplies ramped, the kit clock buffer stopped with
     # "timestep too small" in the first 3 ns at typical and at slow, -40 C.
     placed = program.marks.get("placed")
-    lines += [f"v{name} {name} 0 {{{level}}}" if placed else f"v{name} {name} 0 pwl(0 0 2n {{{level}}})"
+    lines += [f"v{name} {name} 0 {{{level}}}" if placed else f"v{name} {name} 0 pwl(0 0 {ramp} {{{level}}})"
               for name, level in (("vdd", "vdd"), ("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"),
                                   ("vio", "vdd"))]
     if placed:
@@ -214,12 +215,23 @@ def die_code(corner, seed, digest, checking, trim=ROOT / "trim"):
 
 
 def simulate(folder, program, code, header, netlist, vdd, name):
-    (folder / f"{name}.sp").write_text(deck(program, code, header, netlist, raw=f"{name}.raw"))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed; see {folder / f'{name}.log'}")
-    return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
+    """One run of the program. A written program starts from 0 V with the supplies ramped, and a stall in its
+    first clock edges is retried with the access bench's other ramps, as there; a placed program has no ramp."""
+    ramps = (access.RAMPS[0],) if program.marks.get("placed") else access.RAMPS
+    logs = []
+    for ramp in ramps:
+        (folder / f"{name}.sp").write_text(deck(program, code, header, netlist, raw=f"{name}.raw", ramp=ramp))
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        logs.append(f"* supply ramp {ramp}\n{log}")
+        (folder / f"{name}.log").write_text("\n".join(logs))
+        stall = access.stall_time(log)
+        if done.returncode == 0 and stall is None and not re.search(r"(?m)^\s*(Error|ERROR)\b", log):
+            return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
+        if stall is None or stall >= access.STARTUP_END:
+            break
+        print(f"retention: stalled at {stall:g} s with a {ramp} supply ramp", file=sys.stderr)
+    raise measure.MeasureError(f"ngspice failed; see {folder / f'{name}.log'}")
 
 
 def main():
@@ -227,7 +239,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    digest = trim_search.fingerprint(retention_sources(header, netlist, folder))
+    digest = trim_search.fingerprint(retention_sources(header, folder))
     checking = "--check" in sys.argv[1:]
     if checking and (vdd, float(os.environ["SIGNOFF_TEMP"])) != (SEARCH_VDD, SEARCH_TEMP):
         raise trim_search.TrimError(f"the check runs at {SEARCH_VDD} V and {SEARCH_TEMP} C, as the search does")
@@ -253,17 +265,16 @@ def main():
                          f"{corner},{seed or 'nominal'},{code},{found['errors']},{digest}\n")
 
 
-def retention_sources(header, netlist, folder):
-    """What a code depends on: the leaf cells, the levels above them, the sequencer gates and the model libraries.
-    Temperature and supply are left out, because one search code serves every supply and temperature."""
+def retention_sources(header, folder, root=ROOT):
+    """What a code depends on: every circuit source under spice/, the sequencer gates, the kit's cells and the
+    model libraries with their options (the seed among them). Temperature and supply are left out, because one
+    search code serves every supply and temperature. The sources are read rather than the netlist that signoff
+    writes for the run, so a cell simulated from its extracted layout, which adds capacitance only and no DC
+    path, keeps the code found on its schematic."""
     models = folder / "models.spice"
     models.write_text("".join(line for line in header.read_text().splitlines(keepends=True)
                               if line.startswith((".lib", ".include", ".option"))))
-    # signoff names the bench in the netlist's first comment, so comments are left out of the digest
-    cells = folder / "cells_digest.spice"
-    cells.write_text("".join(line for line in netlist.read_text().splitlines(keepends=True) if not line.startswith("*")))
-    return [cells, models, ROOT / "spice" / "baril_macro.spice", *(ROOT / level for level in LEVELS), ROOT / SEQUENCER,
-            STDCELLS]
+    return [models, *sorted((root / "spice").glob("*.spice")), root / SEQUENCER, STDCELLS]
 
 
 if __name__ == "__main__":

@@ -138,7 +138,7 @@ def main():
     pattern = {0: "checkerboard", 1: "inverse"}[int(float(os.environ["SIGNOFF_PATTERN"]))]
     if code not in trim_search.CODES:
         raise trim_search.TrimError(f"code {code} is not 0 to 15")
-    digest = trim_search.fingerprint(retention.retention_sources(header, netlist, folder))
+    digest = trim_search.fingerprint(retention.retention_sources(header, folder))
 
     (folder / "search.sp").write_text(deck(code, PATTERNS[pattern], header, netlist))
     done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, capture_output=True, text=True)

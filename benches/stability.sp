@@ -203,13 +203,64 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let cell_supply = v(vddarray) - v(vvss)
     let split_ratio = split_least / cell_supply
     set split_ratio = "$&split_ratio"
-    let split_old = $split_worst
-    if split_ratio < split_old
-      set split_worst = "$&split_ratio"
+    * At code 0 at slow, Newton failed from the loaded transient's guesses and gmin stepping left every
+    * cell split at zero. Such a point is found again from the unloaded point, with the load raised in steps.
+    if split_ratio < 0.5
+      if $load = 2
+        echo code $code load 2: cells lost from the transient's guesses, so the load is raised in steps
+        setplot $settled
+        let t_sample = tlead + $code * tstep + tcode - 10e-9
+        let guess_vvss = -99
+        let guess_vref = -99
+        let guess_low = -99
+        let guess_high = -99
+        meas tran guess_vvss find v(vvss) at=$&t_sample
+        meas tran guess_vref find v(vref) at=$&t_sample
+        meas tran guess_low find v(xarray.xc0_0.q) at=$&t_sample
+        meas tran guess_high find v(xarray.xc0_0.qb) at=$&t_sample
+        foreach node vvss vref low high
+          let here = guess_$node
+          if here = -99
+            echo code $code: no transient sample of $node
+            set bad = 1
+          end
+          alterparam ns_$node = $&here
+        end
+        foreach node $nodes
+          let here = -99
+          meas tran here find v(xvreg.$node) at=$&t_sample
+          if here = -99
+            echo code $code: no transient sample of $node
+            set bad = 1
+          end
+          alterparam ns_$node = $&here
+        end
+        alterparam iextra = 0
+        reset
+        op
+        destroy
+        foreach step 0.25 0.5 0.75 1
+          let il_step = $step * $full_now
+          set il_step = "$&il_step"
+          alter iextra dc = $il_step
+          op
+          if $step < 1
+            destroy
+          end
+        end
+        let split_least = v(split_min)
+        let cell_supply = v(vddarray) - v(vvss)
+        let split_ratio = split_least / cell_supply
+        set split_ratio = "$&split_ratio"
+      end
     end
     if split_ratio < 0.5
       echo code $code load $load: a cell holds only $&split_least V of its $&cell_supply V
       set bad = 1
+    end
+    let split_old = $split_worst
+    if split_ratio < split_old
+      set split_worst = "$&split_ratio"
     end
     if $load = 0
       let follower0 = i(vsense)

@@ -45,6 +45,7 @@ module baril_sequencer_tb;
         if (cen_n === 1'b0) begin
             accesses <= accesses + 1;
             if (ready !== 1'b1) fail("access accepted while ready was low");
+            if (foot_en !== 1'b1 || reg_en !== 1'b0) fail("access with VVSS not tied to ground");
             if (wen_n === 1'b0) memory[address] <= data;
             else if (wen_n === 1'b1) q <= memory[address];
             else fail("wen_n unknown during an access");
@@ -54,8 +55,12 @@ module baril_sequencer_tb;
     end
 
     // Footer and regulator never both off
+    // With neither device holding VVSS the array's leakage floats it up, so the model loses every word.
     always @(foot_en or reg_en) begin
-        if (foot_en === 1'b0 && reg_en === 1'b0) fail("foot_en and reg_en both low");
+        if (foot_en === 1'b0 && reg_en === 1'b0) begin
+            fail("foot_en and reg_en both low");
+            for (int i = 0; i < 16; i++) memory[i] = 'x;
+        end
     end
 
     // Edge times of the retention outputs
@@ -105,6 +110,18 @@ module baril_sequencer_tb;
         if (!condition) fail(message);
     endtask
 
+    // Unknown outputs
+    // Outside a reset an unknown output is a failure wherever it appears: at any change of an output and
+    // at every clock edge, also while the clock is stopped in retention.
+    logic in_reset = 1'b1;
+
+    always @(cen_n or wen_n or foot_en or reg_en or ready or retained or posedge clk) begin
+        #0;
+        if (!in_reset && unknowns() != 0)
+            fail($sformatf("unknown output, cen_n wen_n foot_en reg_en ready retained = %b%b%b%b%b%b",
+                           cen_n, wen_n, foot_en, reg_en, ready, retained));
+    end
+
     int entry_edge, wake_edge, accesses_before;
 
     initial begin
@@ -113,8 +130,10 @@ module baril_sequencer_tb;
 
         // Reset
         // rst_n starts unknown and then falls, so the flops see the asynchronous reset as an event.
+        rst_n = 1'bx;
+        #(PERIOD * 0.1);
         rst_n = 1'b0;
-        #(PERIOD * 0.3);
+        #(PERIOD * 0.2);
         reset_unknowns += unknowns();
         check(foot_en === 1'b1 && reg_en === 1'b0 && retained === 1'b0 && ready === 1'b0,
               "outputs during reset are not foot_en 1, reg_en 0, retained 0, ready 0");
@@ -125,6 +144,7 @@ module baril_sequencer_tb;
         @(posedge clk);
         #(OUTPUT_DELAY);
         reset_unknowns += unknowns();
+        in_reset = 1'b0;
         check(ready === 1'b1, "ready did not rise at the first edge after reset");
         check(foot_en === 1'b1 && reg_en === 1'b0, "footer or regulator wrong after reset");
 
@@ -197,6 +217,32 @@ module baril_sequencer_tb;
         expect_q(16'h5a5a, "word 5 after wake");
         idle();
         check(ready === 1'b1, "ready low after the reads");
+
+        // Reset in retention
+        // The footer must close and the regulator turn off at once, and the array keeps its data.
+        @(posedge clk);
+        #(OUTPUT_DELAY);
+        ret_req = 1'b1;
+        wait (retained === 1'b1);
+        #(OUTPUT_DELAY);
+        in_reset = 1'b1;
+        rst_n = 1'b0;
+        #(PERIOD * 0.1);
+        reset_unknowns += unknowns();
+        check(foot_en === 1'b1 && reg_en === 1'b0 && retained === 1'b0 && ready === 1'b0,
+              "outputs after a reset in retention are not foot_en 1, reg_en 0, retained 0, ready 0");
+        ret_req = 1'b0;
+        @(posedge clk);
+        #(PERIOD * 0.25);
+        rst_n = 1'b1;
+        @(posedge clk);
+        #(OUTPUT_DELAY);
+        reset_unknowns += unknowns();
+        in_reset = 1'b0;
+        check(ready === 1'b1, "ready did not rise at the first edge after a reset in retention");
+        request(1'b0, 4'd7, 16'hxxxx);
+        expect_q(16'hbeef, "word 7 after a reset in retention");
+        idle();
 
         $display("SEQUENCER_TB failures=%0d reset_unknowns=%0d", failures, reset_unknowns);
         $finish;

@@ -279,16 +279,39 @@ def test_check_code_comes_from_the_table(tmp_path):
     assert retention.die_code("typical", "", DIGEST, False, trim=tmp_path) == 7
 
 
-def test_digest_ignores_the_bench_name_but_not_the_cells(tmp_path):
+def project_copy(root, vreg="x1 a b c\n"):
+    (root / "spice").mkdir(parents=True)
+    (root / "spice" / "baril_vreg.spice").write_text(vreg)
+    (root / "spice" / "baril_footer.spice").write_text("x2 a b c\n")
+    (root / retention.SEQUENCER).parent.mkdir(parents=True)
+    (root / retention.SEQUENCER).write_text("x3 a b c\n")
+    return root
+
+
+def test_digest_follows_the_sources_not_the_folder_or_bench(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* typical trim_code=3\n.lib models.lib mos_tt\n.option seed=1\n.temp 125\n.param trim_code=3\n")
     digests = []
-    for bench, cells in (("trim", "x1 a b c\n"), ("trim_search", "x1 a b c\n"), ("retention", "x1 a b d\n")):
-        folder = tmp_path / bench
-        folder.mkdir()
-        (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{cells}")
-        digests.append(trim_search.fingerprint(retention.retention_sources(header, folder / "cells.spice", folder)))
+    # the same sources in two project folders and two run folders, then one source changed
+    for root, run, vreg in (("a", "trim", "x1 a b c\n"), ("deeper/b", "zz_search", "x1 a b c\n"),
+                            ("c", "trim", "x1 a b d\n")):
+        project = project_copy(tmp_path / root, vreg)
+        folder = tmp_path / "runs" / root / run
+        folder.mkdir(parents=True)
+        digests.append(trim_search.fingerprint(retention.retention_sources(header, folder, root=project)))
     assert digests[0] == digests[1] != digests[2]
+
+
+def test_digest_follows_the_seed(tmp_path):
+    project = project_copy(tmp_path / "p")
+    digests = []
+    for seed in (1, 2):
+        header = tmp_path / f"header_{seed}.spice"
+        header.write_text(f".lib models.lib mos_tt\n.option seed={seed}\n")
+        folder = tmp_path / f"run_{seed}"
+        folder.mkdir()
+        digests.append(trim_search.fingerprint(retention.retention_sources(header, folder, root=project)))
+    assert digests[0] != digests[1]
 
 
 @pytest.mark.parametrize("inverse", [False, True])

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+import retention_table
 import trim_search
 from trim_search import TrimError
 
@@ -13,12 +14,19 @@ CASES = Path(__file__).parent / "cases" / "trim"
     ("fail_at_9", 6),
     ("fail_only_at_6", 3),
     ("no_failure", 13),
-    ("fail_at_3", 0),
+    ("fail_at_4", 1),
+    ("fail_at_3", None),
     ("fail_at_2", None),
 ])
 def test_known_answers(name, expected, order):
     results = trim_search.read_results(CASES / f"{name}_{order}.csv")
     assert trim_search.trim_code(results) == expected
+
+
+def test_c_min_is_the_recorded_sweeps():
+    # fail_at_4 keeps code c_min and fail_at_3 would keep one below it, which is rejected
+    table = retention_table.read(Path(__file__).parent.parent / "tables" / "retention_code_fast.csv")
+    assert retention_table.c_min(table) == trim_search.C_MIN == 1
 
 
 @pytest.mark.parametrize("name", ["garbled_result", "duplicated_code", "garbled_header"])
@@ -88,6 +96,26 @@ def test_fingerprint_follows_contents(tmp_path):
     assert before == trim_search.fingerprint([second, first])
     second.write_text("x2 a b d")
     assert trim_search.fingerprint([first, second]) != before
+
+
+def test_fingerprint_ignores_the_folders(tmp_path):
+    # a run folder that sorts before the project in one place and after it in another
+    for place in ("a_run", "z_run", "project"):
+        (tmp_path / place).mkdir()
+    (tmp_path / "a_run" / "models.spice").write_text(".lib m tt")
+    (tmp_path / "z_run" / "models.spice").write_text(".lib m tt")
+    (tmp_path / "project" / "cells.spice").write_text("x1 a b c")
+    early = trim_search.fingerprint([tmp_path / "a_run" / "models.spice", tmp_path / "project" / "cells.spice"])
+    late = trim_search.fingerprint([tmp_path / "z_run" / "models.spice", tmp_path / "project" / "cells.spice"])
+    assert early == late
+
+
+def test_fingerprint_refuses_two_files_of_one_name(tmp_path):
+    for place in ("a", "b"):
+        (tmp_path / place).mkdir()
+        (tmp_path / place / "cells.spice").write_text("x1 a b c")
+    with pytest.raises(TrimError):
+        trim_search.fingerprint([tmp_path / "a" / "cells.spice", tmp_path / "b" / "cells.spice"])
 
 
 @pytest.mark.parametrize("order", ["ascending", "descending"])

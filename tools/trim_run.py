@@ -162,7 +162,8 @@ def main():
     parser.add_argument("--samples", type=int, help="mismatch samples 1 to N in place of the nominal die")
     parser.add_argument("-j", type=int, default=3)
     args = parser.parse_args()
-    out = ROOT / "build" / "trim" / args.corner
+    # one folder a die set, so that several corners can be trimmed at once
+    out = ROOT / "build" / "trim" / (args.corner + (f"_samples_{args.samples}" if args.samples else ""))
 
     signoff("trim_search", args.corner, args.samples, args.j, out / "search",
             "trim_code=" + ",".join(map(str, trim_search.CODES)), "pattern=0,1")

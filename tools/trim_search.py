@@ -3,13 +3,19 @@
 
 import argparse
 import csv
+import fcntl
 import hashlib
+import io
 import sys
 from pathlib import Path
 
 CODES = range(16)
 NO_FAILURE_CODE = 13
 MARGIN = 3  # highest passing code minus two, so first failing code minus three
+# Below C_MIN the fast corner's retention current misses its 3 uA limit, so such a die is rejected. It is
+# c_min of the recorded sweep in tables/retention_code_fast.csv (make retention_sweep CORNER=fast), and a test
+# holds the two equal.
+C_MIN = 1
 RESULTS = {"pass": True, "fail": False}
 TABLE_HEADER = ["code", "result", "checkerboard_errors", "inverse_errors"]
 CODES_HEADER = ["corner", "seed", "code", "netlist_sha256"]
@@ -71,7 +77,7 @@ def trim_code(results):
     if failed is None:
         return NO_FAILURE_CODE
     kept = failed - MARGIN
-    return kept if kept >= 0 else None
+    return kept if kept >= C_MIN else None
 
 
 def check_code(results):
@@ -84,10 +90,16 @@ def check_code(results):
 
 
 def fingerprint(paths):
-    """SHA-256 over the netlist and model files that a code was found with."""
+    """SHA-256 over the netlist and model files that a code was found with, taken in order of file name, so
+    that the folder a project or a run sits in does not change it. Two files of one name raise."""
+    files = {}
+    for path in map(Path, paths):
+        if path.name in files:
+            raise TrimError(f"two files named {path.name} in one digest: {files[path.name]} and {path}")
+        files[path.name] = path
     digest = hashlib.sha256()
-    for path in sorted(Path(path) for path in paths):
-        digest.update(path.name.encode())
+    for name, path in sorted(files.items()):
+        digest.update(name.encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()
 
@@ -129,14 +141,18 @@ def code_for(path, corner, seed):
 def write_code(path, corner, seed, code, digest):
     """Add or replace one row of trim/codes.csv, keeping the rows sorted."""
     path = Path(path)
-    codes = read_codes(path) if path.is_file() else {}
-    codes[corner, str(seed) if seed not in (None, "") else "nominal"] = (code, digest)
-    with open(path, "w", newline="") as handle:
-        handle.write("# written by tools/trim_search.py from the retention search; do not edit\n")
-        writer = csv.writer(handle)
+    # a lock beside the file, since make trim may run at several corners at once
+    with open(path.with_name(path.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        codes = read_codes(path) if path.is_file() else {}
+        codes[corner, str(seed) if seed not in (None, "") else "nominal"] = (code, digest)
+        text = io.StringIO()
+        text.write("# written by tools/trim_search.py from the retention search; do not edit\n")
+        writer = csv.writer(text, lineterminator="\r\n")
         writer.writerow(CODES_HEADER)
         for (corner_name, seed_name), (value, hash_text) in sorted(codes.items()):
             writer.writerow([corner_name, seed_name, REJECT if value is None else value, hash_text])
+        path.write_bytes(text.getvalue().encode())
 
 
 def main():

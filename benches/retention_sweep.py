@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Retention current against trim code: the trim search's retention path at the corner's own supply and
+temperature, with the branch currents of the retention bench."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import measure  # noqa: E402
+import retention  # noqa: E402
+import retention_search  # noqa: E402
+import trim_search  # noqa: E402
+
+# same window as the retention bench: the last microsecond of the hold
+WINDOW = (retention_search.WAKE - retention.QUIET_WINDOW, retention_search.WAKE)
+BRANCHES = {
+    "i_array_ua": ("xarray", "vddarray"),
+    "i_bitline_ua": (r"xprecharge\d+", "vddarray"),
+    "i_regulator_ua": (r"\w*xvreg", "vddarray"),
+    "i_selector_ua": (r"\w*xladder", "vddarray"),
+    "i_footer_ua": (r"\w*xfooter", "vvss"),
+}
+
+
+def with_probes(text, nets):
+    """The search deck with the retention bench's supply-pin probes and the supply currents saved."""
+    body = [line for line in retention.macro_body(nets) if not line.lower().startswith("xcontrol ")]
+    branches = retention.probes(body)
+    lines = text.splitlines()
+    options = [index for index, line in enumerate(lines) if line.startswith(".options reltol")]
+    saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
+    if len(options) != 1 or len(saves) != 1:
+        raise measure.MeasureError("the search deck has no single .options line and save line to extend")
+    lines[saves[0]] += " i(vvdd) i(vvddarray) i(vvladder) " + " ".join(
+        f"{instance}:{port}#branch" for instance, _, port in branches)
+    probe_lines = [f".probe i({instance},{position})" for instance, position, _ in branches]
+    lines[options[0]:options[0]] = probe_lines
+    return "\n".join(lines) + "\n"
+
+
+def currents(vectors):
+    """Retention current and its branches in uA, averaged over the window."""
+    def draw(names, sign):
+        return sum(sign * measure.average(vectors, name, *WINDOW) for name in names) * 1e6
+
+    found = {"i_retention_ua": draw(["i(vvddarray)", "i(vvladder)"], -1),
+             "i_ladder_ua": draw(["i(vvladder)"], -1),
+             "i_vdd_ua": draw(["i(vvdd)"], -1)}
+    for name, (instance, port) in BRANCHES.items():
+        found[name] = draw(retention.branch(vectors, retention.probe(instance, port)), 1)
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code = int(float(os.environ["SIGNOFF_TRIM_CODE"]))
+    if code not in trim_search.CODES:
+        raise trim_search.TrimError(f"code {code} is not 0 to 15")
+    nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(16)]
+            + [f"q{bit}" for bit in range(16)]
+            + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
+    text = with_probes(retention_search.deck(code, False, header, netlist), nets)
+    (folder / "sweep.sp").write_text(re.sub(r"write search\.raw", "write sweep.raw", text))
+    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "sweep.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout + done.stderr):
+        raise measure.MeasureError(f"ngspice failed; see {folder / 'sweep.log'}")
+    vectors = measure.read_raw(folder / "sweep.raw")
+    found = retention_search.judge(vectors, code, False, vdd)
+    found.update(currents(vectors))
+    print(f"code = {code}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

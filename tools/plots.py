@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""The datasheet's plots, written to doc/plots/ from committed tables and named design runs."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import retention_table  # noqa: E402
+import stimulus  # noqa: E402
+
+OUT = ROOT / "doc" / "plots"
+BRANCHES = [("i_array_ua", "array"), ("i_regulator_ua", "follower and bias"), ("i_ladder_ua", "ladder"),
+            ("i_footer_ua", "footer"), ("i_bitline_ua", "bitline path"), ("i_selector_ua", "ladder selector")]
+ACCESS_RUN = ROOT / "build" / "sim" / "main" / "access_typical" / "spec" / "access" / "typical" / "access.raw"
+
+
+def figure(width=6.0, height=3.6):
+    fig, axis = plt.subplots(figsize=(width, height), dpi=100)
+    axis.grid(True, linewidth=0.4, alpha=0.6)
+    return fig, axis
+
+
+def save(fig, name):
+    OUT.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(OUT / name)
+    plt.close(fig)
+    print(f"wrote {(OUT / name).relative_to(ROOT)}")
+
+
+def retention_against_code():
+    fig, axes = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=100)
+    for axis, corner, note in ((axes[0], "fast", "ff, 1.32 V, 125 C"), (axes[1], "typical", "tt, 1.2 V, 25 C")):
+        table = retention_table.read(ROOT / "tables" / f"retention_code_{corner}.csv")
+        codes = sorted(table)
+        axis.plot(codes, [table[code]["i_retention_ua"] for code in codes], "k-o", markersize=3, label="total")
+        for column, label in BRANCHES:
+            axis.plot(codes, [table[code][column] for code in codes], "-", linewidth=1, label=label)
+        if corner == "fast":
+            axis.axhline(retention_table.LIMIT_UA, color="r", linestyle="--", linewidth=0.8, label="limit")
+        axis.set_title(f"{corner} ({note})", fontsize=9)
+        axis.set_xlabel("trim code")
+        axis.set_ylabel("current (uA)")
+        axis.grid(True, linewidth=0.4, alpha=0.6)
+    axes[1].legend(*axes[0].get_legend_handles_labels(), fontsize=7, loc="center right")
+    save(fig, "retention_current_code.png")
+
+
+def vvss_error_against_code():
+    fig, axis = figure()
+    for corner in ("fast", "typical"):
+        table = retention_table.read(ROOT / "tables" / f"retention_code_{corner}.csv")
+        codes = sorted(table)
+        axis.plot(codes, [table[code]["vvss_error_mv"] for code in codes], "-o", markersize=3, label=corner)
+    axis.axhline(15, color="r", linestyle="--", linewidth=0.8, label="bench band")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("largest |VVSS - 40 mV x code| in the hold (mV)")
+    axis.legend(fontsize=8)
+    save(fig, "vvss_error_code.png")
+
+
+def access_waveforms(raw=ACCESS_RUN):
+    """A write and the read of the same word at typical: CLK, BL0 and BLB0, SAE and Q0."""
+    vectors = measure.read_raw(raw)
+    time = measure.need(vectors, "time")
+    program = stimulus.access_program()
+    start = program.marks["alternating"][0] + 4 * stimulus.PERIOD
+    window = (time >= start) & (time <= start + 2 * stimulus.PERIOD)
+    fig, axes = plt.subplots(4, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
+    for axis, names in zip(axes, (["v(clk)"], ["v(bl0)", "v(blb0)"], ["v(sae)"], ["v(q0)"])):
+        for name in names:
+            axis.plot((time[window] - start) * 1e9, measure.need(vectors, name)[window], linewidth=1, label=name[2:-1])
+        axis.set_ylabel("V")
+        axis.legend(fontsize=7, loc="right")
+        axis.grid(True, linewidth=0.4, alpha=0.6)
+    axes[0].set_title("write of word 2, then its read (typical)", fontsize=9)
+    axes[-1].set_xlabel("time from the write's clock edge (ns)")
+    save(fig, "access_waveforms.png")
+
+
+PLOTS = {"retention": retention_against_code, "vvss": vvss_error_against_code, "access": access_waveforms}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plots", nargs="*", choices=[*PLOTS, []], help="default: every plot")
+    args = parser.parse_args()
+    for name in args.plots or PLOTS:
+        PLOTS[name]()
+
+
+if __name__ == "__main__":
+    main()
