@@ -47,6 +47,14 @@ xbuf_trim3 trim3 trim3_src vio 0 sg13g2_buf_1
 
 xcore vladder trim0 trim1 trim2 trim3 reg_en foot_en vvss vddcore 0 baril_retention_core
 
+* bias resistor replica
+* The follower's bias is the current through XRB1 and XRB2 in series once the boost is over. The
+* replica gives their resistance at the corner and temperature, so the bias reads as V(ba) over it. A
+* device probe would not survive extraction, which renames the devices.
+vrref rref_top 0 0.1
+xrref1 rref_top rref_mid 0 rhigh w=0.5u l=400u b=0
+xrref2 rref_mid 0 0 rhigh w=0.5u l=810u b=0
+
 * array in retention: bitlines at VDDARRAY, word lines at VSS
 xarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 + vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
@@ -84,7 +92,7 @@ iload 0 vvss pwl(0 0 {tlead+tcode} 0 {tlead+tcode+tedge} {iload} {tlead+tstep-te
 .tran 10n {tlead+16*tstep} 0 1u uic
 
 .control
-save v(vvss) i(vvladder) i(vvddcore) @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]
+save v(vvss) i(vvladder) i(vvddcore) v(xcore.xvreg.ba) i(vrref)
 save v(xarray.xc0_0.q) v(xarray.xc0_0.qb) v(xarray.xc5_10.q) v(xarray.xc5_10.qb)
 save v(xarray.xc10_5.q) v(xarray.xc10_5.qb) v(xarray.xc15_15.q) v(xarray.xc15_15.qb)
 run
@@ -142,7 +150,13 @@ let t_quiet = tlead + 13 * tstep + tcode - 10e-9
 let core_i = 0
 let bias_i = 0
 meas tran core_i find i(vvddcore) at=$&t_quiet
-meas tran bias_i find @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids] at=$&t_quiet
+let bias_v = 0
+let rref_i = 0
+meas tran bias_v find v(xcore.xvreg.ba) at=$&t_quiet
+meas tran rref_i find i(vrref) at=$&t_quiet
+if rref_i lt 0
+  let bias_i = bias_v * -rref_i / 0.1
+end
 let core_ua = -core_i * 1e6
 let bias_ua = bias_i * 1e6
 if core_ua le 0

@@ -61,7 +61,10 @@ foreach code 0 13 15
   alterparam t2 = $&b2
   alterparam t3 = $&b3
   reset
-  save v(vvss) v(reg_en) v(foot_en) @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]
+  * The bias is read as the voltage across its resistor, which the beta multiplier holds at the Vgs
+  * difference of XBN1 and XBN2 whatever the resistor, boost or not. A device probe would not survive
+  * extraction, which renames the devices.
+  save v(vvss) v(reg_en) v(foot_en) v(xcore.xvreg.ba)
   save v(xarray.xc0_0.q) v(xarray.xc0_0.qb) v(xarray.xc0_1.q) v(xarray.xc0_1.qb)
   tran 5n 6.5u 0 50n
   let supply = v(xarray.xc0_0.qb)[0]
@@ -89,9 +92,9 @@ foreach code 0 13 15
   end
   meas tran v_max max v(vvss) from=$&t_foot_fall to=$&t_stop
   let t_end = t_stop - 10e-9
-  meas tran bias_final find @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids] at=$&t_end
+  meas tran bias_final find v(xcore.xvreg.ba) at=$&t_end
   let bias_level = 0.9 * bias_final
-  meas tran t_bias when @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]=$&bias_level rise=1
+  meas tran t_bias when v(xcore.xvreg.ba)=$&bias_level rise=1
 
   * VVSS must end inside the band, and the band's last crossing must come after the hand-over
   if band_end > 0.015
@@ -112,13 +115,13 @@ foreach code 0 13 15
     set failed = 1
   end
   if t_bias < 0
-    echo code $code: bias did not reach 90 % of its final current
+    echo code $code: the bias resistor did not reach 90 % of its final voltage
     set failed = 1
   end
   let settle = (t_last - t_reg) * 1e6
   let overshoot = (v_max - target) * 1e3
   let bias_ns = (t_bias - t_reg) * 1e9
-  let bias_na = bias_final * 1e9
+  let bias_mv = bias_final * 1e3
 
   * cells at the end
   let last = length(v(vvss)) - 1
@@ -127,7 +130,7 @@ foreach code 0 13 15
   if split_other < split
     let split = split_other
   end
-  echo code $code: settle $&settle us, overshoot $&overshoot mV, bias $&bias_na nA at the end, 90 % after $&bias_ns ns, cell split $&split V
+  echo code $code: settle $&settle us, overshoot $&overshoot mV, bias resistor $&bias_mv mV at the end, 90 % after $&bias_ns ns, cell split $&split V
   let old = $settle_worst
   if settle > old
     set settle_worst = "$&settle"
