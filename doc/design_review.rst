@@ -42,10 +42,10 @@ First review
      - high
      - The input stage keeps its total gm constant with a tail-current switch. VVSS capacitance is taken from
        the array netlist.
-     - Partly covered. The stability deck runs every code with no load, full load and the zero net load, at
-       every corner, and prints the lowest margin, its code and the measured VVSS capacitance (0.36 pF). At
-       full load its operating point still loses the array at some codes, and the deck then fails on purpose,
-       so the row stays open.
+     - Covered. The stability deck runs every code with no load, full load and the zero net load, at
+       every corner, and prints the lowest margin, its code and the measured VVSS capacitance. Every point
+       now keeps the array (R12), and phase_margin is met at every corner (54.5 degrees at slow, code 10, in
+       the design run of the third pass).
    * - R4
      - A retention bench that clocks through the wait and the hold costs 30 to 65 minutes a run, and ten such
        runs push CI past its limit.
@@ -58,8 +58,11 @@ First review
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high
      - The search runs hot (125 C), where a statically unstable cell flips within the hold.
-     - Pending. The search runs at 125 C and 1.08 V (see case 1 below), but the forced-seed case that proves
-       the point has not been run yet.
+     - Partly covered. The search runs at 125 C and 1.08 V (see case C1 below). The forced-seed case could
+       not be built: no sizing slip of one cell that was tried (one pull-down down to 0.15/100 um, wide or
+       long pull-ups, both pull-downs weak) brings its static failure point inside the ladder's range, and
+       the drawn cell holds to a VVSS of about 0.92 V at 1.08 V and 125 C (design notes, third pass). The
+       case stays on signoff/pending.
    * - R6
      - The trim rule was stated two ways, and a non-monotonic table read in another order gave another answer.
      - medium
@@ -71,7 +74,10 @@ First review
        corner.
      - medium
      - A die is rejected below c_min, read from a recorded sweep of retention current against code.
-     - Pending, with the corner work.
+     - Covered. make retention_sweep CORNER=fast records retention current against code
+       (tables/retention_code_fast.csv): 3.16 uA at code 0 and 2.85 uA at code 1, so c_min is 1.
+       trim_search.C_MIN holds it, a test holds the two equal, and the known-answer tables fail_at_4 (code 1,
+       kept) and fail_at_3 (code 0, rejected) run in both orders.
    * - R8
      - The retention budget had no bitline line, and the follower's current was given for no corner.
      - medium
@@ -84,7 +90,9 @@ First review
      - At the slow corners the array leaks a few picoamperes, below ngspice's default abstol.
      - medium
      - The model's runs use tolerances fit for femtoampere currents.
-     - Pending, with the model.
+     - Covered. The model bench runs its leakage deck with abstol 1e-16, vntol 1e-9 and gmin 1e-16 and
+       averages over a quiet window. A test reads 3 pA through a 1 GOhm resistor with those tolerances within
+       5 %, and at slow and sf default and tight tolerances gave the same currents to four digits.
    * - R10
      - The sense-amplifier offset was budgeted on threshold mismatch alone.
      - medium
@@ -111,7 +119,9 @@ Second review
        sees the voltage that failed.
      - high
      - Every search runs at VDDARRAY = 1.08 V and 125 C, and that code serves the die at every supply.
-     - tools/trim_run.py runs the search at 1.08 V and 125 C. The fast-process hold at 1.08 V is pending.
+     - tools/trim_run.py runs the search at 1.08 V and 125 C. The retention bench at ff, 1.08 V, 125 C on
+       the searched code read back every bit (0 errors, 1.85 uA, ``signoff sim signoff/baril.toml retention
+       --corner fast --at vdd=1.08 --samples 0``, 16 minutes).
    * - C2
      - The stability deck ran only no load and full load, missing the zero net load where the output devices
        carry only their quiescent current.
@@ -131,9 +141,10 @@ Second review
      - high
      - The search and the retention bench use the same macro netlist and seed, and each code carries a hash
        of the netlist and models. The bench fails when the hash differs.
-     - Covered. The search runs through the retention bench itself, and each code carries a SHA-256 of the
-       leaf cells, the levels above them, the sequencer gates, the kit cells and the model libraries. A code
-       found on another netlist fails the bench (tests/test_trim_search.py, tests/test_retention.py).
+     - Covered. The search runs through the retention bench itself, and each code carries a SHA-256 of every
+       circuit source under spice/, the sequencer gates, the kit cells and the model libraries with the seed.
+       A code found on other sources fails the bench, and the digest does not depend on the folder the
+       project sits in (tests/test_trim_search.py, tests/test_retention.py).
 
 Review of the first circuit
 ---------------------------
@@ -166,8 +177,9 @@ that circuit.
      - high
      - The deck settles a transient with the loop closed and hands its end state to every operating point
        as nodesets. It fails when any cell holds less than half its supply.
-     - Partly covered. phase_margin stays open until the deck finishes at every corner inside its minutes
-       (signoff/pending gives the figures reached).
+     - Covered. At slow the full-load point of code 0 still lost the cells, and the deck now finds such a
+       point again from the unloaded one with the load raised in steps. phase_margin is met at every corner
+       (README results).
    * - R13
      - One whole-macro retention run took 43 minutes, and a search needed 16 of them a die.
      - high
@@ -195,13 +207,16 @@ that circuit.
        DIBL.
      - medium
      - A longer pull-up is the designer's choice for the stretch row.
-     - Pending. The bitcell is unchanged. The retention bench at fast prints the array branch.
+     - Decided: the pull-up stays at minimum length. At fast the array branch is 1.41 uA at code 0 and
+       0.62 uA at code 13 (tables/retention_code_fast.csv), against 1.32 uA of follower and ladder, so a
+       0.26 um pull-up would leave about 1.8 uA, still over the 1.5 uA stretch row.
    * - R17
      - The follower's bias scales as T/R, 2.24 times typical at fast.
      - medium
      - Budget the follower as T/R and size the entry boost for the slow corner.
-     - Covered. The regulator bench prints bias_ua and core_ua at every corner (55 nA and 0.69 uA at fast),
-       and startup at slow settles in 4.29 us.
+     - Covered. The regulator bench prints bias_ua (now read as the bias resistor's voltage over a replica
+       of it, so that it survives extraction) and core_ua at every corner, and startup at slow settles in
+       4.29 us.
    * - R18
      - Active current was 195.5 uA against 180 uA.
      - high
@@ -219,3 +234,39 @@ that circuit.
      - low
      - The text is corrected.
      - Reading the README.
+
+Findings of the third pass
+--------------------------
+
+These came from the trim searches and the design runs of the third pass. Each has a note in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The follower does not hold VVSS under the kit's mismatch. The search at typical, 1.08 V, 125 C read
+       VVSS up to 855 mV from code 0 at seed 2 and 1,080 mV at seed 4, and four of five seeds missed the
+       15 mV band at most codes. At 1.2 V and 25 C the model bench saw VVSS rise past 0.7 V at seed 1.
+     - high
+     - Open. The minimum-size weak-inversion devices of the class-AB control and the summing mirror set
+       the offset and can starve the a1 branch. Thirteen sizings were tried on a scratch copy. The best ones
+       pass the mismatch screen but lose the slow corner, or the reverse (design notes, third pass).
+     - retention_mismatch stays on signoff/pending, and the five typical seeds have no trim code.
+   * - R22
+     - The trim digest changed with the folder the project sits in, so CI on a fresh clone refused every
+       recorded code.
+     - high
+     - The digest takes its files in order of file name and reads the circuit sources, not signoff's
+       netlist. Every die was searched again.
+     - tests/test_trim_search.py and tests/test_retention.py (two project folders, two run folders).
+   * - R23
+     - The whole-macro check at slow stalled at the first clock edge, so make trim recorded nothing there.
+     - medium
+     - The retention bench retries a start-up stall with the access bench's other supply ramps.
+     - make trim at slow (recorded with the 2.5 ns ramp).

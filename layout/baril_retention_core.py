@@ -326,8 +326,10 @@ def ladder():
 def vreg():
     # The follower runs on tens of nA, so its high-impedance nets get a wide track pitch, short tracks and
     # the lowest tracks (short risers). At 0.5 um pitch the coupling to the next track added 50 to 90 fF to
-    # GP, GN and the bias nets, and VVSS settled about 1 us later than in the schematic.
-    sensitive = ["gp", "gn", "a1", "b1", "nb1", "nb2", "vfp", "vfn", "tp", "tn", "bn", "bd", "VREF", "FB"]
+    # GP, GN and the bias nets, and VVSS settled about 1 us later than in the schematic. VREF lies between
+    # the supplies, away from FB and the tail, because at the hand-over VVSS and TP lift it.
+    sensitive = ["VSS", "VREF", "VDDARRAY", "gp", "gn", "a1", "b1", "nb1", "nb2", "vfp", "vfn", "tp", "tn", "bn",
+                 "bd", "FB"]
     sheet = Sheet("baril_vreg", ["VREF", "FB", "VVSS", "REG_EN", "VDDARRAY", "VSS"], track_pitch=1.2,
                   low_tracks=sensitive)
     sheet.mim("tb", "VSS", 11.5)

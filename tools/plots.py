@@ -21,6 +21,7 @@ OUT = ROOT / "doc" / "plots"
 BRANCHES = [("i_array_ua", "array"), ("i_regulator_ua", "follower and bias"), ("i_ladder_ua", "ladder"),
             ("i_footer_ua", "footer"), ("i_bitline_ua", "bitline path"), ("i_selector_ua", "ladder selector")]
 ACCESS_RUN = ROOT / "build" / "sim" / "main" / "access_typical" / "spec" / "access" / "typical" / "access.raw"
+MODEL_RUN = ROOT / "build" / "sim" / "main" / "model_fast" / "spec" / "model" / "fast_sample_1" / "leakage.raw"
 
 
 def figure(width=6.0, height=3.6):
@@ -87,7 +88,40 @@ def access_waveforms(raw=ACCESS_RUN):
     save(fig, "access_waveforms.png")
 
 
-PLOTS = {"retention": retention_against_code, "vvss": vvss_error_against_code, "access": access_waveforms}
+def model_leakage(raw=MODEL_RUN):
+    """The 256 single cells of one model run against the fitted lognormal, and the model's array sum against
+    the transistor array of the same run."""
+    import numpy as np
+
+    sys.path.insert(0, str(ROOT / "model"))
+    import leakage
+    import model
+
+    cells, array = model.leakage_figures(measure.read_raw(raw))
+    mu, sigma = leakage.fit_lognormal(cells)
+    mean, spread = leakage.array_leakage(mu, sigma)
+    fig, axes = plt.subplots(1, 2, figsize=(9.0, 3.6), dpi=100)
+    values = np.asarray(cells) * 1e9
+    axes[0].hist(values, bins=30, density=True, alpha=0.6, label="256 cells, transistors")
+    grid = np.linspace(values.min(), values.max(), 200)
+    pdf = np.exp(-(np.log(grid * 1e-9) - mu) ** 2 / (2 * sigma ** 2)) / (grid * sigma * np.sqrt(2 * np.pi))
+    axes[0].plot(grid, pdf, "k-", label="fitted lognormal")
+    axes[0].set_xlabel("cell leakage (nA)")
+    axes[0].set_ylabel("density (1/nA)")
+    axes[0].legend(fontsize=7)
+    span = np.linspace(mean - 4 * spread, mean + 4 * spread, 200)
+    axes[1].plot(span * 1e9, np.exp(-(span - mean) ** 2 / (2 * spread ** 2)), "k-", label="model, Gaussian sum")
+    axes[1].axvline(array * 1e9, color="r", label="transistor array")
+    axes[1].set_xlabel("array leakage (nA)")
+    axes[1].set_yticks([])
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(True, linewidth=0.4, alpha=0.6)
+    fig.suptitle("retention leakage at fast, code 13, mismatch sample 1", fontsize=9)
+    save(fig, "model_leakage.png")
+
+
+PLOTS = {"model": model_leakage, "retention": retention_against_code, "vvss": vvss_error_against_code, "access": access_waveforms}
 
 
 def main():

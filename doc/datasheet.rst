@@ -1,0 +1,205 @@
+BARIL datasheet
+===============
+
+BARIL is a 16-word by 16-bit single-port 6T SRAM hard macro on IHP SG13G2 for the tightly coupled scratchpad
+of a processor core. It reads and writes one word per clock at 100 MHz. In retention the sources of every
+bitcell pull-down, which meet on a virtual ground rail (VVSS), are lifted to 40 mV times a 4-bit trim code,
+held there by a complementary-input class-AB follower, so that the array leaks as little as its cells allow.
+The code is found for each die by a production search and applied on the TRIM pins.
+
+Every figure below names the run that made it and says whether it comes from the schematic, from an
+extracted layout or from the model. "CI" means the run of ``signoff run signoff/baril.toml`` inside
+``.ci/run`` named in the README's results table.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - access clock; an access starts on its rising edge
+   * - CEN
+     - input
+     - chip enable, active low, sampled at the rising CLK edge together with WEN, A and D
+   * - WEN
+     - input
+     - write enable, active low
+   * - A[3:0]
+     - input
+     - word address
+   * - D[15:0]
+     - input
+     - write data
+   * - Q[15:0]
+     - output
+     - read data, held until the next read
+   * - FOOT_EN
+     - input
+     - footer on; high in active mode
+   * - REG_EN
+     - input
+     - retention regulator on
+   * - TRIM[3:0]
+     - input
+     - retention level, VVSS = 40 mV x code
+   * - VDD
+     - supply
+     - control, decoder, word-line drivers, sense amplifiers and Q drivers, 1.08 to 1.32 V
+   * - VDDARRAY
+     - supply
+     - bitcells, precharge, regulator and its bias, ladder selector, 1.08 to 1.32 V
+   * - VLADDER
+     - supply
+     - 0.60 V ladder feed, 0.4 uA at typical
+   * - VSS
+     - ground
+     - common ground and substrate
+
+rtl/baril_sequencer.sv drives CEN, WEN, FOOT_EN and REG_EN from a processor's request, write and retention
+request, and reports ready and retained. Its gate netlist is placed on its own supply.
+
+Modes
+-----
+
+Active
+   FOOT_EN is high, so the footer ties VVSS to VSS, and REG_EN is low. On a rising CLK edge with CEN low the
+   control block releases precharge and raises the addressed word line. A read fires the sense amplifiers
+   from a delay chain and ends the word line with sense enable, and Q changes in the same cycle. A write
+   pulls one bitline of each pair low during the word-line pulse. Precharge is restored before the next edge.
+
+Retention entry
+   REG_EN rises first with the footer still on. After 16 clock cycles, which cover the follower's bias
+   start-up (5.2 ns at typical, 6.5 ns at slow, schematic, startup bench) many times, FOOT_EN falls and the
+   follower takes VVSS to the code's level. CLK may stop once retained is reported. FOOT_EN and REG_EN must
+   never be low together.
+
+Hold
+   The follower holds VVSS at 40 mV times the code against the array's leakage. No access is taken.
+
+Wake
+   REG_EN falls and FOOT_EN rises on one clock edge, and ready returns 8 cycles later.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 44
+
+   * - Parameter
+     - Value
+     - Conditions and source
+   * - Clock frequency
+     - 100 MHz
+     - every access bench
+   * - Read access, CLK to Q
+     - see results
+     - slow corner, 1.08 V, -40 C and 125 C, schematic, CI (read_access)
+   * - Retention entry, REG_EN to FOOT_EN low
+     - 16 cycles
+     - rtl/baril_sequencer.sv
+   * - VVSS settled within 15 mV of its code
+     - see results
+     - after REG_EN, every corner, schematic, CI (startup)
+   * - Wake, FOOT_EN high to the first access
+     - 8 cycles
+     - rtl/baril_sequencer.sv
+
+Trim procedure
+--------------
+
+Production writes a checkerboard, enters retention at a code, holds, wakes and reads back, and repeats with the
+inverse pattern, for every code from 0 to 15. The search runs at VDDARRAY = 1.08 V and 125 C, where a cell
+holds worst and a statically unstable one flips within the hold, and the code found there serves the die at
+every supply and temperature. The rule is:
+
+* the first failing code F gives F minus 3;
+* no failure gives 13;
+* a die whose kept code would fall below c_min = 1 is rejected, because below code 1 the fast corner draws
+  more than the 3 uA limit in retention (3.16 uA at code 0).
+
+``make trim CORNER=NAME`` runs the same search on the retention path alone (benches/retention_search.py, 32
+runs of about 35 s), then one whole-macro run at 1.08 V and 125 C at the highest passing code, and records the
+code in trim/codes.csv only when the two agree. Each die's table is in trim/tables/ and its check in
+trim/checks/.
+
+.. list-table:: Recorded codes (schematic, make trim)
+   :header-rows: 1
+
+   * - Die
+     - Failing codes
+     - Whole-macro check at code 15
+     - Code
+   * - typical, slow, fast, sf, fs (nominal)
+     - none
+     - 0 errors, agrees
+     - 13
+   * - typical seeds 1 to 5
+     - no table
+     - not run
+     - none
+
+No code fails on any nominal die, so every die keeps 13. The five typical mismatch seeds have no code,
+because the follower does not hold VVSS within 15 mV of its code under mismatch (design review R21), and
+the search then stops with a bench error rather than judge the cells.
+
+Failure point against the ladder's range
+----------------------------------------
+
+The ladder reaches 0.60 V at code 15. One cell's hold margin at 1.08 V (make hold_margin,
+tools/hold_margin.csv, schematic, typical) is 180 mV at code 15 and 125 C and 200 mV at -40 C, and 168 to
+178 mV over five mismatch seeds at 125 C. Extending the same one-cell sweep past the ladder, the cell holds
+until VVSS is about 0.92 to 0.96 V, which leaves about 0.12 V across it. The failure point therefore lies
+about 0.3 V above the ladder's range, the search returns 13 on every die, and the retention current is set by
+code 13, not by each die's failure point.
+
+Retention current
+-----------------
+
+.. image:: plots/retention_current_code.png
+
+Retention current against code on the search's retention path at the corner's own supply and temperature
+(make retention_sweep, tables/retention_code_fast.csv and tables/retention_code_typical.csv, schematic). At
+fast and code 13 the total is 2.03 uA: array 0.62, follower and bias 0.64, ladder 0.67, footer 0.09, bitline
+path 0.045 and ladder selector 0.02 uA. The array branch is 1.41 uA at code 0, so the lifted rail cuts the
+array's leakage 2.3 times at fast. At typical the total is 0.65 to 0.67 uA at every code, almost all of it
+ladder and follower.
+
+.. image:: plots/vvss_error_code.png
+
+The largest distance of VVSS from 40 mV times the code during the hold, from the same runs.
+
+Model
+-----
+
+.. image:: plots/model_leakage.png
+
+The model (model/) treats one cell's retention leakage as lognormal, fitted to 256 single cells with their
+own mismatch, and the array as the Gaussian sum of 256 such cells. At fast, code 13, mismatch sample 1, it
+gives 677 nA against 643 nA for the transistor array of the same run, 5.2 % apart (``signoff sim
+signoff/baril.toml model --corner fast``, tools/plots.py). The retention failure probability at code 13 is
+10^-869 from the hold-margin spread, and the read error rate is about 10^-19.5 per bit from the 9.73 mV
+sense-amplifier offset and 1.5 mV rms of bitline noise, an estimate from .noise.
+
+Waveforms
+---------
+
+.. image:: plots/access_waveforms.png
+
+A write of word 2 and its read in the next cycle at typical (``signoff sim signoff/baril.toml access
+--corner typical``, schematic, tools/plots.py).
+
+Layout
+------
+
+.. image:: plots/retention_core_layout.png
+
+The drawn retention core (layout/baril_retention_core.py): the footer in fingers, the ladder with its
+selector, and the follower with common-centroid input pairs. All three pass the kit's KLayout DRC and match
+their schematics in netgen (``signoff run signoff/baril_retention_core.toml``).
