@@ -23,9 +23,8 @@ MACRO_NETS = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for
               + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
 SUPPLIES = ("vdd", "vddarray", "vladder")
 TRIM_CODE = 13  # held in active mode, where the footer ties VVSS to ground
-# Supply ramps tried in turn, and the time before which a stall may be retried with the next one
+# supply ramps tried in turn after a stall
 RAMPS = ("2n", "3n", "2.5n")
-STARTUP_END = 35e-9
 
 
 def macro_body(text, nets=MACRO_NETS):
@@ -101,10 +100,12 @@ def stall_time(log):
 def simulate(folder, make_deck):
     """Run make_deck(ramp) for each supply ramp in turn until one passes.
 
-    From all nodes at 0 V the transient sometimes stalls while the supplies rise or at the first clock edge,
-    at a point that moves with any change to the netlist (1.4 to 6.2 ns in the runs so far, always reported
-    at the clock buffer). Only such a start-up stall is retried with another ramp. A stall after STARTUP_END
-    or any other failure ends the bench."""
+    From all nodes at 0 V the transient sometimes stalls with "timestep too small", always reported at the
+    clock buffer, at a point that moves with any change to the netlist: while the supplies rise or at the
+    first clock edge in most runs so far (1.4 to 6.2 ns), and once at 356 ns at slow and -40 C once the ladder
+    and footer were extracted. Another ramp changes the whole step history, so a stall is retried with the
+    next ramp wherever it falls. A run that stalls with every ramp, or fails in any other way, ends the bench;
+    a run that finishes is judged on its data and timing as usual."""
     logs = []
     for ramp in RAMPS:
         (folder / "access.sp").write_text(make_deck(ramp))
@@ -115,9 +116,9 @@ def simulate(folder, make_deck):
         stall = stall_time(log)
         if done.returncode == 0 and stall is None and not re.search(r"(?m)^\s*(Error|ERROR)\b", log):
             if ramp != RAMPS[0]:
-                print(f"access: passed with a {ramp} supply ramp after start-up stalls", file=sys.stderr)
+                print(f"access: passed with a {ramp} supply ramp after stalls", file=sys.stderr)
             return ramp
-        if stall is None or stall >= STARTUP_END:
+        if stall is None:
             break
         print(f"access: stalled at {stall:g} s with a {ramp} supply ramp", file=sys.stderr)
     raise measure.MeasureError(f"ngspice failed; see {folder / 'access.log'}")

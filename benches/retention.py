@@ -215,8 +215,8 @@ def die_code(corner, seed, digest, checking, trim=ROOT / "trim"):
 
 
 def simulate(folder, program, code, header, netlist, vdd, name):
-    """One run of the program. A written program starts from 0 V with the supplies ramped, and a stall in its
-    first clock edges is retried with the access bench's other ramps, as there; a placed program has no ramp."""
+    """One run of the program. A written program starts from 0 V with the supplies ramped, and a stall is
+    retried with the access bench's other ramps, as there; a placed program has no ramp."""
     ramps = (access.RAMPS[0],) if program.marks.get("placed") else access.RAMPS
     logs = []
     for ramp in ramps:
@@ -228,7 +228,7 @@ def simulate(folder, program, code, header, netlist, vdd, name):
         stall = access.stall_time(log)
         if done.returncode == 0 and stall is None and not re.search(r"(?m)^\s*(Error|ERROR)\b", log):
             return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
-        if stall is None or stall >= access.STARTUP_END:
+        if stall is None:
             break
         print(f"retention: stalled at {stall:g} s with a {ramp} supply ramp", file=sys.stderr)
     raise measure.MeasureError(f"ngspice failed; see {folder / f'{name}.log'}")

@@ -192,7 +192,7 @@ Waveforms
 
 .. image:: plots/access_waveforms.png
 
-A write of word 2 and its read in the next cycle at typical (``signoff sim signoff/baril.toml access
+A write of word 3 and its read in the next cycle at typical (``signoff sim signoff/baril.toml access
 --corner typical``, schematic, tools/plots.py).
 
 Layout

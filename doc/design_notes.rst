@@ -828,3 +828,1052 @@ CI run of the second circuit
    fast (2.03 uA, retention_current met). Phase margin was 63.0, 64.8, 57.5 and 62.2 degrees at typical,
    fast, sf and fs, and -1000 at slow, where the deck loses the cells. The retention runs at slow, sf, fs and
    the five seeds stopped at once for want of a code.
+
+
+Third pass
+==========
+
+The notes below come from the third design pass: the trim codes of the five nominal dies, the retention sweep that sets
+c_min, the stability deck at slow, the drawn retention core, the model and the sequencer's flow. The circuits
+under spice/ were not changed in this pass, so every figure of the second pass still stands unless a note says
+otherwise.
+
+Trim digest moved with the project's folder
+-------------------------------------------
+
+Failure
+   CI on a fresh clone stopped the retention bench at fast with "the code for fast seed nominal was found on
+   another netlist or model set (15a9118410f8, now 00318812112d)", although no circuit had changed. A clone in
+   /tmp reproduced it with a third digest.
+
+Cause
+   The digest took its files in order of their full paths. The run folder's model file and the project's
+   sources sort differently when the project sits elsewhere, so the same bytes gave another digest in every
+   folder.
+
+Fix
+   The digest now takes its files in order of file name and refuses two files of one name. It is made from the
+   circuit sources under spice/, the sequencer's gate netlist, the kit's cell netlist and the run's model and
+   option lines (the seed among them), not from the netlist that signoff writes. A cell simulated from its
+   extracted layout adds capacitance only, so it keeps the code found on its schematic. Tests cover two
+   project folders, two run folders, a changed source and a changed seed. Every die was searched again, since
+   all recorded digests changed.
+
+make trim on several dies at once
+---------------------------------
+
+Each run of tools/trim_run.py now works in its own folder (build/trim/CORNER or CORNER_samples_N), and
+trim/codes.csv is written under a file lock, so the five corners and the five typical seeds ran side by side.
+
+Whole-macro check stalled at slow
+---------------------------------
+
+Failure
+   The first whole-macro check at slow (written program, ss, 1.08 V, 125 C, code 15) stopped with "Timestep
+   too small" at 1.53 ns at node clk, so make trim recorded nothing for slow.
+
+Cause
+   The same start-up stall as in the access bench: from all nodes at 0 V the transient can stick at the
+   clock buffer while the supplies rise, at a point that moves with the netlist and the corner.
+
+Fix
+   benches/retention.py now retries a written program with the access bench's other supply ramps when the
+   stall falls in the first 35 ns, exactly as benches/access.py does, and fails on any later stall. Placed
+   programs start with the supplies up and are run once. make trim at slow was then run again.
+
+Stability deck lost the cells at slow, code 0, full load (R12)
+-------------------------------------------------------------
+
+Failure
+   ``signoff sim signoff/baril.toml stability --corner slow`` printed -1000. Every point held its cells
+   except code 0 with the full load, where "a cell holds only 4.9e-14 V of its 1.04 V". A cut-down copy of
+   the deck (code 0 only, 2.6 minutes) reproduced it.
+
+Cause
+   Newton did not converge from the loaded transient's guesses at that one point, and ngspice fell back to
+   dynamic gmin stepping, which settles the cross-coupled cells on their metastable point. itl1 = 5000 did not
+   help, and source stepping in place of gmin stepping failed outright.
+
+Fix
+   When the full-load point loses a cell, the deck finds it again from the unloaded point of the same code
+   and raises the load in four steps, each operating point starting from the last. Raising the load in steps
+   at every code instead lost the cells at codes 1 and 2 at slow, so the steps are only the fallback. The
+   cut-down deck with codes 0 to 2 then kept every cell at every point (code 0, full load: 137.5 degrees,
+   0.639 pF). The bench's minutes went from 15 to 20, because the slow deck took 15 minutes of wall time on
+   the loaded machine, and the full deck needs about 12 minutes of CPU there (720 s in the run that met the row).
+
+Retention current against code (R7)
+-----------------------------------
+
+benches/retention_sweep.py runs the search's retention path at the corner's own supply and temperature with
+the retention bench's supply-pin probes, and ``make retention_sweep CORNER=NAME`` writes
+tables/retention_code_NAME.csv (16 runs of about a minute). At fast and code 13 it gives 2.030 uA, against
+2.03 uA from the whole-macro retention bench, with the same branches.
+
+At fast the total falls from 3.16 uA at code 0 to 2.85 uA at code 1 and 2.03 uA at code 13. The array
+branch goes from 1.41 to 0.62 uA and the bitline path from 0.44 to 0.045 uA, while the follower (0.60 to
+0.64 uA) and the ladder (0.67 uA) stay flat. c_min, the lowest code from which every higher code meets 3 uA
+at fast, is 1. trim_search.C_MIN holds it, a test holds it equal to the recorded table, and a die whose kept
+code would fall below it is rejected (first failure at code 3 or lower). At typical the total is 0.65 to
+0.67 uA at every code, almost all of it ladder (0.40 uA) and follower (0.24 to 0.26 uA).
+
+Longer pull-up (R16)
+--------------------
+
+With the fast-corner branches in view, the pull-up stays at the minimum length. At code 13 the array is
+0.62 of the 2.03 uA at fast, and the follower and ladder together are 1.32 uA. The review's one-cell figures
+(2.41 nA at code 13 with the minimum pull-up, 1.41 nA with 0.26 um) would take the array branch to about
+0.36 uA and the total to about 1.8 uA, still over the 1.5 uA stretch row, while costing write margin at slow
+and cell area. The stretch row needs a follower and ladder that draw less at fast, not a longer pull-up.
+
+Follower under mismatch (R21)
+-----------------------------
+
+Failure
+   ``make trim CORNER=typical SAMPLES=5`` recorded nothing. The search at typical, 1.08 V and 125 C stopped
+   with a bench error at most codes of four seeds, because VVSS left its 15 mV band. Largest distance of VVSS
+   from 40 mV times the code, in mV (32 runs a seed, schematic):
+
+   ====  =====================  ===================  ==================
+   Seed  Code 0                 Codes 5 to 10        Code 13
+   ====  =====================  ===================  ==================
+   1     0.3                    16.6 to 38.8         14.4
+   2     855                    62.6 to 360          140
+   3     0.6                    6.5 to 21.6          4.0
+   4     1080                   103 to 879           219
+   5     115                    35.3 to 72.7         32.8
+   ====  =====================  ===================  ==================
+
+   The model bench, which runs the retention core at 1.2 V and 25 C, saw the same: with seed 1 VVSS passed
+   its code 13 level and kept rising past 0.7 V.
+
+Cause
+   The class-AB control, its replicas and the folded summing mirror are minimum-size devices in weak
+   inversion, whose threshold mismatch is tens of mV, so their currents differ two times or more between
+   seeds. The summing mirror's mismatch reaches the input about 3.5 times over, and where the replica branch
+   is starved the loop stops working, as in R11 at the fast corner.
+
+Attempts
+   Thirteen sizings were run on a scratch copy of the tree, recorded below with their figures. Stacked
+   minimum-length segments keep the bias voltages where longer devices lose them, and the best of them (a9)
+   held all five seeds within the band at codes 0, 5, 13 and 15, but lost the cells at slow and -40 C, where
+   its long summing mirror no longer tracks the short devices. a12 keeps every nominal regulator point but
+   misses seed 2 at code 0 (21.3 mV) and settles in 5.16 us at slow against the 5 us limit.
+
+Decision
+   The follower in the tree is unchanged in this pass, since every variant tried breaks a nominal row, and
+   retention_mismatch and the seeds' trim codes stay open on signoff/pending with the best figure. A fix
+   needs the summing mirror and the class-AB replicas redesigned together, with the entry boost in view.
+
+
+Follower offset under mismatch
+------------------------------
+
+These notes cover the sizing of the class-AB follower (``baril_vreg``) for the kit's mismatch. Every
+attempt was made on a scratch copy of the tree in /tmp/follower/copy, where only spice/baril_vreg.spice was
+changed. Each variant is kept in /tmp/follower/variants (``aN.spice``). The file left in the copy,
+/tmp/follower/copy/spice/baril_vreg.spice, is a12 with its comments (variants/final_a12.spice), and the
+commented a9 is variants/final_a9.spice. Neither meets every check, see Status. All figures are from the
+schematic.
+
+Screen
+~~~~~~
+
+Every attempt ran the trim search bench on the retention path at typical, 1.08 V and 125 C, checkerboard,
+mismatch samples 1 to 5::
+
+  signoff sim signoff/baril.toml trim_search --corner typical --samples 5 --at trim_code=0,13 \
+    --at pattern=0 --at vdd=1.08 --at temp=125 -j 3 --out /tmp/follower/aN
+
+The figure is the largest distance of VVSS from 40 mV times the code between 5.05 us and the wake, in mV
+(15 mV band). "BE" marks a run that stopped with the bench's BenchError, whose stray is the figure given.
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - change from the file in the tree
+     - code 0, samples 1 to 5
+     - code 13, samples 1 to 5
+     - wall time
+   * - attempt 1 (before these notes, not re-run)
+     - 15 small devices scaled by 3 in W and L
+     - 1.9, 38.9, 5.9, 86.4, 32.8
+     - 8.7, 13.1, 6.3, 22.1, 3.1
+     - not recorded here
+   * - a2
+     - the same 15 devices scaled by 9 in W and L
+     - 16.8, 21.3, 15.8, 27.3, 21.7 (all BE)
+     - 11.2, 1.1, 12.2, 0.3, 15.8 BE
+     - 2 min 4 s
+   * - a3
+     - the same 15 devices as series stacks of four 0.13 um segments, each four times as wide
+     - 2.8, 16.3 BE, 7.8, 48.3 BE, 6.5
+     - 0.4, 11.6, 5.0, 14.2, 0.3
+     - 2 min 26 s
+   * - a4
+     - a3 with XNC1 and XNC2 single 0.3/12 um devices
+     - 12.8, 3.1, 8.5, 4.4, 4.7
+     - 7.0, 7.8, 86.4 BE, 41.6 BE, 10.8
+     - 2 min 21 s
+   * - a5
+     - a4 with XNC1 and XNC2 at 0.25/30 um
+     - 6.6, 0.9, 1.0, 0.9, 1.1
+     - 46.9, 65.7, 70.5, 85.7, 69.0 (all BE)
+     - 2 min 15 s
+   * - a7
+     - a4 with XNC1 and XNC2 at 0.15/18 um
+     - 8.7, 0.9, 0.8, 0.6, 0.8
+     - 11.1, 11.3, 11.5, 34.5 BE, 14.6
+     - 2 min 9 s
+   * - a8
+     - a4 with XNC1 and XNC2 at 0.2/24 um (run with -j 2)
+     - 7.0, 0.9, 0.8, 0.7, 0.9
+     - 20.7, 18.6, 18.3, 53.3, 24.0 (all BE)
+     - 2 min 44 s
+   * - a9
+     - a4 with XFN1 a stack of eight 0.3/0.13 um segments (a quarter of XAN)
+     - 13.2, 3.0, 8.9, 4.5, 4.2
+     - 4.3, 5.2, 7.7, 2.0, 2.9
+     - 2 min 18 s
+
+Variant a6 (XNC1 and XNC2 at 0.3/36 um) was written but never run. a9 then ran at codes 5 and 15 with the
+same command and ``--at trim_code=5,15 --out /tmp/follower/a9b`` (2 min 7 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - samples 1 to 5
+   * - 5
+     - 6.4, 6.0, 2.5, 2.5, 5.3
+   * - 15
+     - 4.1, 4.2, 8.5, 1.6, 4.0
+
+So a9 holds VVSS within the band at codes 0, 5, 13 and 15 at all five samples. The tightest point is
+sample 1 at code 0 (13.2 mV), where VVSS is still drifting down from 21.7 mV at 2 us to 11.7 mV at 7 us, so
+the margin there depends on the start-up tail, not only on the offset.
+
+Longer channels collapse the bias (a2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure. Scaling W and L by 9 made code 0 miss at every sample, sample 1 included, so the change itself
+moved VVSS by about 20 mV.
+
+Cause. In this kit the NMOS threshold falls steeply with L when hot. A diode at 12.5 nA, typical, 125 C sits
+at 0.21 V at 0.15/0.13 um, 0.12 V at 0.3/0.26 um, 0.08 V at 0.45/0.39 um and 0.04 V at 1.35/1.17 um
+(scratch deck /tmp/follower/vth/vth.sp). A probe of the retention deck with the follower's nodes saved
+(/tmp/follower/probe, sample 1, code 0) read VSW 52 mV instead of 235 mV, VFN 65 mV instead of 473 mV and
+B1 67 mV instead of 317 mV. With VSW that low, XPS took tail current from the PMOS pair at code 0, and the
+summing cascodes had no drain voltage left. Attempt 1 was already partly in this state.
+
+Fix. Keep the 0.13 um length and grow the area by stacking segments in series (a3). A stack of k
+segments, each k times as wide, has the W/L and, in weak inversion, the I-V of the single device with its
+short-channel threshold, and k squared times its area. With four segments the bias voltages came back to
+those of the file in the tree (VSW 280 mV, VFN 517 mV, B1 308 mV at code 0, sample 1).
+
+The summing mirror sets the offset (a3, a4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure. a3 still missed at code 0 in samples 2 (16.3 mV) and 4 (48.3 mV). Sample 4 read GN at 296 mV
+against 481 mV for sample 1, so the loop was balanced at 48 mV of input offset, not out of drive.
+
+Cause. At code 0 the summing mirror XNC1/XNC2 carries the 40 nA of XPC1 plus the PMOS pair current
+(about 55 nA), while each input device carries about 15 nA. In weak inversion a threshold difference
+between XNC1 and XNC2 comes through to the input multiplied by about 55/15. With four segments the mirror's
+threshold sigma is still about 5 mV, which gives an input offset sigma near 25 mV.
+
+Fix. Run XNC1 and XNC2 above weak inversion, long and narrow (0.3/12 um, a4). A diode of that size moves
+8.9 mV for a 10 % current step at 55 nA, against 4.3 mV for 0.3/0.13 um, so the same threshold difference
+gives half the current error, and the area is 3.6 um2. Code 0 then passed at every sample (12.8 mV worst).
+
+XFN1 took the a1 branch again (a4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure. With the long mirror, code 13 missed in samples 3 (86.4 mV) and 4 (41.6 mV). In sample 3 VVSS sat
+at 604 mV with A1 at 463 mV, so XN2 had 10 mV across it.
+
+Cause. The long XNC1 needs less gate voltage than the short one, so B1 sat at 208 mV against 263 mV in a3.
+XFN1 (gate VFN, source B1) then took the whole a1 branch, XFP1 went off and A1 fell onto the NMOS tail. This
+is the failure described above XFP1 in the netlist, now caused by a lower B1.
+
+Fix. XFN1 is a stack of eight 0.3/0.13 um segments, a quarter of XAN (a9). XFN1 only sets the level of A1,
+so its own mismatch does not reach VVSS. a9 passed at codes 0, 5, 13 and 15.
+
+Bigger mirrors are too slow (a5, a7, a8)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure. XNC1 and XNC2 at 0.25/30, 0.2/24 or 0.15/18 um held code 0 within 1 mV at samples 2 to 5, but at
+code 13 VVSS reached its level only after about 4 us and then rang with a period of about 1.5 us, so most
+samples were still outside the band at 5.05 us.
+
+Cause. The entry boost triples the a1 branch current. A device that far into strong inversion needs a
+much larger gate voltage for it, and B1 went to 1.06 V during the boost and came back only after it
+(0.15/18 um, sample 1: B1 1062 mV at 0.5 us, 385 mV at 3 us). The larger gate area also puts a slow pole
+on B1.
+
+Fix. None in this set. The 0.3/12 um mirror of a9 is the compromise that passes.
+
+Nominal rows (a9)
+~~~~~~~~~~~~~~~~~
+
+The commented file (variants/final.spice, the same netlist as a9) ran the regulator bench with ``-j 1``, for
+example ``signoff sim signoff/baril.toml regulator --corner fast --at vdd=1.08 --at temp=125 -j 1 --out
+/tmp/follower/reg_fast``, and the start-up bench with ``signoff sim signoff/baril.toml startup --corner slow
+-j 1 --out /tmp/follower/start_slow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - vvss_error_mv
+     - core_ua
+     - wall time
+   * - regulator, fast, 1.08 V, 125 C
+     - 11.44 (met)
+     - 0.578
+     - 1 min 4 s
+   * - regulator, typical, 1.08 V, 125 C
+     - 10.97 (met)
+     - 0.397
+     - 1 min 12 s
+   * - regulator, slow, 1.08 V, -40 C
+     - none printed, cells lost data (missed)
+     - 0.139 from core_i
+     - 1 min 13 s
+   * - start-up, slow
+     - no figure printed (missed): code 0 settled in 0.15 us, but VVSS ended 26 mV from its level at
+       code 13 and 110 mV at code 15 (overshoot 110 mV), so t_last found nothing
+     -
+     - 54 s
+   * - regulator, slow, -40 C, file in the tree (/tmp/follower/reg_slow_orig)
+     - 11.01 (met)
+     - 0.143
+     - 1 min 8 s
+
+The ladder_current row read out of range in every one of these runs, the file in the tree included (0.277 uA
+at slow and -40 C for both), because the runs are not at that row's conditions. It says nothing about the
+follower.
+
+B1 does not track across temperature (a9 at slow, -40 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure. At slow and -40 C the a9 follower held VVSS at 546, 629 and 931 mV at codes 13, 14 and 15 with no
+load (1.19 V loaded), and the cells lost their data.
+
+Cause. A probe of the regulator deck (/tmp/follower/rprobe, scratch) read B1 at 310 to 350 mV against 472 to
+496 mV for the file in the tree, and A1 at 320 to 362 mV against 612 mV. The long XNC1 has a low threshold
+when cold as when hot, while the short devices it must track (XDN1A, XON1) have a high one, so B1 falls
+150 mV below where XFN1 and XFP1 expect it. XFN1 then takes the a1 branch even at a quarter of XAN, and XN2
+has no drain voltage at the high codes. The quarter-size XFN1 only hid this at 125 C.
+
+Fix. The mirror must be made of the same short-channel devices as the replicas, so that B1 tracks GN at
+every corner. That rules out the long XNC1 and XNC2 of a4 to a9.
+
+Short-channel mirror stacks (a10, a11)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+a10 is a3 with XNC1 and XNC2 as stacks of twelve 3.6/0.13 um segments, and a11 the same with eight
+2.4/0.13 um segments (XFN1 back to four 0.6/0.13 um segments). Each ran the screen with ``-j 2`` and the
+slow regulator row with ``-j 1`` at the same time, in their own copies (/tmp/follower/copy_a10, copy_a11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code 0, samples 1 to 5
+     - code 13, samples 1 to 5
+     - regulator, slow, -40 C
+     - wall time (screen)
+   * - a10
+     - 19.7 BE, 5.9, 1.3, 2.4, 1.1
+     - 7.6, 8.1, 0.9, 1.7, 4.7
+     - 20.49 (missed)
+     - 2 min 41 s
+   * - a11
+     - 3.0, 21.8 BE, 1.1, 1.1, 0.4
+     - 0.4, 13.6, 0.6, 3.4, 12.3
+     - 19.25 (missed)
+     - 2 min 52 s
+
+Both keep the loop working at slow and -40 C, but VVSS sits 8 to 13 mV high with no load at codes 2 to 11
+and 19 to 20 mV low at code 1, against 2 to 5 mV and -5.5 mV for the file in the tree. The loaded samples are
+within 1 mV, so this looks like incomplete settling after each code step at the cold corner rather than
+offset. It is the same in a10 and a11, so it comes from the four-segment stacks, not from the mirror.
+Sample 1 at code 0 in a10 decays from 25.6 mV at 2 us to 18.9 mV at 7 us, a slow tail also seen in a4 and
+a9 and not explained yet.
+
+Single output devices (a12, a13)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+a12 is a11 with XOP, XON1 and XON2 back to the single devices of the file in the tree (the replicas stay
+stacked, so the 4 to 1 ratio holds in W/L). a13 is a12 with the twelve-segment mirror of a10. Same commands
+as a10 and a11, in /tmp/follower/copy_a12 and copy_a13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - code 0, samples 1 to 5
+     - code 13, samples 1 to 5
+     - regulator, slow, -40 C
+     - wall time (screen)
+   * - a12
+     - 2.7, 21.3 BE, 0.9, 0.8, 0.3
+     - 0.4, 12.9, 0.8, 3.7, 12.1
+     - 10.57 (met)
+     - 2 min 42 s
+   * - a13
+     - 20.1 BE, 5.4, 1.1, 2.2, 0.8
+     - 7.7, 6.7, 0.4, 1.1, 5.1
+     - 10.46 (met)
+     - 3 min 0 s
+
+With single output devices the cold corner is back to the figures of the file in the tree (2 to 7 mV with
+no load at codes 1 to 11), which confirms that the output stacks caused the slow settling of a10 and a11.
+Each of a12 and a13 still misses one sample at code 0. In a12 it is sample 2 (21.3 mV, flat over the hold,
+so an offset), and in a13 it is sample 1 (20.1 mV, decaying from 25.5 mV at 2 us, the slow tail of a10).
+The mirror size trades one for the other.
+
+Nominal rows (a12)
+~~~~~~~~~~~~~~~~~~
+
+Run in /tmp/follower/copy_a12 with the same commands as for a9 (output folders reg_fast_a12,
+reg_typical_a12, reg_slow_a12 and start_slow_a12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figure
+     - core_ua
+     - wall time
+   * - regulator, fast, 1.08 V, 125 C
+     - vvss_error_mv 9.46 (met)
+     - 0.616
+     - 58 s
+   * - regulator, typical, 1.08 V, 125 C
+     - vvss_error_mv 8.29 (met)
+     - 0.425
+     - 1 min 2 s
+   * - regulator, slow, 1.08 V, -40 C
+     - vvss_error_mv 10.57 (met)
+     - 0.145
+     - about 1 min (run beside the screen)
+   * - start-up, slow
+     - settle_us 5.16 (missed, code 13), overshoot_mv 16.2 (met)
+     -
+     - 5 min 23 s
+
+At code 13 the slow start-up settled in 5.16 us, 0.16 us over the bound (code 0 0.27 us, code 15 4.96 us).
+The file in the tree, run the same way in /tmp/follower/copy_orig (start_slow_orig), settled in 1.17, 4.29
+and 3.98 us at codes 0, 13 and 15 (overshoot 17.0 mV), so a12 is about 0.9 us slower at codes 13 and 15.
+
+Status
+~~~~~~
+
+Open. No sizing in this set keeps VVSS within 15 mV at all five samples and also meets the nominal rows.
+a12 is the closest: it meets the three regulator rows and the overshoot row, but misses the screen at one
+point (sample 2, code 0, 21.3 mV) and the slow start-up by 0.16 us (5.16 us at code 13). Codes 5 and 15 were
+not screened for a12.
+a9 passes the screen at codes 0, 5, 13 and 15 and the regulator rows at fast and typical, 125 C, but fails
+at slow and -40 C and in the slow start-up. a10 and a11 keep the slow corner working but miss it by 4 to
+5 mV and each miss one sample at code 0. a12 and a13 showed that the output stacks were what slowed the cold corner. The next steps
+are the code-0 offset of a12 at sample 2 and the slow tail at sample 1 with the larger mirror. Stability was not
+run for any variant. The start-up bench ran only for a9.
+
+A second scratch attempt
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt (scratch copy /tmp/vfix, out2): attempt 1's scaling plus the summing mirror XNC1 and XNC2 at 4 um by
+1.7 um. trim_search at typical, 1.08 V, 125 C, seeds 1 to 5: code 0 errors 54.3, 59.5, 46.8, 71.3 and 62.6 mV,
+code 13 seeds 3 to 5 ran away (260.8, 559.2, 316.8 mV), seeds 1 and 2 gave no figure. Worse at every seed. The
+longer mirror needs more drain voltage than the cascode XNK1 and XNK2 leave it, so it leaves saturation.
+
+
+Retention model
+---------------
+
+All figures below come from schematic simulation. Run times are wall times for one command on one core,
+while the trim searches held the other cores.
+
+Model
+~~~~~
+
+model/leakage.py treats the retention leakage of one cell as lognormal. Its mu and sigma are the mean and
+sample deviation of ln(I) over 256 single cells, simulated at the die's code and at the same corner and
+mismatch seed as the array. The array's leakage is the Gaussian sum of 256 such cells, with a mean of
+256 m and a sigma of 16 s, where m and s are the lognormal mean and deviation. The model's retention current
+adds the block terms to that mean.
+
+model/hold_failure.py reads tools/hold_margin.csv, takes the mean and sigma of one cell's hold margin over
+the five mismatch seeds at each code at 125 C (the search's temperature), and gives the chance that any of
+the 256 cells has a margin at or below zero. It works in log10, because the margins are 40 sigma and more
+(code 13: 212.6 mV mean, 3.4 mV sigma, log10 of the array failure probability -869). The table is for the
+typical corner only, so the other corners reuse it.
+
+model/read_error.py gives the chance of a wrong read when the sense-amplifier offset (9.73 mV sigma over
+300 seeds, tables/sense_offset_300.csv) and the bitline noise outweigh the smallest differential that the
+bitline_differential row allows (90 mV). The bitline noise is an estimate from .noise and is printed as
+such.
+
+Model bench
+~~~~~~~~~~~
+
+benches/model.py is the command bench ``model``. It lists the bitcell, precharge, write driver, sense
+amplifier, ladder, follower and footer as cells and makes three runs at the row's corner and seed:
+
+* leakage: 256 single cells, each on its own supply, beside baril_array, all at VVSS = 40 mV x code from a
+  source, bitlines at VDDARRAY, word lines at VSS. Cells and array share one run, so every instance draws
+  its own mismatch and the fit never sees the array's own draws. A cell's leakage is its supply current
+  averaged over a quiet window (1 to 2 us), which includes gate current and the access devices' bitline
+  leakage. abstol 1e-16, vntol 1e-9 and gmin 1e-16 are set as R9 asks.
+* noise: one column with cell 0 selected and the precharge on, .noise of BL - BLB from 1 kHz to 100 GHz.
+* blocks: the retention core (opened one level so that each supply pin is probed) and 16 columns idle in
+  retention, entered in the sequencer's order through kit buffers, with VVSS loaded by the model's array
+  leakage as a bench current. Its currents over 7.21 to 9.21 us give the bitline path (precharge pins,
+  which carry the write-driver and sense-amplifier leakage, since the cells' own bitline leakage is already
+  in the cell figure), follower and bias, ladder feed, selector and footer driver. The run fails when VVSS
+  is more than 15 mV from its code.
+
+The code is the corner's nominal row of trim/codes.csv, read through trim_search.code_for. The bench fails
+when the row is missing or rejected, and when its digest differs from the one that benches/retention.py
+would compute for the corner's nominal die. A mismatch sample's header differs from the nominal one only
+in the '_mismatch' library suffix and the seed, so the bench rebuilds the nominal model lines from it and
+digests them with retention.retention_sources. The rebuilt models file was compared with the one from a
+nominal run (``signoff sim signoff/baril.toml model --corner typical --samples 0``) and is the same.
+
+Block terms on nominal devices
+   The first blocks runs used the sample's own mismatch header. At typical, seed 1, VVSS passed its code
+   and kept rising (0.59 V at 2 us, 0.79 V at 10 us with REG_EN high from the start, 0.74 V at 9.2 us with
+   the entry in the sequencer's order) with about 1 nA of load, and the same happened with the transistor
+   array in place of the bench current (0.74 V at 9.2 us). Nominal devices held 521.3 mV in the same deck.
+   Five seeds of the blocks deck at typical, code 13, read at 9.2 us, gave 0.74 V and rising (seed 1),
+   515.2 mV (2), 412 mV and still rising (3), 536.5 mV (4) and 375 mV and still rising (5). At fast,
+   seed 1, VVSS reached 1.335 V. The follower's supply current then says nothing about its quiescent
+   draw, so the block terms are now taken on the corner's nominal devices, as the retention_current row
+   is judged. The leakage run keeps the sample's mismatch. The follower's behaviour under mismatch is
+   outside this bench and is listed below as an open find.
+
+Tolerances (R9)
+   The leakage run at slow, seed 1, code 13 (cell mean 103.1 fA, array 26.4 pA) and at sf, seed 1, code 13
+   (425.8 fA, 106.9 pA) read the same currents to four digits with ngspice's default tolerances and with
+   the bench's own. The quiet window is flat: at slow the array current averaged over 0.5 to 0.75 us is
+   26.26 pA and over each later quarter microsecond 26.40 pA. These runs used code 13 before those corners
+   had codes, and only compare tolerances.
+
+Runs
+~~~~
+
+Each run below is ``signoff sim signoff/baril.toml model --corner CORNER -j 1 --out build/sim/model/RUN``
+at code 13, the recorded code of every corner that has one. The wall time is for the whole command, both
+samples, on one core. Each sample took 7 to 8.5 s for the leakage run, under 1 s for the noise run and
+10 to 14 s for the blocks run. The ladder and footer came from their extracted layouts in the typical
+and fast runs and in the second sf and fs runs, which changed no leakage figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (run)
+     - Sample
+     - Model, nA
+     - Array, nA
+     - leak_error_pct
+     - Retention, uA
+     - Wall time
+   * - typical (typ)
+     - 1
+     - 0.879
+     - 0.861
+     - 2.131
+     - 0.664
+     - 47 s
+   * -
+     - 2
+     - 0.864
+     - 0.865
+     - 0.073
+     - 0.664
+     -
+   * - fast (fast)
+     - 1
+     - 677.3
+     - 643.5
+     - 5.249
+     - 2.087
+     - 46 s
+   * -
+     - 2
+     - 653.1
+     - 659.6
+     - 0.994
+     - 2.063
+     -
+   * - sf (sf2)
+     - 1
+     - 0.1089
+     - 0.1069
+     - 1.859
+     - 0.527
+     - 40 s
+   * -
+     - 2
+     - 0.1069
+     - 0.1077
+     - 0.757
+     - 0.527
+     -
+   * - fs (fs2)
+     - 1
+     - 48.47
+     - 48.30
+     - 0.348
+     - 1.015
+     - 39 s
+   * -
+     - 2
+     - 48.80
+     - 47.75
+     - 2.216
+     - 1.015
+     -
+   * - slow (slow)
+     - 1 and 2
+     - none
+     - none
+     - no value, the bench fails: trim/codes.csv has no slow row
+     -
+     - 2 s
+
+The model_leakage row is met at typical, fast, sf and fs, worst 5.249 % at fast, sample 1. It is not
+measured at slow, which has no code yet. The fast corner's model retention current (2.06 to 2.09 uA,
+array 0.65 to 0.68, bitline path 0.042, follower and bias 0.642, ladder 0.675, selector 0.020, footer
+driver 0.030 uA) agrees with the whole-macro figure of 2.03 uA. The bitline noise estimate from .noise
+is 1.15 to 1.61 mV rms over the corners, and with the 9.73 mV offset at 90 mV it gives a read error
+probability near 1e-19.5 a bit (estimate from .noise). The noise run's operating point needed dynamic
+gmin stepping at typical, and the latches in the write driver and sense amplifier of that column were not
+checked after it.
+
+Development runs used the headers that signoff wrote and a fixed code of 13, before the new codes existed:
+
+* typical, seed 1 (python driver in /tmp around benches/model.py): leak_error_pct 2.131, 19 s.
+* fast, seed 1, mismatch header for the blocks too: leak_error_pct 5.249, and the blocks run stopped with
+  VVSS at 1335 mV (see Block terms on nominal devices), 21 s.
+* fast, nominal devices: model and array 616.5 nA, retention 2.028 uA, 18 s.
+* slow and sf, seed 1, leakage run only, default and tight tolerances (see Tolerances), 6.5 to 8.4 s each.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/swapped_cell_rails.patch swaps the VVSS and VSS pins of the single cells in the model bench's
+leakage deck, so their pull-downs sit on VSS with their bodies on VVSS. A fault in spice/ would change the
+netlist digest and stop the bench before it measures anything, which is no catch, so the fault sits in the
+bench's own netlist of the single cells. The patch was applied to a copy of the project in
+/tmp/model/faultcopy, and ``signoff sim signoff/baril.toml model --corner typical -j 1 --out
+build/sim/model/fault_typ`` there gave leak_error_pct 10,720 and 10,900 % (model 93.6 and 94.7 nA against
+0.861 and 0.865 nA), row model_leakage missed, 46 s. An earlier copy with the first version of the bench
+gave 3,205 and 3,642 % at fs (42 s). signoff's own fault run reruns the row at its five corners and two
+samples, about 20 s a sample, and was not run here.
+
+Follower under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At typical, seed 1, code 13 and 9 us, node a1 of baril_vreg sat at 0.384 V against 0.851 V on nominal
+devices, while gn, gp, vfn and vfp moved by 5 to 23 mV. This is the failure of R21 (see "Follower under
+mismatch" above), seen here at 1.2 V and 25 C. The blocks run therefore takes the follower's current on
+nominal devices.
+
+
+Sequencer bench, flow and crossings
+-----------------------------------
+
+Every figure here is from the schematic or from the stock flow on the synthesised sequencer. Wall times are
+of one core unless stated.
+
+Sequencer testbench
+~~~~~~~~~~~~~~~~~~~
+
+Review
+   The Icarus bench (tb/baril_sequencer_tb.sv, run by tb/run_sequencer_tb.py) runs around a cycle model of
+   the macro that samples CEN, WEN, A and D at the rising edge, and checks the back-to-back write 3, read 5,
+   read 3 sequence, the entry and wake edges, the clock stopped in retention and the read-back after wake.
+   The reset test checks the outputs during and after an asynchronous reset. It passed as it stood
+   (``signoff sim signoff/baril.toml sequencer --out build/sim/logic/sequencer``: failures = 0,
+   reset_unknowns = 0, 1.4 s).
+
+Failure: an unknown output outside reset passed
+   Unknown outputs were counted only at three instants around the first reset. A copy of the RTL that
+   drives retained to x when the wake ends (scratch copy in /tmp/logic/mut, not kept) still gave
+   failures = 0 and reset_unknowns = 0. An unknown FOOT_EN or REG_EN was never looked at outside reset.
+
+Fix
+   A monitor now fails the bench on any unknown or floating output at every output change and every clock
+   edge once reset has been released, also while the clock is stopped. The same mutated copy then gave
+   failures = 30, and a copy that floats FOOT_EN in the wake gave failures = 40.
+
+Other changes to the bench
+   * The macro model fails an access taken while FOOT_EN is low or REG_EN high, and loses every word when
+     FOOT_EN and REG_EN are low together.
+   * rst_n is now driven to x and then to 0 after 1 ns, so the falling edge no longer depends on the order
+     in which Icarus starts its processes at time 0.
+   * A second reset test asserts rst_n in retention. FOOT_EN must be high, REG_EN, retained and ready low at
+     once, ready must rise at the first edge after release, and word 7 must read back.
+
+   After the changes: ``signoff sim signoff/baril.toml sequencer --out build/sim/logic/sequencer``,
+   failures = 0, reset_unknowns = 0, about 1 s.
+
+Planted logic fault
+~~~~~~~~~~~~~~~~~~~
+
+tests/faults/early_footer.patch lowers FOOT_EN in the ENTRY state, on the edge that raises REG_EN, so the
+footer opens before the follower's bias has started. It is listed as a [[fault]] with fails =
+"spec:sequencer_bench". In a copy of the project (/tmp/logic/copy, rsync of the tree without build/ and
+.git):
+
+* unpatched, ``signoff sim signoff/baril.toml sequencer --out build/sim/logic/unpatched``: failures = 0,
+  reset_unknowns = 0, both rows met, 1.2 s;
+* with ``patch -p1 < tests/faults/early_footer.patch``, ``signoff sim signoff/baril.toml sequencer --out
+  build/sim/logic/patched``: failures = 2 ("foot_en fell at edge +1" and "retained did not rise with
+  foot_en low"), row sequencer_bench missed, sequencer_reset met, 1.0 s.
+
+The RTL in the project was not changed. ``signoff run`` (which plants the fault itself) was not run.
+
+Stock flow
+~~~~~~~~~~
+
+flow/config.mk, flow/constraint.sdc, flow/corner_report.tcl and flow/run_flow.py take rtl/baril_sequencer.sv
+through OpenROAD-flow-scripts ($FLOW_HOME) on ihp-sg13g2 with sg13g2_stdcell, read with the flow's slang
+front end. The flow runs in $SIGNOFF_DIR/orfs (build/flow outside signoff), emptied first, so a stale report
+is never read. Nothing of $FLOW_HOME is copied and no platform copy is needed.
+
+Settings
+   * 100 MHz clock, 0.1 ns uncertainty, 2 ns input and output delays (processor flops in, macro sampling
+     out), sg13g2_buf_2 driving the inputs, 20 fF on the outputs.
+   * 5 % derate in the SDC (``set_timing_derate -early 0.95``, ``-late 1.05``). The flow's write_sdc keeps
+     it in every stage's SDC. On the final design, dropping it moved the slow setup slack from 5.51 to
+     5.53 ns and the fast hold slack from 0.10 to 0.11 ns, so it is applied.
+   * CORNERS = slow fast with the platform's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty,
+     HOLD_SLACK_MARGIN 0.1 ns, CTS_CLUSTER_SIZE 8 and CTS_BUF_DISTANCE 100 (Liberty's fanout limit of 8),
+     fill cells only, a 140 um die with a 100 um core for the power ring, TMPDIR=/tmp for Yosys's abc and
+     NUM_CORES 1 (FLOW_CORES overrides it).
+   * POST_FINAL_REPORT_TCL (flow/corner_report.tcl) writes 6_corners.rpt after the final extraction: the
+     worst path of each path group at each corner, for setup and for hold.
+   * The platform's track and FastRoute adjustments were not applied. Routing took 17 s and left no
+     violation. No KLayout DRC is run, so the GDS pin datatype (16 against 20) does not arise here.
+
+Figures
+   run_flow.py prints the worst setup and hold slack over both corners from 6_corners.rpt, and
+   route_violations as the final detailed-routing count (the last DRT-0199 line of 5_2_route.log, which
+   must agree with the markers listed in 5_route_drc.rpt) plus the nets that break the antenna rule after
+   routing (the last ANT-0002 line). A failed make, a missing report or section, a path of the wrong corner
+   or type, an unparsed slack or DRC line, or a slack whose sign disagrees with MET or VIOLATED stops the
+   bench with no figure. tests/test_flow.py holds it to the reports of the real run (tests/cases/flow/),
+   with the worst first and last in a section, at either corner and in either section order, and to a
+   one-iteration route of the same block that leaves two shorts (after 48 in the first iteration).
+
+Runs
+   1. ``signoff sim signoff/baril.toml flow --out build/sim/logic/flow``, report at two decimals:
+      setup_slack_ns = 5.51, hold_slack_ns = 0.1, route_violations = 0, all three rows met, 1 min 17 s.
+
+   Failure: a miss smaller than the printed digits
+      At two decimals a slack of -0.001 ns prints as -0.00 VIOLATED, which the parser would have read as a
+      met 0 against the rows' limit of 0.
+
+   Fix
+      The corner report now prints four decimals, and a VIOLATED slack that reads as zero is returned as
+      minus half its last printed digit (-0.00005 ns), so the row still fails. The figures are printed with
+      five decimals.
+
+   2. The same command after the fix: setup_slack_ns = 5.5106 (slow, req to cen_n), hold_slack_ns = 0.0953
+      (fast, ready flop to a state flop), route_violations = 0, all three rows met, 1 min 20 s. The test
+      cases were taken from this run. The hold repair stops at about its 0.1 ns margin.
+
+   The setup and hold figures include the recovery and removal checks of rst_n (asynchronous group):
+   7.1808 ns and 2.0897 ns at slow, 7.6341 and 1.9577 ns at fast.
+
+   Scratch runs, not kept: the first run by hand in build/flow_try (70 s, same figures); a one-iteration
+   detailed route of the same 5_1_grt.odb (``detailed_route -droute_end_iter 1`` and ``check_antennas`` in
+   openroad, 21 s), which gave the two-short test case; and the derate check above.
+
+Crossings
+~~~~~~~~~
+
+Each block's shortest bench was run at the crossings of supply against the process and temperature corner,
+``signoff sim signoff/baril.toml BENCH --corner C --at vdd=V --at temp=T -j 1 --out
+build/sim/logic/cross_BENCH_C_V``, one run at a time. temp is each corner's own temperature and is given
+only so that vvss_accuracy, whose temperature sweep would otherwise run at the forced corner, stays at the
+one point. All figures are from the schematic.
+
+==========================  ============================================  ====================  =====
+Run                         Figures                                       Rows                  Wall
+==========================  ============================================  ====================  =====
+startup, ff 1.08 V 125 C    settle_us 0.633, overshoot_mv 37.56,          startup,              49 s
+                            bias_start_ns 4.17                            startup_overshoot met
+regulator, ff 1.08 V 125 C  vvss_error_mv 10.37, ladder_ua 0.675,         vvss rows met,        58 s
+                            core_ua 0.618                                 ladder_current missed
+sense_offset, ff 1.08 V     sigma 9.26 mV over 30 seeds (-12.8 to         met                   238 s
+125 C                       20.1 mV)
+startup, ss 1.32 V -40 C    settle_us 3.481, overshoot_mv 25.87,          startup,              97 s
+                            bias_start_ns 3.46                            startup_overshoot met
+regulator, ss 1.32 V -40 C  vvss_error_mv 8.81, ladder_ua 0.277,          vvss rows met,        62 s
+                            core_ua 0.178                                 ladder_current missed
+sense_offset, ss 1.32 V     sigma 7.34 mV over 30 seeds (-12.3 to         met                   257 s
+-40 C                       18.2 mV)
+==========================  ============================================  ====================  =====
+
+No row failed at a crossing. ladder_current is specified at typical only, and ``--corner`` replaces each
+row's corners, so it was judged at fast and slow too, where the rhigh ladder draws 0.675 and 0.277 uA
+(0.67 uA at fast is the known figure for rhigh at bcs and 125 C). That is not a find. Against each corner's
+own point, the startup overshoot at ss rises from 17.0 mV (1.08 V) to 25.9 mV at 1.32 V, and settling falls
+from 4.29 to 3.48 us. At ff the overshoot is 37.6 mV at 1.08 V against 37.8 mV at 1.32 V, 2.4 mV under its
+40 mV limit.
+
+Resistor and capacitor corners
+   signoff cannot set the resistor, capacitor or HBT corner in a run: ``--at`` sets vdd, temp or a deck
+   parameter, and the kit's RES, CAP and HBT sections come only from a [[corner]] entry's res, cap and hbt
+   keys. The corners are in the locked limits, where fast has res, cap and hbt at bcs and slow at wcs.
+   An added [[corner]] in signoff/baril.toml would join every row, so none was added. The runs above
+   therefore keep R and C with their MOS corner. R and C set opposite to the MOS corner were not run.
+
+Resistor and capacitor corners opposite to the MOS corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff cannot set R and C apart from the MOS corner, so this is an own check outside signoff.
+tools/rc_crossing.py runs ``signoff sim signoff/baril.toml BENCH --corner C -j 1 --at vdd=V --at temp=T
+--out build/rc_crossing/<bench>_<corner>_<V>_<T>/signoff`` at the corner's own point (fast: ff, 1.32 V,
+125 C; slow: ss, 1.08 V, -40 C), copies the run folder to ``opposite/``, swaps the cornerRES and cornerCAP
+.lib sections (wcs at fast, bcs at slow), writes the kit's .spiceinit with ``set num_threads=1`` appended,
+runs ``ngspice -b run.sp`` there with PDK=ihp-sg13g2 and prints the bench's figures against their limits.
+Only the two .lib lines differ between the decks (checked with diff). It exits 2 on an error line, a missed
+event, a missing, repeated or garbled figure or a non-zero ngspice exit, and 1 on a missed limit.
+ladder_ua is printed but not judged, because ladder_current is specified at typical only.
+tests/test_rc_crossing.py holds the swap to the headers of the real fast and slow runs
+(tests/cases/rc_crossing/), and fails a header without a RES or CAP section, a section loaded twice and
+an unknown section name, and a log with a missed event, an error, a failed meas or a garbled figure.
+
+Runs (schematic, one core, one run at a time; wall time covers the signoff run and the swapped run):
+
+=====================================  ==========================  ==========================  ======  ========
+Command                                Own R and C (signoff)       R and C opposite            Wall    Ended
+=====================================  ==========================  ==========================  ======  ========
+``rc_crossing.py regulator             vvss_error_mv 10.17,        vvss_error_mv 11.88,        121 s   21:48:02
+--corner fast`` (ff 1.32 V 125 C)      ladder_ua 0.675             ladder_ua 0.406
+``rc_crossing.py regulator             vvss_error_mv 11.01,        vvss_error_mv 7.19,         141 s   21:51:32
+--corner slow`` (ss 1.08 V -40 C)      ladder_ua 0.277             ladder_ua 0.461
+``rc_crossing.py startup               settle_us 0.614,            settle_us 1.130,            146 s   21:53:58
+--corner fast`` (ff 1.32 V 125 C)      overshoot_mv 37.79          overshoot_mv 36.50
+``rc_crossing.py startup               settle_us 4.292,            settle_us 2.533,            103 s   21:55:41
+--corner slow`` (ss 1.08 V -40 C)      overshoot_mv 17.01          overshoot_mv 19.79
+=====================================  ==========================  ==========================  ======  ========
+
+The two crossings were run from the decks of the earlier crossing runs (build/sim/logic/cross_*), copied to
+/tmp/logic/rc/<bench>_<corner>_<vdd>/ and swapped and judged with the same functions
+(/tmp/logic/rc/extra.py, scratch):
+
+===========================  ==========================================  =====  ========
+Point, R and C               Figures                                     Wall   Ended
+===========================  ==========================================  =====  ========
+regulator, ss 1.32 V -40 C,  vvss_error_mv 5.24, ladder_ua 0.461         70 s   21:57:26
+bcs
+startup, ss 1.32 V -40 C,    settle_us 1.749, overshoot_mv 22.02         106 s  21:59:12
+bcs
+regulator, ff 1.08 V 125 C,  vvss_error_mv 12.45, ladder_ua 0.406        56 s   22:00:08
+wcs
+startup, ff 1.08 V 125 C,    settle_us 1.148, overshoot_mv 39.34         44 s   22:00:52
+wcs
+===========================  ==========================================  =====  ========
+
+Every judged figure meets its limit (vvss_error_mv at most 15 mV, settle_us at most 5 us, overshoot_mv at
+most 40 mV). The closest is the startup overshoot at ff, 1.08 V, 125 C with R and C at wcs: 39.34 mV,
+0.66 mV under the limit, against 37.56 mV with R and C at bcs. The slower rhigh and cap_cmim at wcs also
+stretch fast settling from 0.63 to 1.15 us. The VVSS error at ff grows by 1.7 to 2.1 mV with R and C at wcs.
+The ladder current follows the resistor corner, not the MOS corner: 0.406 uA at ff with wcs and 0.461 uA at
+ss with bcs, against 0.675 and 0.277 uA with R and C at the MOS corner's own section. The startup runs at
+ss, 1.08 V, -40 C print three "singular matrix" warnings with either R and C section, so they come from
+the bench, not from the swap.
+
+Forced weak cell for the search's hot hold (R5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The aim was one bitcell sized so that its static hold failure falls at code 6 to 10 (VVSS 0.24 to 0.40 V) at
+1.08 V, 125 C, typical, to show the search recording a lower code. The size was looked for first with the
+deck of tools/hold_margin.py (one cell, loop broken, access devices off on bitlines at VDDARRAY, nominal
+typical, 125 C), with one or two devices of the cell resized (scratch /tmp/logic/r5/size.py, size2.py and
+extend.py, about 1 s a run, at 21:45 and from 22:01 to 22:03). Hold margin in mV at codes 0, 6, 10 and 15:
+
+================================================  =====  =====  =====  =====
+Cell                                              0      6      10     15
+================================================  =====  =====  =====  =====
+as drawn (pull-downs 0.40/0.13 um)                411.5  340.1  276.2  180.0
+XPD1 0.15/0.13 um                                 405.5  336.6  273.3  175.1
+XPD1 0.15/1 um                                    369.4  328.7  253.5  158.3
+XPD1 0.15/3 um                                    337.3  308.0  267.0  163.4
+XPD1 0.15/10 um                                   300.5  278.5  250.0  172.0
+XPD1 0.15/30 um                                   265.9  248.4  224.1  173.8
+XPD1 0.15/100 um                                  225.4  211.9  191.3  147.4
+both pull-downs 0.15/10 um                        354.0  302.1  256.2  182.4
+XPD1 0.15/10 um, XPU1 2/0.13 um                   205.4  190.7  169.7  124.9
+XPD1 0.15/0.13 um, XPU1 0.40/0.13 um (widths      388.5  321.0  255.7  152.0
+swapped)
+XPD1 0.15/10 um, XPU1 0.15/10 um                  299.4  240.4  194.2  125.5
+XPD1 0.15/10 um, XPU2 0.15/10 um                  196.7  199.4  189.4  152.5
+XPU1 0.15/10 um                                   250.3  238.0  211.1  147.9
+XPU1 0.15/100 um                                  164.5  164.5  149.5  105.5
+XPD1 as sg13_hv_nmos 0.40/0.45 um                 352.8  264.9  177.9  57.8
+XPD1 as sg13_hv_nmos 0.30/2 um                    310.5  242.0  158.1  32.8
+XPD1 as sg13_hv_nmos 0.15/10 um                   256.5  200.7  126.0  4.5
+XPU1 as sg13_hv_pmos 0.30/0.45 um                 329.2  286.6  238.3  156.7
+XPU1 as sg13_hv_pmos 0.30/2 um                    267.1  234.0  191.7  119.8
+================================================  =====  =====  =====  =====
+
+Failure: no one-cell sizing places the failure point in the ladder's range
+   A narrower, longer pull-down lowers the margin at low codes, but at the top of the range it moves it by
+   no more than 33 mV, even at 0.15/100 um. Extending the sweep past code 15, the as-drawn cell and the
+   cell with XPD1 at 0.15/10 um both keep a margin until VVSS is about 0.92 to 0.96 V (0.12 to 0.16 V
+   across the cell). Only a thick-oxide pull-down of 0.15/10 um, a device change rather than a sizing
+   slip, comes near: its margin reaches 0 between VVSS 0.60 and 0.64 V, just above code 15.
+
+Cause
+   In hold every device is either fully on or off, and the latch keeps a gain above one down to a
+   supply of about 0.12 V at 125 C. A size ratio moves an inverter's switching point only by about
+   nUt/2 per e-fold of current ratio (some 22 mV at 125 C), so closing a lobe at 0.7 to 0.8 V across the
+   cell would take a ratio of about a million. This is R15's finding from the other side: the static failure
+   point lies above the ladder's range, for the drawn cell and for any one-cell sizing tried.
+
+Not done
+   Because the failure point could not be placed at code 6 to 10, the patch
+   tests/cases/forced_seed/weak_cell.patch, tools/forced_seed.py and the make target forced_seed were not
+   written, and the search at 125 C and the 25 C hold were not run. Nothing under spice/ was changed.
+
+
+Retention core layout
+---------------------
+
+The footer, the ladder with its selector and the follower are drawn by layout/baril_retention_core.py
+(gdstk, plain rectangles) into build/layout/. Every cell is one row of devices with a Metal3 track for each
+net above it. Each terminal rises on its own Metal2 column to its net's track, so no two wires of
+different nets cross on one layer. The ports are the first tracks, labelled at the left end on Metal3
+(30/2 pin, 30/25 text) in the schematic's order. Resistor chains and MIM capacitors hang below the row. The
+MIM plates reach their tracks on Metal4 (bottom plate through a Metal5 tab, top plate through a TopMetal1
+lead, TopVia1 and a Metal5 island).
+
+Device drawing
+   Source and drain contacts sit 0.29 um from the gate (the kit's minimum is 0.11 um), so that the gate's
+   own Metal2 riser fits between them at 0.435 um pitch. The drawn diffusions are therefore 0.52 um long,
+   against the 0.34 um that the schematics' ad and as assume, and the extracted netlists carry about 1.5
+   times the schematics' junction area. The footer is ten 2 um fingers with shared diffusions (source at
+   both ends) and one gate contact past the last finger. Devices under 0.3 um wide are drawn with 0.3 um
+   contact pads, as the kit's PCell draws them.
+
+Matching
+   The follower's input pairs are drawn as 2/4 um halves. The PMOS well (bulk tp) holds XPS, XP1, XP2, XP2,
+   XP1, XPS in that order (S A B B A S), the NMOS pair XN1, XN2, XN2, XN1. The ladder's fifteen 30.6 um rhigh
+   segments are in one row at 1.5 um pitch, with a dummy at each end shorted to VSS. XRB2 is 27 segments of
+   30 um and XRB1 13 of 30.77 um (400.01 um), each chain with its own two dummies.
+
+Ties
+   Each device group has a tap strip (ptap to VSS, ntap to its well's net) along its whole length, 0.7 um
+   below the devices. The kit's deck asks for no guard ring (the LU rules hold with the strips), and none is
+   drawn.
+
+DRC and LVS attempts
+   All runs are ``signoff run signoff/baril_retention_core.toml --only drc,lvs -j 1`` (drc takes 12 to 14 s,
+   lvs under 10 s).
+
+   1. baril_footer: DRC failed CntB.a1, CntB.b2, Cnt.b and CntB.h1 in the tap strip (13 s). The contact row
+      snapped each edge of a contact on its own, so some contacts came out 0.165 um wide and the deck read
+      them as bars. The row's origin is now snapped once and every contact is placed on the 0.34 um pitch
+      from it. LVS passed.
+   2. baril_footer: DRC and LVS clean (12.6 s).
+   3. baril_ladder: DRC and LVS clean at the first run (13.0 s).
+   4. baril_vreg: DRC clean, LVS failed: XRB1 came out 390 um, because the whole bias chain was drawn as
+      40 segments of 30 um (13.7 s). XRB1 is now its own chain of 13 segments of 30.77 um.
+   5. all three cells DRC and LVS clean (13.3 s).
+
+Follower settles late on its extracted wiring
+   With all three cells extracted, the regulator deck's own per-code lines (``signoff sim`` on a copy of
+   signoff/baril.toml with the three layout keys, ``regulator --corner typical``, 9 runs, 14 min 21 s) gave
+   a worst VVSS error of 21.1 mV at -40 C and 1.08 V, against 8.9 mV from the schematic (build/sim/core/
+   reg_typ2). The deck printed no figures, because its bias probe (see below) found nothing. Runs with one
+   cell class extracted at a time (``--at temp=-40 --at vdd=1.08``, about 70 s each) put the whole loss on
+   the follower: ladder and footer extracted gave 8.9 mV, the follower alone 19.6 mV. A waveform run of the
+   first six codes showed the cause. After each code step, where the bench load also turns off, VVSS
+   recovers from about 120 mV below its level about 1 us later than in the schematic, and the unloaded
+   sample 5 us after the step catches the overshoot (+18 mV at codes 3 to 5). The extracted GP and GN
+   carried 82 and 87 fF of wiring, almost all of it coupling to the next Metal3 track at 0.5 um pitch
+   (GP to GN 33 fF, GN to ENB 34 fF), next to 100 fF of Miller capacitance.
+
+   1. Track pitch 1.2 um in the follower, output stage placed beside the Miller capacitors: GP 49 fF, GN
+      47 fF, worst error 15.2 mV at -40 C and 1.08 V (69.5 s).
+   2. The high-impedance nets (GP, GN, A1, B1, NB1, NB2, VFP, VFN, TP, TN, BN, BD, VREF, FB) on the lowest
+      tracks, so that their Metal2 risers are short: GP 19.6 fF, GN 23.5 fF, A1 19.1 fF, worst error
+      9.7 mV at -40 C and 1.08 V (89.2 s), against 8.9 mV from the schematic. DRC and LVS clean (18 s).
+
+Bias probe in the regulator and startup decks
+   The regulator and startup decks read the follower's bias as @n.xcore.xvreg.xbn1.nsg13_lv_nmos[ids]. The
+   extracted netlist renumbers devices, so with the follower's layout key in signoff/baril.toml both decks
+   lose bias_i (regulator) and bias_final and t_bias (startup), and print no figures. The follower's layout
+   key is therefore held back until those decks read the bias in a way that survives extraction, for example
+   the current of a port or a net voltage. The footer and the ladder do not have this problem.
+
+Retention core configuration
+   signoff/baril_retention_core.toml (kind analog) lists the three cells and one row, core_vvss_error: the
+   deck layout/retention_core_hold.sp holds code 13 (0.52 V) on the whole retention core with the array
+   replaced by its 1.9 uA leakage and a 0.36 pF cap_cmim, and judges the larger VVSS error before and after
+   the load step against 15 mV. ``signoff run signoff/baril_retention_core.toml -j 1`` gave SIGNOFF PASS in
+   19.6 s (drc, lvs, pex, spec, faults). Extracted figures: 1.07 mV at typical, 0.83 mV at slow, 3.61 mV at
+   fast (3 to 4 s a corner). The planted fault (tests/faults/footer_source_uncontacted.patch) is caught by
+   lvs in 2 s. ``signoff extract signoff/baril_retention_core.toml`` wrote build/extracted/ for all three.
+
+Regulator deck with all three cells extracted (after the track changes)
+   ``signoff sim`` on a copy of signoff/baril.toml with all three layout keys, ``regulator --corner
+   typical`` (9 runs, -j 1, about 12 min). No figures (bias probe), per-code lines only: worst 10.97 mV at
+   -40 C and 1.08 V (code 1, unloaded), 8.9 to 9.9 mV at the other eight points, against 8.2 to 9.2 mV from
+   the schematic (build/sim/core/reg_typ2).
+
+Macro benches on the extracted ladder and footer
+   signoff/baril.toml gives baril_ladder and baril_footer their layout keys (parasitics "c").
+   ``signoff sim signoff/baril.toml regulator --corner typical -j 1 --out build/sim/layout/reg_typ`` (12 min
+   43 s, follower still from its schematic): vvss_error_corners 8.335 mV at typical, vvss_accuracy 9.24 mV
+   at the worst point (125 C, 1.08 V, nine points from 8.18 to 9.24 mV), ladder_current 0.4005 uA. The
+   schematic run gave 8.335 mV, 9.24 mV and 0.4005 uA, so the drawn ladder and footer change none of them.
+
+Follower's layout key held back: start-up overshoot at code 0
+   Once the regulator and startup decks read the bias as the voltage across the bias resistor (no device
+   probe), the follower's key was tried in signoff/baril.toml.
+   ``signoff sim signoff/baril.toml regulator --corner typical -j 1 --out build/sim/layout/reg_typ_vreg``
+   (12 min 38 s, all three cells extracted): vvss_error_corners 9.12 mV, vvss_accuracy 10.97 mV at -40 C and
+   1.08 V (nine points from 8.88 to 10.97 mV), ladder_current 0.4005 uA, bias 21.3 nA (schematic 21.6 nA).
+   ``signoff sim signoff/baril.toml startup --corner typical -j 1 --out build/sim/layout/startup_typ``
+   (58 s): startup 1.09 us, but startup_overshoot 40.07 mV at code 0, over its 40 mV limit (schematic
+   20.6 mV, build/sim/main/start_typ). With only the follower extracted the deck gave 40.05 mV, with only the
+   ladder and footer 20.6 mV, so the follower's wiring causes it. A waveform run of code 0 shows the
+   hand-over kick on VVSS at 170 ns at 34 mV (schematic 20.6 mV), VREF lifted to 58 mV through the input pair
+   (schematic 37 mV), and a second VVSS peak of 40 mV at 450 ns as the follower tracks VREF back.
+   Attempt: VREF on a track between VSS and VDDARRAY, away from FB and TP (VREF wiring 22.0 fF, 12.1 fF of it
+   to VSS): 39.68 mV at code 0 (57 s), under the limit by 0.3 mV only. That is no margin for the other
+   corners, which were not run, so the follower keeps its schematic in signoff/baril.toml and the key was
+   taken out again. It stays drawn, DRC and LVS clean, in signoff/baril_retention_core.toml.
+   The regulator deck on that state (all three extracted, copy of signoff/baril.toml, ``regulator --corner
+   typical -j 2``, 7 min 08 s, build/sim/layout/reg_typ_all3b): vvss_error_corners 9.30 mV, vvss_accuracy
+   12.33 mV at -40 C and 1.08 V (nine points from 9.05 to 12.33 mV), ladder_current 0.4005 uA. Moving VREF
+   cost 1.4 mV of accuracy at the worst point for 0.4 mV of overshoot.
+   The other corners with all three cells extracted (copy of signoff/baril.toml, one ``signoff sim`` per
+   bench and corner, -j 1, two at a time, 16 min 20 s in all): startup_overshoot 76.4 mV at slow and
+   44.6 mV at fast (schematic 37.8 mV at fast, build/sim/core/start_fast1), vvss_error_corners 19.36 mV at
+   slow and 10.71 mV at fast (ladder and footer extracted, follower schematic: 11.02 and 10.17 mV,
+   build/sim/main/reg_x_slow and reg_x_fast). sf and fs were not run. So the follower as drawn misses
+   startup_overshoot at typical, slow and fast, and vvss_error_corners at slow. Its layout key stays out of
+   signoff/baril.toml. The next step is a compact follower floor plan (two rows facing a shared channel,
+   Miller capacitors beside the output stage) with the bias and output nets well under 20 fF, judged on the
+   startup deck at slow first, since it moved most.
+
+Final state
+   ``make layout`` then ``signoff run signoff/baril_retention_core.toml -j 1``: SIGNOFF PASS, 20.3 s (drc,
+   lvs, pex, spec, faults). core_vvss_error 1.07 mV (typical), 0.82 mV (slow), 3.61 mV (fast), all from the
+   extracted cells. ``signoff extract signoff/baril_retention_core.toml`` wrote all three netlists.
+   ``python3 -m pytest -q tests``: 280 passed. Areas: footer 126 um2, ladder 7,539 um2, follower
+   24,490 um2.

@@ -146,10 +146,16 @@ def test_simulate_retries_a_start_up_stall(tmp_path, monkeypatch):
     assert "supply ramp 2n" in (tmp_path / "access.log").read_text()
 
 
-@pytest.mark.parametrize("logs, tries", [([STALL.format(120e-9)], 1),
-                                          ([STALL.format(1.4e-9), STALL.format(2e-9), STALL.format(6e-9)], 3),
+def test_simulate_retries_a_late_stall(tmp_path, monkeypatch):
+    fake = FakeNgspice([STALL.format(356e-9), "No. of Data Rows : 100\n"])
+    monkeypatch.setattr(access.subprocess, "run", fake)
+    assert access.simulate(tmp_path, make_deck) == "3n"
+    assert fake.ramps == ["2n", "3n"]
+
+
+@pytest.mark.parametrize("logs, tries", [([STALL.format(1.4e-9), STALL.format(120e-9), STALL.format(6e-9)], 3),
                                           (["Error: no such vector\n"], 1)])
-def test_simulate_fails_on_a_late_stall_or_any_other_error(tmp_path, monkeypatch, logs, tries):
+def test_simulate_fails_on_stalls_with_every_ramp_or_any_other_error(tmp_path, monkeypatch, logs, tries):
     fake = FakeNgspice(logs)
     monkeypatch.setattr(access.subprocess, "run", fake)
     with pytest.raises(MeasureError):

@@ -70,20 +70,22 @@ def vvss_error_against_code():
 
 
 def access_waveforms(raw=ACCESS_RUN):
-    """A write and the read of the same word at typical: CLK, BL0 and BLB0, SAE and Q0."""
+    """A write and the read of the same word at typical: CLK, BL0 and BLB0, SAE and Q0. Word 3 is the
+    complement of word 2, read just before, so Q0 changes."""
     vectors = measure.read_raw(raw)
     time = measure.need(vectors, "time")
     program = stimulus.access_program()
-    start = program.marks["alternating"][0] + 4 * stimulus.PERIOD
+    start = program.marks["alternating"][0] + 6 * stimulus.PERIOD
     window = (time >= start) & (time <= start + 2 * stimulus.PERIOD)
     fig, axes = plt.subplots(4, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
     for axis, names in zip(axes, (["v(clk)"], ["v(bl0)", "v(blb0)"], ["v(sae)"], ["v(q0)"])):
         for name in names:
             axis.plot((time[window] - start) * 1e9, measure.need(vectors, name)[window], linewidth=1, label=name[2:-1])
         axis.set_ylabel("V")
+        axis.ticklabel_format(useOffset=False)
         axis.legend(fontsize=7, loc="right")
         axis.grid(True, linewidth=0.4, alpha=0.6)
-    axes[0].set_title("write of word 2, then its read (typical)", fontsize=9)
+    axes[0].set_title("write of word 3, then its read (typical)", fontsize=9)
     axes[-1].set_xlabel("time from the write's clock edge (ns)")
     save(fig, "access_waveforms.png")
 
