@@ -99,17 +99,181 @@ Timing
      - 100 MHz
      - every access bench
    * - Read access, CLK to Q
-     - see results
-     - slow corner, 1.08 V, -40 C and 125 C, schematic, CI (read_access)
+     - 2.10 ns
+     - slow corner, 1.08 V, worst of -40 C and 125 C (1.28 ns at typical), schematic, CI (read_access)
    * - Retention entry, REG_EN to FOOT_EN low
      - 16 cycles
      - rtl/baril_sequencer.sv
    * - VVSS settled within 15 mV of its code
-     - see results
-     - after REG_EN, every corner, schematic, CI (startup)
+     - 4.31 us
+     - after REG_EN, worst of codes 0, 13 and 15 at slow (0.62 us at fast), schematic, CI (startup)
    * - Wake, FOOT_EN high to the first access
      - 8 cycles
      - rtl/baril_sequencer.sv
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification, from the CI run named in the README (commit 5c93029), with its margin. The
+macro benches simulate the drawn ladder and footer from their extracted layout and the follower from its
+schematic, because the drawn follower's wiring lifts the start-up overshoot over its limit (design notes,
+third pass). core_vvss_error comes from signoff/baril_retention_core.toml with all three drawn cells
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 14 20 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Margin
+     - Corner
+     - Source
+   * - function_typical
+     - 0 errors
+     - 0
+     - 0
+     - typical
+     - schematic
+   * - function
+     - 0 errors
+     - 0
+     - 0
+     - every corner
+     - schematic
+   * - read_access
+     - at most 4 ns
+     - 2.10 ns
+     - 1.90 ns
+     - slow, 1.08 V, -40 C
+     - schematic
+   * - read_access_stretch
+     - at most 3 ns
+     - 2.10 ns
+     - 0.90 ns
+     - slow, 1.08 V, -40 C
+     - schematic
+   * - bitline_differential
+     - at least 90 mV
+     - 247.6 mV
+     - 157.6 mV
+     - sf
+     - schematic
+   * - sense_offset
+     - sigma at most 12 mV
+     - 7.82 mV
+     - 4.18 mV
+     - typical, 30 seeds
+     - schematic
+   * - active_current
+     - at most 180 uA
+     - 169.8 uA
+     - 10.2 uA
+     - typical
+     - schematic
+   * - vvss_accuracy
+     - at most 15 mV
+     - 9.24 mV
+     - 5.76 mV
+     - typical, 125 C, 1.08 V
+     - schematic
+   * - vvss_error_corners
+     - at most 15 mV
+     - 11.02 mV
+     - 3.98 mV
+     - slow
+     - schematic
+   * - ladder_current
+     - 0.36 to 0.44 uA
+     - 0.4005 uA
+     - 0.0395 uA
+     - typical
+     - schematic
+   * - phase_margin
+     - at least 50 degrees
+     - 54.4 degrees
+     - 4.4 degrees
+     - slow, code 10
+     - schematic
+   * - startup
+     - at most 5 us
+     - 4.31 us
+     - 0.69 us
+     - slow
+     - schematic
+   * - startup_overshoot
+     - at most 40 mV
+     - 39.4 mV
+     - 0.6 mV
+     - sf, code 0
+     - schematic
+   * - retention
+     - 0 errors
+     - 0
+     - 0
+     - every corner, code 13
+     - schematic
+   * - retention_mismatch
+     - 0 errors
+     - not measured
+     - none
+     - five typical seeds, no code
+     - schematic
+   * - retention_current
+     - at most 3 uA
+     - 2.03 uA
+     - 0.97 uA
+     - fast, 1.32 V, 125 C
+     - schematic
+   * - retention_current_stretch
+     - at most 1.5 uA
+     - 2.03 uA
+     - missed by 0.53 uA
+     - fast
+     - schematic
+   * - model_leakage
+     - at most 25 %
+     - 5.25 %
+     - 19.75 %
+     - fast, seed 1
+     - model against schematic
+   * - sequencer_bench
+     - 0 failures
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - sequencer_reset
+     - 0 unknowns
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - flow_setup
+     - at least 0 ns
+     - 5.51 ns
+     - 5.51 ns
+     - slow, 5 % derate
+     - routed gates
+   * - flow_hold
+     - at least 0 ns
+     - 0.095 ns
+     - 0.095 ns
+     - fast, 5 % derate
+     - routed gates
+   * - flow_routing
+     - 0 violations
+     - 0
+     - 0
+     - stock flow
+     - routed gates
+   * - core_vvss_error
+     - at most 15 mV
+     - 3.61 mV
+     - 11.39 mV
+     - fast
+     - extracted
 
 Trim procedure
 --------------
@@ -202,4 +366,8 @@ Layout
 
 The drawn retention core (layout/baril_retention_core.py): the footer in fingers, the ladder with its
 selector, and the follower with common-centroid input pairs. All three pass the kit's KLayout DRC and match
-their schematics in netgen (``signoff run signoff/baril_retention_core.toml``).
+their schematics in netgen (``signoff run signoff/baril_retention_core.toml``). The macro benches simulate
+the ladder and footer from their extracted layout. The follower is simulated from its schematic there,
+because its drawn wiring (about 20 fF on each output gate, with the coupling on VREF) lifts the start-up
+overshoot at code 0 to 76.4 mV at slow against the 40 mV limit. A more compact follower floor plan is needed
+before its layout can stand in the macro benches.

@@ -877,9 +877,10 @@ Cause
    clock buffer while the supplies rise, at a point that moves with the netlist and the corner.
 
 Fix
-   benches/retention.py now retries a written program with the access bench's other supply ramps when the
-   stall falls in the first 35 ns, exactly as benches/access.py does, and fails on any later stall. Placed
-   programs start with the supplies up and are run once. make trim at slow was then run again.
+   benches/retention.py now retries a written program with the access bench's other supply ramps after a
+   stall, as benches/access.py does (see "Access bench stalled late at slow" below). Placed programs start
+   with the supplies up and are run once. make trim at slow was then run again, and the check passed with
+   the 2.5 ns ramp after the 2 ns and 3 ns ramps stalled at 1.5 and 2.0 ns.
 
 Stability deck lost the cells at slow, code 0, full load (R12)
 -------------------------------------------------------------
@@ -1877,3 +1878,37 @@ Final state
    extracted cells. ``signoff extract signoff/baril_retention_core.toml`` wrote all three netlists.
    ``python3 -m pytest -q tests``: 280 passed. Areas: footer 126 um2, ladder 7,539 um2, follower
    24,490 um2.
+
+
+Access bench stalled late at slow
+---------------------------------
+
+Failure
+   CI on a clean clone of commit c6ec29d ended in SIGNOFF FAIL after 57 minutes (spec 2,435 s, faults 956 s,
+   the three planted faults of baril.toml caught). Every row passed or was pending except function,
+   read_access and bitline_differential at slow, where the access bench stopped with "Timestep too small" at
+   356 ns at node xclk_buffer.net1 at -40 C. A design run of the same bench reproduced the stall at the
+   same time point. The second configuration, signoff/baril_retention_core.toml, was not reached, because
+   the test command stops at the first failing configuration.
+
+Cause
+   The extracted ladder and footer changed the netlist, and with it the step history, and the stall that had
+   only been seen in the first few nanoseconds moved to 356 ns. The bench retried only stalls before 35 ns.
+
+Fix
+   The access bench, and the retention bench for written programs, retry a stall with the next supply ramp
+   wherever it falls, and fail when every ramp stalls or on any other error. A run that finishes is judged on
+   its data and timing as before. The access bench's minutes went from 25 to 50, since a late stall costs
+   most of a run before the retry.
+
+CI run of the third pass
+------------------------
+
+``.ci/run`` on a clean clone of commit 5c93029 (HOME empty, CI=true) exited 0 after 3,581 s (60 minutes).
+signoff/baril.toml ended SIGNOFF OPEN: spec 20 of 21 rows passed in 2,714 s, and the one left,
+retention_mismatch, is on signoff/pending; the three planted faults were caught in 847 s. At slow the access
+bench stalled at 356 ns with the 2 ns ramp and passed with the 3 ns ramp (2.096 ns, 0 errors).
+signoff/baril_retention_core.toml ended SIGNOFF PASS (DRC, LVS and pex of the three drawn cells,
+core_vvss_error 3.61 mV at fast, the planted layout fault caught). pytest passed 280 tests. The README's
+results table and the datasheet take their figures from this run.
+

@@ -10,7 +10,10 @@ sg13_lv footer ties VVSS to ground.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, sized from gm/ID and delay
 tables that scripts in tools/ make in ngspice. The access and retention sequencer is SystemVerilog,
-synthesised to the kit's standard cells for the transistor-level runs.
+synthesised to the kit's standard cells for the transistor-level runs and taken through the stock
+OpenROAD flow. The retention core (follower, ladder with its selector, and footer) is drawn by a short gdstk
+script, and a Python model gives the array's leakage, the retention failure probability and the read error
+rate.
 
 ## Block diagram
 
@@ -38,7 +41,47 @@ synthesised to the kit's standard cells for the transistor-level runs.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
+signoff/baril_retention_core.toml) on a clean clone of commit 5c93029 on the 8-core machine, 60 minutes
+(3,581 s: baril spec 2,714 s, faults 847 s, the core's configuration 10 s) in all.
+"Schematic" means the netlists as written, with the drawn ladder and footer simulated from their extracted
+layout (capacitance only) in every macro bench and the follower from its schematic. "Extracted" means all
+three drawn cells extracted. "Model" is the Python model. doc/design_notes.rst gives the single-bench runs
+behind each figure. A row whose status is open stands on signoff/pending with its reason.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 errors | 0 | typical (access bench) | schematic | met |
+| function | 0 errors | 0 | typical, slow, fast, sf, fs | schematic | met |
+| read_access | at most 4 ns | 2.10 ns | slow, 1.08 V, -40 C and 125 C (2.08 ns at 125 C) | schematic | met |
+| read_access_stretch | at most 3 ns | 2.10 ns | slow | schematic | stretch, met |
+| bitline_differential | at least 90 mV | 247.6 mV | sf | schematic | met |
+| sense_offset | sigma at most 12 mV | 7.82 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300) | schematic | met |
+| active_current | at most 180 uA | 169.8 uA | typical | schematic | met |
+| vvss_accuracy | at most 15 mV | 9.24 mV | typical, 125 C, 1.08 V (nine supply and temperature points) | schematic | met |
+| vvss_error_corners (project row) | at most 15 mV | 11.02 mV | slow (7.75 to 11.02 mV over the five corners) | schematic | met |
+| ladder_current (project row) | 0.36 to 0.44 uA | 0.4005 uA | typical | schematic | met |
+| phase_margin | at least 50 degrees | 54.4 degrees | slow, code 10 (57.4 sf, 62.1 fs, 62.8 typical, 64.7 fast) | schematic | met |
+| startup | at most 5 us | 4.31 us | slow (0.62 us fast) | schematic | met |
+| startup_overshoot (project row) | at most 40 mV | 39.4 mV | sf, code 0 (37.7 mV fast) | schematic | met |
+| retention | 0 errors | 0 | typical, slow, fast, sf, fs at code 13 | schematic | met |
+| retention_mismatch | 0 errors | not measured | five typical seeds have no trim code (design review R21) | schematic | open |
+| retention_current | at most 3 uA | 2.03 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.64, ladder 0.67 uA) | schematic | met |
+| retention_current_stretch | at most 1.5 uA | 2.03 uA | fast | schematic | stretch, missed |
+| model_leakage | at most 25 % | 5.25 % | fast, seed 1 (0.0002 to 5.25 % over five corners and two seeds) | model against schematic | met |
+| sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | RTL | met |
+| flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate | routed gates | met |
+| flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate | routed gates | met |
+| flow_routing | 0 violations | 0 | stock flow | routed gates | met |
+| core_vvss_error (retention core configuration) | at most 15 mV | 3.61 mV (1.07 typical, 0.82 slow) | fast, code 13 with the array's leakage | extracted | met |
+
+The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
+The planted faults (two in circuits, one in the logic, one in the layout) are each caught.
+
+The trim search gives code 13 on all five nominal dies, because no cell fails at any code of the ladder. One
+cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin, tools/hold_margin.csv),
+so the failure point lies above the ladder's range. The stretch goal for retention current (1.5 uA) is missed
+at 2.03 uA, of which the follower and the ladder take 1.32 uA.
 
 ## Datasheet
 
@@ -125,6 +168,10 @@ Each stands on signoff/pending, so CI prints it:
 - retention_mismatch and the five typical seeds' trim codes. The follower does not hold VVSS within 15 mV
   of its code under the kit's mismatch (design review R21). Thirteen sizings were tried and recorded in
   doc/design_notes.rst. The best pass the mismatch screen but break a nominal row.
+- The drawn follower in the macro benches. It passes DRC, LVS and its own row in
+  signoff/baril_retention_core.toml, but its extracted wiring lifts the start-up overshoot to 76.4 mV at
+  slow (limit 40 mV), so the macro benches keep the follower's schematic, with the ladder and footer
+  extracted.
 - The forced-seed case of design review R5, which no sizing slip of one cell can place inside the ladder's
   range.
 - The crossings with the resistor and capacitor corners opposite to the MOS corner, which signoff cannot
