@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 GATES := build/sequencer/baril_sequencer_gates.spice
 
-.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep clean
+.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed clean
 
 all: generated sequencer layout
 
@@ -57,6 +57,11 @@ trim: all
 # One cell's hold margin against VVSS, nominal and five seeds, hot and cold, into tools/hold_margin.csv
 hold_margin:
 	$(PYTHON) tools/hold_margin.py -j $(JOBS)
+
+# Design review R5: the trim search at typical, 1.08 V and 125 C on a patched copy with one forced weak cell
+# must keep a code below 13. It costs a full search (about 9 minutes on two cores), so CI does not run it.
+forced_seed:
+	$(PYTHON) tools/forced_seed.py -j $(JOBS)
 
 # Sense-amplifier offset sigma over 300 mismatch seeds at typical, kept in tables/sense_offset_300.csv
 offset300: all

@@ -24,7 +24,9 @@ MACRO_NETS = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for
 SUPPLIES = ("vdd", "vddarray", "vladder")
 TRIM_CODE = 13  # held in active mode, where the footer ties VVSS to ground
 # supply ramps tried in turn after a stall
-RAMPS = ("2n", "3n", "2.5n")
+# With the kit's mismatch draws the whole macro stalled on the clock net partway up most ramps from 0.05 to
+# 60 ns at typical, 125 C; a 0.1 ns step got through at seed 1 and a 0.3 ns ramp at seed 4.
+RAMPS = ("2n", "3n", "2.5n", "0.1n", "0.3n")
 
 
 def macro_body(text, nets=MACRO_NETS):

@@ -90,7 +90,9 @@ def deck(code, inverse, header, netlist):
     saved = ["v(vvss)", "v(reg_en)", "v(foot_en)"]
     saved += [node(row, column, side) for row in range(WORDS) for column in range(BITS) for side in ("q", "qb")]
     # rshunt as in the macro benches. Nothing switches in the hold, so the step may grow to 20 ns there.
-    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 1n {STOP:.10g} 0 20n uic",
+    # With gear the slow die at 125 C stalled 0.37 us in at codes 13 and 14 and, at codes 6 and 12, jumped
+    # every cell of the inverse pattern over in one step at that instant, so the search integrates with trap.
+    lines += [".options reltol=1e-3 rshunt=1e12 method=trap", f".tran 1n {STOP:.10g} 0 20n uic",
               ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write search.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

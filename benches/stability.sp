@@ -14,7 +14,9 @@ BARIL stability: follower loop broken at FB, every code, array load from none to
 .param ns_low=0 ns_high=1.2 ns_vvss=0 ns_vref=0
 .param ns_a1=0 ns_b1=0 ns_ba=0 ns_bd=0 ns_bn=0 ns_bx=0 ns_en=0 ns_enb=0 ns_gn=0 ns_gp=0 ns_m1=0 ns_m2=0
 .param ns_nb1=0 ns_nb2=0 ns_nk=0 ns_s=0 ns_tb=0 ns_tp=0 ns_tx=0 ns_vcn=0 ns_vfn=0 ns_vfp=0
-.param ns_vsw=0
+.param ns_vsw=0 ns_xnc1_1=0 ns_xnc1_2=0 ns_xnc1_3=0 ns_xnc1_4=0 ns_xnc1_5=0 ns_xnc1_6=0 ns_xnc1_7=0 ns_xnc1_8=0
+.param ns_xnc1_9=0 ns_xnc1_10=0 ns_xnc1_11=0 ns_xnc2_1=0 ns_xnc2_2=0 ns_xnc2_3=0 ns_xnc2_4=0 ns_xnc2_5=0
+.param ns_xnc2_6=0 ns_xnc2_7=0 ns_xnc2_8=0 ns_xnc2_9=0 ns_xnc2_10=0 ns_xnc2_11=0 ns_hc=0 ns_holdb=0
 
 * A lone rhigh makes ngspice fall back to gmin stepping, which drops the cells. Weak-inversion
 * nodes need more than the default 100 Newton steps from the transient's guesses. KLU takes about
@@ -61,7 +63,7 @@ xbuf_trim3 trim3 trim3_src vio 0 sg13g2_buf_1
 * the retention core's blocks, with the follower's FB brought out
 * VREF sits outside the loop, so the core's hold and ramp network is left out here.
 xladder vladder trim0 trim1 trim2 trim3 vref vddarray 0 baril_ladder
-xvreg vref fb vvss reg_en vddarray 0 baril_vreg
+xvreg vref fb vvss reg_en 0 vddarray 0 baril_vreg
 xfooter vload foot_en vddarray 0 baril_footer
 
 * loop break: closed for DC through 1 GH, opened for AC and driven through 1 F
@@ -111,6 +113,10 @@ xarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray vddarray
 .nodeset v(xvreg.m1)={ns_m1} v(xvreg.m2)={ns_m2} v(xvreg.nb1)={ns_nb1} v(xvreg.nb2)={ns_nb2} v(xvreg.nk)={ns_nk}
 .nodeset v(xvreg.s)={ns_s} v(xvreg.tb)={ns_tb} v(xvreg.tp)={ns_tp}
 .nodeset v(xvreg.tx)={ns_tx} v(xvreg.vcn)={ns_vcn} v(xvreg.vfn)={ns_vfn} v(xvreg.vfp)={ns_vfp} v(xvreg.vsw)={ns_vsw}
+.nodeset v(xvreg.xnc1_1)={ns_xnc1_1} v(xvreg.xnc1_2)={ns_xnc1_2} v(xvreg.xnc1_3)={ns_xnc1_3} v(xvreg.xnc1_4)={ns_xnc1_4} v(xvreg.xnc1_5)={ns_xnc1_5} v(xvreg.xnc1_6)={ns_xnc1_6}
+.nodeset v(xvreg.xnc1_7)={ns_xnc1_7} v(xvreg.xnc1_8)={ns_xnc1_8} v(xvreg.xnc1_9)={ns_xnc1_9} v(xvreg.xnc1_10)={ns_xnc1_10} v(xvreg.xnc1_11)={ns_xnc1_11} v(xvreg.xnc2_1)={ns_xnc2_1}
+.nodeset v(xvreg.xnc2_2)={ns_xnc2_2} v(xvreg.xnc2_3)={ns_xnc2_3} v(xvreg.xnc2_4)={ns_xnc2_4} v(xvreg.xnc2_5)={ns_xnc2_5} v(xvreg.xnc2_6)={ns_xnc2_6} v(xvreg.xnc2_7)={ns_xnc2_7}
+.nodeset v(xvreg.xnc2_8)={ns_xnc2_8} v(xvreg.xnc2_9)={ns_xnc2_9} v(xvreg.xnc2_10)={ns_xnc2_10} v(xvreg.xnc2_11)={ns_xnc2_11} v(xvreg.hc)={ns_hc} v(xvreg.holdb)={ns_holdb}
 
 .control
 * Figures that outlive one analysis are shell variables, since every analysis opens its own plot
@@ -122,7 +128,7 @@ set pm_cap = 0
 set split_worst = 1000
 set bad = 0
 set below_count = 0
-set nodes = ( a1 b1 ba bd bn bx en enb gn gp m1 m2 nb1 nb2 nk s tb tp tx vcn vfn vfp vsw )
+set nodes = ( a1 b1 ba bd bn bx en enb gn gp m1 m2 nb1 nb2 nk s tb tp tx vcn vfn vfp vsw xnc1_1 xnc1_2 xnc1_3 xnc1_4 xnc1_5 xnc1_6 xnc1_7 xnc1_8 xnc1_9 xnc1_10 xnc1_11 xnc2_1 xnc2_2 xnc2_3 xnc2_4 xnc2_5 xnc2_6 xnc2_7 xnc2_8 xnc2_9 xnc2_10 xnc2_11 hc holdb )
 
 * settling transient from the checkerboard, loop closed
 reset

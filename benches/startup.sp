@@ -30,8 +30,8 @@ xbuf_trim2 trim2 trim2_src vio 0 sg13g2_buf_1
 xbuf_trim3 trim3 trim3_src vio 0 sg13g2_buf_1
 
 * A 2 ns step also capped the timestep at 2 ns, and at slow the run passed its time limit. KLU takes
-* about 40 % off the rest.
-.options klu
+* about 40 % off the rest. Without rshunt the REG_EN buffer's inner node stalled the run at slow and sf.
+.options klu rshunt=1e12
 
 xcore vladder trim0 trim1 trim2 trim3 reg_en foot_en vvss vddarray 0 baril_retention_core
 
@@ -84,7 +84,10 @@ foreach code 0 13 15
   let band_end = band[length(band) - 1]
   let band_after = -1
   meas tran band_after max band from=$&t_foot_fall to=$&t_stop
-  meas tran t_last when band=0.015 cross=last
+  * A run that never leaves the band has no crossing, and a failed meas would stand in the log
+  if band_after gt 0.015
+    meas tran t_last when band=0.015 cross=last
+  end
   if band_after ge 0
     if band_after le 0.015
       let t_last = t_foot_fall

@@ -285,8 +285,9 @@ every supply and temperature. The rule is:
 
 * the first failing code F gives F minus 3;
 * no failure gives 13;
-* a die whose kept code would fall below c_min = 1 is rejected, because below code 1 the fast corner draws
-  more than the 3 uA limit in retention (3.16 uA at code 0).
+* a die whose kept code would fall below c_min = 2 is rejected, because below code 2 the fast corner draws
+  more than the 3 uA limit in retention (3.36 uA at code 0 and 3.01 uA at code 1, schematic,
+  make retention_sweep CORNER=fast).
 
 ``make trim CORNER=NAME`` runs the same search on the retention path alone (benches/retention_search.py, 32
 runs of about 35 s), then one whole-macro run at 1.08 V and 125 C at the highest passing code, and records the

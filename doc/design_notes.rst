@@ -1912,3 +1912,240 @@ signoff/baril_retention_core.toml ended SIGNOFF PASS (DRC, LVS and pex of the th
 core_vvss_error 3.61 mV at fast, the planted layout fault caught). pytest passed 280 tests. The README's
 results table and the datasheet take their figures from this run.
 
+
+
+Fourth pass
+===========
+
+Follower under mismatch, continued (R21)
+----------------------------------------
+
+The thirteen sizings of the third pass kept the replica XFN1 and fought its failure, B1 falling low enough
+that XFN1 took the whole a1 branch. Here we first asked which devices set the offset, then removed XFN1, and
+then repaired the start-up that the larger mirror cost.
+
+Follower-only bench
+~~~~~~~~~~~~~~~~~~~
+
+A scratch deck held the follower alone (VREF stepped to the code, REG_EN at 0.5 us, a current sink for the
+array leakage, 0.6 pF on VVSS as the stability deck measures) and read VVSS minus VREF at 14 us, one
+ngspice run a seed, 40 seeds, about 1 s a run. Its seeds are not the macro's seeds, because the draws follow
+the netlist order, so it gives a sigma and the macro's trim_search bench gives the figures for the five seeds.
+The kit's mismatch can be switched off per instance (mm_ok=0), so a run with only one group of devices
+drawn shows that group's share. For the file of the third pass at typical, 125 C, 0.2 uA, code 0:
+
+=======================================  ==========  ==========
+Devices drawn                            sigma, code 0  sigma, code 13
+=======================================  ==========  ==========
+all                                      396 mV      177 mV
+XNC1, XNC2 (0.3/0.13 um)                 284 mV      182 mV
+XPC1, XPC2                               2.0 mV      2.4 mV
+input pairs                              0.5 mV      1.5 mV
+class-AB stage and replicas              0.2 mV      2.3 mV
+cascodes XNK1, XNK2                      0.8 mV      0.3 mV
+=======================================  ==========  ==========
+
+So nearly all of the offset is the summing mirror, as the third pass found. Its threshold error reaches the
+input multiplied by the mirror's current over an input device's current, 55 over 15 nA at code 0.
+
+Removing XFN1
+~~~~~~~~~~~~~
+
+XFN1 sits in parallel with XFP1 between A1 and B1. Deleting it changed no nominal figure of the follower-only
+bench by more than 0.5 mV at any of six corner and temperature points and six codes (e1), and it removes the
+reason B1 had to track GN. With B1 free, a long mirror became possible again:
+
+===========  =====================================================  ============  ============
+Variant      Change from e1                                          sigma code 0  sigma code 13
+===========  =====================================================  ============  ============
+e2a          XNC 0.3/12 um                                           3.4 mV        3.2 mV
+e2b, e2c     XNC 0.3/30 and 0.5/40 um                                2.0 mV        6.7, 9.5 mV
+e4           e2a, tail 45 nA                                         2.7 mV        2.6 mV
+e5           e4, XPC1 and XPC2 as two 8/2 um segments                2.3 mV        2.2 mV
+===========  =====================================================  ============  ============
+
+e5 passed the macro screen (``signoff sim signoff/baril.toml trim_search --corner typical --samples 5 --at
+trim_code=0,13 --at pattern=0 --at vdd=1.08 --at temp=125 -j 3``, 2 min): worst 8.9 mV at code 0 and 3.3 mV
+at code 13, then 8.0 mV at code 5 and 3.4 mV at code 15. The regulator bench met at slow, -40 C (9.31 mV) and
+at fast, 1.08 V, 125 C (9.46 mV). It failed elsewhere:
+
+- The startup bench at slow overshot 41.5 mV (limit 40) and at sf 44.6 mV. The stacked XPC1 and XPC2 put
+  0.45 pF more on BD and slowed the bias start.
+- The stability bench at slow printed no phase margin: its operating points lost the cells (see below).
+- e2a and e4 overshot 61.6 and 98.9 mV at fast. A waveform of e2a at fast, code 13 showed B1 lifted to 853 mV
+  by the boost and coming down over a microsecond, the long mirror's gate charge.
+- A long mirror of moderate width (4/3 um, g3) sat with B1 at 12 mV at fast, 1.32 V, 125 C, where its low
+  threshold gives almost no gate voltage. XNC1 then ran in triode, the mirror gain rose and VVSS stood 50 mV
+  above its code. A tail of 60 nA (g1) also starved A1 at fast, because the bias is twice as strong hot and
+  the NMOS tail mirror runs 1.2 times XPS there (measured 77.5 against 64.4 nA at fast).
+
+Short segments again
+~~~~~~~~~~~~~~~~~~~~
+
+Without XFN1, the mirror can be a stack of 0.13 um segments for its threshold alone, which keeps B1 a
+short-channel gate voltage at every corner. The stacks of the third pass (a10 to a13) had kept XFN1.
+
+=====  ==================================================  ============  ============  ==================
+Run    Follower                                            sigma code 0  sigma code 13  startup, slow
+=====  ==================================================  ============  ============  ==================
+k1     e1, XNC twelve 3.6/0.13 um segments                 4.3 mV        2.9 mV        6.0 us (missed)
+k4     k1, tail 45 nA, Miller 0.15 pF                      3.4 mV        2.1 mV        6.1 us (missed)
+k7     k4 with Miller 0.1 pF, NMOS tail two thirds         3.5 mV        2.9 mV        4.7 us, 37 mV
+=====  ==================================================  ============  ============  ==================
+
+The macro screen of k7 gave 7.7 mV worst at code 0 and 6.6 mV at code 13. At slow the startup waveform of k1
+and k7 showed VVSS held at VSS for the first microsecond while VREF rose, because B1 starts from 9 mV and the
+larger gate charge of the stacks takes that long to fill from XFP1. A PMOS that parks B1 at VDDARRAY while the
+follower is off (k9) cut the slow start-up to 3.5 us but overshot 45.9 mV at code 0 at typical, where the
+parked B1 then held GN low after the hand-over. It was not kept.
+
+Overshoot at the hand-over at sf, code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every variant, and the file of the third pass (39.4 mV, 0.6 mV inside the limit), overshot near 40 mV at sf,
+code 0. A waveform of k4 at 10 ns steps showed VVSS jump by 36 mV within 10 ns of FOOT_EN falling, with GP
+and GN lifted the same amount through the Miller capacitors. While the footer holds VVSS at VSS, XON has no
+drain voltage, so the loop winds GP down on its own offset and XOP drives up to 2 uA into the footer. The
+fix gives the follower the footer's enable (port HOLD) and clamps GP one PMOS diode below VDDARRAY while it is
+high (XHS, XHC), so XOP passes only a quarter of the clamp current. A full park of GP at VDDARRAY (k7h) also
+removed the overshoot but started GP so far from its level that the slow start-up took 6.4 us.
+
+===========  ===============================================================================
+Run          startup bench, settle and overshoot, codes 0, 13, 15
+===========  ===============================================================================
+k10, slow    0.15 us 5.4 mV, 4.87 us 37.6 mV, 4.76 us 18.0 mV
+k10, sf      0.15 us 0.8 mV, 4.03 us 19.9 mV, 3.63 us 9.6 mV
+k13, slow    0.15 us 5.5 mV, 4.32 us 27.4 mV, 4.35 us 15.4 mV
+k13, sf      0.15 us 0.8 mV, 3.72 us 20.2 mV, 3.34 us 8.7 mV
+k13, fast    0.15 us 2.5 mV, 0.98 us 26.5 mV, 1.04 us 26.0 mV
+k13, typical 0.15 us 1.0 mV, 2.60 us 21.8 mV
+k13, fs      0.15 us 1.7 mV, 1.35 us 22.9 mV, 1.43 us 20.0 mV
+===========  ===============================================================================
+
+k10 is k7 with the clamp. At slow, code 13 a waveform showed VREF itself overshooting its level by 21 mV,
+pushed through the input devices' gate capacitance while VVSS slewed, so k13 halves the four input devices
+and XPS to 2/4 um. Each is still 8 um2, and the follower-only bench gave a sigma of 3.7 mV at code 0 and
+3.1 mV at code 13. An eight-segment mirror (k11) started faster but doubled the sigma (6.7 mV at code 0).
+
+Phase margin
+~~~~~~~~~~~~
+
+k13 lost the phase margin. The stability bench at slow gave 47.5 deg at code 2 and 46.1 deg at code 3
+(limit 50), and the run was stopped there. A loop-gain version of the follower-only bench (AC through the
+same 1 GH and 1 F break, 0.6 pF, no array, about 1 s a point) read 2 to 3 deg above the stability bench for
+the file of the third pass (57 against 54.4 deg at slow, code 10) and showed where the margin went:
+
+=================================================  ==========================================
+Follower                                           phase margin at slow, -40 C, codes 1 to 10
+=================================================  ==========================================
+third pass                                         67 to 57 deg
+third pass with the 45 nA tail and two-thirds NT   59 to 48 deg
+third pass with the 2/4 um input devices            69 to 59 deg
+k13 with the mirror of the third pass              61 to 50 deg
+k13                                                54 to 43 deg
+k13 with 0.15 pF Miller capacitors                 62 to 52 deg
+k13, output eight times the replicas (k15)         70 to 64 deg
+=================================================  ==========================================
+
+At slow and light load the output pole, the output stage's quiescent transconductance over the 0.6 pF of
+VVSS, sits near the unity-gain frequency, and the larger tail raised that frequency by half. A larger Miller
+capacitor would slow the start-up, so k15 doubles the output stage instead (XOP, XON1 and XON2 at 1.2/0.13 um,
+eight times the replicas, and XHC at four times XOP). The output's quiescent current doubles with it.
+
+The file in the tree is k15. The stability bench gave 69.1 to 63.9 deg at slow over codes 1 to 5 and 82.8 to
+61.1 deg at fast over codes 1 to 6 before the runs were left to finish in CI. The startup bench gave:
+
+===========  ===============================================================================
+Corner       settle and overshoot at codes 0, 13 and 15
+===========  ===============================================================================
+slow         0.15 us 2.3 mV, 3.88 us 16.9 mV, code 15 not read
+sf           0.15 us 0.6 mV, 2.91 us 7.2 mV, 3.56 us 1.2 mV
+fast         0.15 us 1.3 mV, 0.75 us 11.5 mV, 0.79 us 12.0 mV
+typical      0.15 us 0.6 mV, 2.04 us 9.1 mV, 2.26 us 5.9 mV
+fs           0.15 us 0.9 mV, 1.04 us 10.3 mV, 1.12 us 9.9 mV
+===========  ===============================================================================
+
+Its macro screen at the five seeds, 1.08 V and 125 C stayed within 0.99 mV at code 0, 12.5 mV at code 4,
+12.9 mV at code 5 and 7.7 mV at code 13, the worst being seed 5 in the crossover between the pairs. There the
+follower-only bench also puts its largest sigma (5.9 mV at code 3, 5.3 mV at code 5 for k13), because each
+pair has only part of the tail. The startup bench now runs with rshunt, because without it the REG_EN
+buffer's inner node stopped the run at slow and sf on three of these netlists. The stability bench now
+samples the stacks' inner nodes and the hand-over clamp's nodes from its transient like the other follower
+nodes. Without them the operating points of k13 at slow, code 0, lost the cells (loop gain below unity,
+cell split near zero), and e5, whose stacked current sources added nodes in the same way, printed no margin
+at slow either.
+
+Retention current against code with this follower (R7)
+-------------------------------------------------------
+
+``make retention_sweep CORNER=fast`` (run as its two commands with ``-j 2``, 10 min 37 s, schematic) gives
+3.36 uA at code 0, 3.01 uA at code 1, 2.79 uA at code 2 and 2.26 uA at code 13. The follower and bias
+branch is now 0.71 to 0.87 uA (0.60 to 0.64 uA before), from the 45 nA tail and the doubled output stage,
+and the array and ladder branches are unchanged. Code 1 misses the 3 uA limit by 15 nA, so c_min rises
+from 1 to 2. trim_search.C_MIN follows the table, and the known-answer tables are now fail_at_5 (code 2,
+kept) and fail_at_4 (code 1, rejected).
+
+make trim, fourth pass
+----------------------
+
+Every die was searched again on this netlist, the five nominal corners at ``-j 1`` each and the five seeds
+at ``-j 5``, side by side on the 8 cores with two other jobs running, so the times below are long.
+
+- typical, fast, sf and fs: every code passed both patterns (search 32 runs, about 40 minutes wall each),
+  so each keeps code 13 and is checked on the whole macro at code 15.
+- slow: the first search stopped. With gear the runs at codes 13 and 14 (inverse) stalled 0.374 us in
+  ("timestep too small" on the REG_EN buffer's inner node), and at codes 6 and 12 (inverse) every cell of
+  the array changed state within one 11 ns step at that same instant, while codes 7 to 11 passed. Nothing
+  in the circuit happens there, so it is the integration, not the cells. The same decks with method=trap ran
+  to the end with every cell held (scratch copies of the run folders, by hand with ngspice). The search
+  deck now integrates with trap, and the slow die was searched again with it (``tools/trim_run.py
+  --corner slow -j 6``): every code passed both patterns. The other nine dies were searched with gear
+  before this change. A forced-seed search on a scratch copy found the same kind of fault, a whole column
+  changing state in one step while one weak cell flipped, with the 20 ns step cap of the search deck (see
+  "Forced weak cell, fourth pass" below).
+- The five seeds: every code passed both patterns at every seed, with VVSS within 12.9 mV of its code in
+  every run (worst seed 5, codes 1 to 5). Their whole-macro checks at first stalled on the clock net 1.2 to
+  2.4 ns into every supply ramp (2, 3 and 2.5 ns); the nominal die on the same deck does not. Scratch runs
+  of seed 1's check deck, stopped at 40 to 100 ns, stalled with ramps of 1, 1.5, 4, 6, 20 and 60 ns, at
+  about the same fraction of the ramp, and with method=trap, gmin=1e-10, KLU, a 0.02 ns step cap or
+  rshunt=1e8, and got through with a 0.1 ns step. benches/access.py tries that step after the three ramps.
+  The checks were then run again on the recorded search (a scratch driver calling tools/trim_run.py's own
+  check and record steps, the search not repeated, 34 min 40 s on five cores). Seeds 1, 2 and 3 passed
+  their checks at code 15 and are recorded with code 13. Seeds 4 and 5 stalled with the 0.1 ns step too
+  (0.52 and 0.51 ns in). In scratch runs seed 4 stalled with 0.05, 0.2, 0.5 and 10 ns and got through 40 ns
+  with 0.3 ns, which is now the fifth ramp, but neither check was run again with it.
+
+Forced weak cell, fourth pass (R5)
+----------------------------------
+
+The case is now built as a forced mismatch draw rather than a sizing slip.
+tests/cases/forced_seed/weak_cell.patch (a deliberate test case, applied to a copy of
+spice/baril_array.spice) places one cell, XC6_9, whose four latch devices carry 0.30 V threshold shifts
+as series gate sources, because the kit's sg13_lv devices take no threshold-shift parameter. The kit's
+one-sigma threshold mismatch is 17.1 mV for a pull-down and 15.8 mV for a pull-up, so these are 17.5 to 19
+sigma, far beyond any seed. Six sigma on all four latch devices, each in its worst direction, still left
+81.4 mV of hold margin at code 15 in the hold-margin deck, so no seed-sized draw places the failure point
+inside the ladder's range. With the forced shifts the cell's margin at 1.08 V and 125 C is 10.1 mV at code 8
+and zero from code 9 (about 0.345 V), and at 25 C zero from code 10.
+
+Hold at 25 C (trim search bench in the patched copy, inverse pattern): code 8 held for 2 us and for 100 us,
+and at codes 9 to 13 the cell flipped 25 to 40 ns after VVSS passed its failure point, well inside the 2 us
+hold. A one-cell deck showed that a cell survives 2 us only within about 10 uV of shift from its fold
+(0.27262 V flips after 2.76 us, 0.27261 V holds for 1 ms), because near its fold the cell's devices carry
+near-threshold currents. The slow drift of R5 (85 us at 25 C) belongs to a cell that fails at 0.12 to
+0.16 V across it, outside the ladder's range. So the first half of R5's case, a 2 us hold that passes where
+a long hold fails, was not shown, and no cell failing inside the ladder's range was found that would show it.
+
+Search at 125 C in the patched copy, two cores, on the follower of the fourth pass before its output stage
+was doubled: with the search deck of that time (gear, 20 ns step cap) codes 0 to 7 passed and code 8 failed
+first, which by the rule gives code 5, but code 13 (inverse) lost all sixteen cells of column 9 in one step
+and code 14 stalled, so trim_run.py recorded nothing (8 min 29 s; ``tools/forced_seed.py -j 2`` gave the
+same, 9 min 4 s). With reltol 1e-4 codes 13 and 14 finished but 10 and 11 stalled (12 min 27 s). With a
+5 ns step cap all 32 runs finished, only XC6_9 failed, from code 8 on the inverse pattern, and the table
+gives code 5 against 13 for the nominal die (22 min 28 s). The whole-macro check of that table at code 7
+then lost one bit (23 min 57 s), so the record step refused the die; which cell was lost was not found.
+The same kind of numerical fault showed in the slow and fs searches of the nominal netlist (see "make trim,
+fourth pass"), and the search deck now integrates with trap. The forced-seed search was not run again with
+trap. tools/forced_seed.py and ``make forced_seed`` (not in CI, it costs a search) apply the patch to a
+fresh copy, run the search and fail unless the kept code is below 13; tests/test_forced_seed.py covers its
+parsing and the patch.

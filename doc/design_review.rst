@@ -75,9 +75,10 @@ First review
      - medium
      - A die is rejected below c_min, read from a recorded sweep of retention current against code.
      - Covered. make retention_sweep CORNER=fast records retention current against code
-       (tables/retention_code_fast.csv): 3.16 uA at code 0 and 2.85 uA at code 1, so c_min is 1.
-       trim_search.C_MIN holds it, a test holds the two equal, and the known-answer tables fail_at_4 (code 1,
-       kept) and fail_at_3 (code 0, rejected) run in both orders.
+       (tables/retention_code_fast.csv): with the follower of the fourth pass 3.36 uA at code 0, 3.01 uA
+       at code 1 and 2.79 uA at code 2, so c_min is 2 (it was 1 with the smaller follower of the third
+       pass). trim_search.C_MIN holds it, a test holds the two equal, and the known-answer tables fail_at_5
+       (code 2, kept) and fail_at_4 (code 1, rejected) run in both orders.
    * - R8
      - The retention budget had no bitline line, and the follower's current was given for no corner.
      - medium

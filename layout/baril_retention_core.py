@@ -110,11 +110,14 @@ class Sheet:
         else:
             self.box(ACTIV, x, 0, right, w)
             channel_bottom = 0
+        self.contacts = []
         for contact_x, net in ((left_contact, source), (right_contact, drain)):
             center = contact_x + 0.08
             self.contact_row(contact_x, 0.07, contact_x + 0.16, height - 0.07)
             self.box(METAL1, center - 0.105, min(0, height - 0.45), center + 0.105, height)
-            self.rise(center, height - 0.145, net)
+            if not net.startswith("_"):
+                self.rise(center, height - 0.145, net)
+            self.contacts.append(center)
 
         # gate, with its contact above the channel
         gate_x = gate_left + l / 2
@@ -176,6 +179,38 @@ class Sheet:
                 self.mos(*device)
         self.tap_strip(start, self.x - DEVICE_GAP, "VSS", well=False)
         self.x += SEGMENT_GAP - DEVICE_GAP
+
+    def series_row(self, stacks, order, w, l):
+        """Series stacks drawn segment by segment in the given order, one VSS-tied dummy at each end.
+        stacks holds two (gate, nodes) pairs, nodes from drain to source; inner nodes start with an underscore.
+        Segment k of a stack spans nodes[k] (left contact) to nodes[k + 1] (right contact). The inner nodes join
+        below the row, on Metal1 for the first stack and on Metal2 for the second, so the two never cross."""
+        start = self.x
+        self.x += 0.8
+        self.mos("VSS", "VSS", "VSS", w, l)
+        ends = {}
+        for stack in order:
+            gate, nodes = stacks[stack]
+            k = sum(1 for name in ends if name[0] == stack)
+            self.mos(nodes[k + 1], gate, nodes[k], w, l)
+            ends[(stack, k)] = self.contacts
+        self.mos("VSS", "VSS", "VSS", w, l)
+        self.tap_strip(start, self.x - DEVICE_GAP, "VSS", well=False)
+        self.x += SEGMENT_GAP - DEVICE_GAP
+
+        low, high = -0.5, -0.3
+        for stack, (gate, nodes) in enumerate(stacks):
+            for k in range(len(nodes) - 2):
+                x0, x1 = ends[(stack, k)][1], ends[(stack, k + 1)][0]
+                if stack == 0:
+                    for x in (x0, x1):
+                        self.box(METAL1, x - 0.105, low, x + 0.105, 0)
+                    self.box(METAL1, x0 - 0.105, low, x1 + 0.105, high)
+                else:
+                    for x in (x0, x1):
+                        self.via1(x, 0.145)
+                        self.box(METAL2, x - 0.1, low, x + 0.1, 0.29)
+                    self.box(METAL2, x0 - 0.1, low, x1 + 0.1, high)
 
     def pmos_group(self, bulk, devices):
         start = self.x
@@ -330,7 +365,7 @@ def vreg():
     # the supplies, away from FB and the tail, because at the hand-over VVSS and TP lift it.
     sensitive = ["VSS", "VREF", "VDDARRAY", "gp", "gn", "a1", "b1", "nb1", "nb2", "vfp", "vfn", "tp", "tn", "bn",
                  "bd", "FB"]
-    sheet = Sheet("baril_vreg", ["VREF", "FB", "VVSS", "REG_EN", "VDDARRAY", "VSS"], track_pitch=1.2,
+    sheet = Sheet("baril_vreg", ["VREF", "FB", "VVSS", "REG_EN", "HOLD", "VDDARRAY", "VSS"], track_pitch=1.2,
                   low_tracks=sensitive)
     sheet.mim("tb", "VSS", 11.5)
 
@@ -346,7 +381,7 @@ def vreg():
         ("bn", "bd", "VDDARRAY", 2.5, 2.0),
         ("vsw", "bd", "VDDARRAY", 1.25, 2.0),
         ("vcn", "bd", "VDDARRAY", 1.25, 2.0),
-        ("tp", "bd", "VDDARRAY", 3.0, 2.0),
+        ("tp", "bd", "VDDARRAY", 4.5, 2.0),
         ("vfn", "bd", "VDDARRAY", 1.25, 2.0),
         ("m2", "m2", "VDDARRAY", 0.15, 0.13),
         ("vfp", "vfp", "m2", 0.3, 0.13),
@@ -356,37 +391,37 @@ def vreg():
         ("gp", "bd", "VDDARRAY", 4.0, 2.0),
         ("gn", "vfp", "gp", 0.15, 0.13),
         ("gp", "en", "VDDARRAY", 0.3, 0.13),
-        ("VVSS", "gp", "VDDARRAY", 0.6, 0.13),
+        ("VVSS", "gp", "VDDARRAY", 1.2, 0.13),
+        ("holdb", "HOLD", "VDDARRAY", 0.3, 0.13),
+        ("hc", "holdb", "VDDARRAY", 0.3, 0.5),
+        ("gp", "gp", "hc", 4.8, 0.13),
     ])
     sheet.mim("VVSS", "gp", 8.2)
     sheet.mim("VVSS", "gn", 8.2)
 
-    # input pair and tail switch in their own well, halves in S A B B A S order
-    tail = ("nt", "vsw", "tp", 2.0, 4.0)
-    plus = ("nb2", "VREF", "tp", 2.0, 4.0)
-    minus = ("nb1", "FB", "tp", 2.0, 4.0)
+    # input pairs and tail switch, 1/4 um halves, the PMOS ones in their own well in S A B B A S order
+    tail = ("nt", "vsw", "tp", 1.0, 4.0)
+    plus = ("nb2", "VREF", "tp", 1.0, 4.0)
+    minus = ("nb1", "FB", "tp", 1.0, 4.0)
     sheet.pmos_group("tp", [tail, plus, minus, minus, plus, tail])
 
-    plus = ("gp", "VREF", "tn", 2.0, 4.0)
-    minus = ("a1", "FB", "tn", 2.0, 4.0)
+    plus = ("gp", "VREF", "tn", 1.0, 4.0)
+    minus = ("a1", "FB", "tn", 1.0, 4.0)
     sheet.nmos_group([
         plus, minus, minus, plus,
-        ("VVSS", "gn", "VSS", 0.6, 0.13),
-        ("VVSS", "gn", "VSS", 0.6, 0.13),
+        ("VVSS", "gn", "VSS", 1.2, 0.13),
+        ("VVSS", "gn", "VSS", 1.2, 0.13),
         ("gn", "enb", "VSS", 0.3, 0.13),
         ("gp", "vfn", "gn", 0.15, 0.13),
         ("gn", "vcn", "nb2", 4.0, 1.0),
         ("b1", "vcn", "nb1", 4.0, 1.0),
-        ("nb2", "b1", "VSS", 0.3, 0.13),
-        ("nb1", "b1", "VSS", 0.3, 0.13),
-        ("a1", "vfn", "b1", 0.15, 0.13),
         ("vfn", "enb", "VSS", 0.15, 0.13),
         ("vfn", "vfn", "m1", 0.3, 0.13),
         ("m1", "m1", "VSS", 0.15, 0.13),
         ("m1", "m1", "VSS", 0.15, 0.13),
         ("vcn", "vcn", "VSS", 0.15, 8.0),
         ("vsw", "vsw", "VSS", 0.15, 0.13),
-        ("tn", "nt", "VSS", 0.5, 4.0),
+        ("tn", "nt", "VSS", 0.33, 4.0),
         ("nt", "nt", "VSS", 0.5, 4.0),
         ("vfp", "bn", "VSS", 0.5, 16.0),
         ("bn", "enb", "VSS", 0.15, 0.13),
@@ -398,7 +433,13 @@ def vreg():
         ("enb", "REG_EN", "VSS", 0.15, 0.13),
         ("en", "enb", "VSS", 0.15, 0.13),
         ("bx", "tb", "VSS", 0.15, 0.5),
+        ("holdb", "HOLD", "VSS", 0.15, 0.13),
     ])
+
+    # summing mirror, twelve segments a side interleaved in A B B A order
+    stacks = [("b1", [side] + [f"_xnc{index}_{k}" for k in range(1, 12)] + ["VSS"])
+              for index, side in ((1, "nb1"), (2, "nb2"))]
+    sheet.series_row(stacks, [0, 1, 1, 0] * 6, 3.6, 0.13)
 
     # bias resistor, 1.3 MOhm and 2.6 MOhm in 30 um segments
     sheet.resistor_chain(["bx"] + [f"_rb1_{index}" for index in range(1, 13)] + ["ba"], 30.77)

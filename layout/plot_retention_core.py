@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the drawn retention core cells for the datasheet (doc/plots/retention_core_layout.png)."""
+"""Plot the drawn retention core cells for the datasheet. doc/plots/retention_core_layout.png is generated here."""
 
 import argparse
 import sys

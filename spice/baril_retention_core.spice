@@ -13,7 +13,7 @@ XRRAMP vref_tap vref VSS rhigh w=0.5u l=310u b=0  $ 1 MOhm, limits the tap curre
 XCRAMP vref VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF
 XHOLD vref FOOT_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, its leakage drops only about 1 mV on XRRAMP
 
-XVREG vref VVSS VVSS REG_EN VDDARRAY VSS baril_vreg
+XVREG vref VVSS VVSS REG_EN FOOT_EN VDDARRAY VSS baril_vreg
 XFOOTER VVSS FOOT_EN VDDARRAY VSS baril_footer
 
 .ends baril_retention_core

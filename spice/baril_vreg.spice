@@ -1,6 +1,6 @@
 * baril_vreg: rail-to-rail input class-AB follower that holds VVSS in retention
 
-.subckt baril_vreg VREF FB VVSS REG_EN VDDARRAY VSS
+.subckt baril_vreg VREF FB VVSS REG_EN HOLD VDDARRAY VSS
 
 * enable
 XENP1 enb REG_EN VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -40,7 +40,7 @@ XDP bd en VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1
 XDA bn enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * bias mirrors
-XPT tp bd VDDARRAY VDDARRAY sg13_lv_pmos w=3u l=2u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ 30 nA input tail
+XPT tp bd VDDARRAY VDDARRAY sg13_lv_pmos w=4.5u l=2u ad=1.53p as=1.53p pd=9.68u ps=9.68u  $ 45 nA tail, the PMOS pair alone below code 5
 XPC1 a1 bd VDDARRAY VDDARRAY sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 40 nA summing source
 XPC2 gp bd VDDARRAY VDDARRAY sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 40 nA summing source
 XPFN vfn bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA class-AB stack
@@ -49,46 +49,73 @@ XPCN vcn bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3
 XNFP vfp bn VSS VSS sg13_lv_nmos w=0.5u l=16u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ half of XBN1 by length, like XTD
 
 * input pairs
-XP1 nb2 VREF tp tp sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ long channel, weak inversion, own well
-XP2 nb1 FB tp tp sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XN1 gp VREF tn VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ long channel, weak inversion
-XN2 a1 FB tn VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XP1 nb2 VREF tp tp sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long channel, weak inversion, own well; 8 um2 keeps its gate charge off VREF
+XP2 nb1 FB tp tp sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XN1 gp VREF tn VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ long channel, weak inversion
+XN2 a1 FB tn VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * tail-current switch
 * XNT1 is narrow and long so that NT stays above 4 kT/q at 125 C. At W/L = 1 it sat at 53 mV at fast,
-* the tail ran at 1.8 times XPS, and the NMOS pair starved the a1 branch (see the floating source below).
-XPS nt vsw tp tp sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches the PMOS pair
+* the tail ran at 1.8 times XPS, and the NMOS pair starved the a1 branch.
+XPS nt vsw tp tp sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches the PMOS pair
 XNT1 nt nt VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNT2 tn nt VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNT2 tn nt VSS VSS sg13_lv_nmos w=0.33u l=4u ad=0.112p as=0.112p pd=1.34u ps=1.34u  $ two thirds, so the NMOS pair runs at 30 nA and leaves XPC1 and XPC2 room at fast
 
 * references
 XCN vcn vcn VSS VSS sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long and narrow, one Vdsat above a cascode Vgs
 XSW vsw vsw VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ about 0.32 V, where the tail moves to the NMOS pair
 XDN2 vfn vfn m1 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica of XAN
-XDN1A m1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ with XDN1B one quarter of XON1 and XON2
+XDN1A m1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ with XDN1B one eighth of XON1 and XON2
 XDN1B m1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XDP2 vfp vfp m2 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica of XAP
-XDP1 m2 m2 VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ one quarter of XOP
+XDP1 m2 m2 VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ one eighth of XOP
 
 * summing
 XNK1 b1 vcn nb1 VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XNK2 gn vcn nb2 VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNC1 nb1 b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNC2 nb2 b1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Each half of the summing mirror carries XPC1's current plus the PMOS pair's, two to three times an input
+* device's, so its threshold error reaches the input multiplied by that ratio. Twelve 0.13 um segments in
+* series give 5.6 um2 at the short-channel threshold, whose gate voltage leaves XNK1 and XNK2 their drain
+* headroom at 125 C. A single long device of that area sits near 10 mV at fast and pushes XNC1 into triode.
+XNC1_1 nb1 b1 xnc1_1 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u  $ 3.6/1.56 um in twelve
+XNC1_2 xnc1_1 b1 xnc1_2 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_3 xnc1_2 b1 xnc1_3 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_4 xnc1_3 b1 xnc1_4 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_5 xnc1_4 b1 xnc1_5 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_6 xnc1_5 b1 xnc1_6 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_7 xnc1_6 b1 xnc1_7 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_8 xnc1_7 b1 xnc1_8 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_9 xnc1_8 b1 xnc1_9 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_10 xnc1_9 b1 xnc1_10 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_11 xnc1_10 b1 xnc1_11 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC1_12 xnc1_11 b1 VSS VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_1 nb2 b1 xnc2_1 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_2 xnc2_1 b1 xnc2_2 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_3 xnc2_2 b1 xnc2_3 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_4 xnc2_3 b1 xnc2_4 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_5 xnc2_4 b1 xnc2_5 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_6 xnc2_5 b1 xnc2_6 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_7 xnc2_6 b1 xnc2_7 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_8 xnc2_7 b1 xnc2_8 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_9 xnc2_8 b1 xnc2_9 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_10 xnc2_9 b1 xnc2_10 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_11 xnc2_10 b1 xnc2_11 VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+XNC2_12 xnc2_11 b1 VSS VSS sg13_lv_nmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
 
 * class-AB control
-* XFN1 alone takes (XPFN current)^2 / (a1 branch current). When that reached the whole a1 branch, as
-* at fast, XFP1 went off, a1 fell onto the NMOS tail and the follower held VVSS at 1.3 V at code 15
-* with no load. At half width XFN1 leaves XFP1 on at every corner.
+* XFP1 alone carries the a1 branch into B1. A parallel NMOS replica of XAN took the whole branch whenever
+* B1 sat low, cut XFP1 off and dropped A1 onto the NMOS tail, and without it B1 may sit anywhere.
 XFP1 b1 vfp a1 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ replica branch of XAP
-XFN1 a1 vfn b1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ same as XAN, takes half the share of a 0.3 um device
 XAP gn vfp gp VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XAN gp vfn gn VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * output
-XOP VVSS gp VDDARRAY VDDARRAY sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 4 x XDP1
-XON1 VVSS gn VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ 4 x XDN1A, two of them for the code-0 sink at fast
-XON2 VVSS gn VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* Eight times the replicas, so that the quiescent current puts the output pole well above the unity-gain
+* frequency at light load. At four times the phase margin fell to about 43 deg at slow, code 10, with the
+* 45 nA tail.
+XOP VVSS gp VDDARRAY VDDARRAY sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 8 x XDP1
+XON1 VVSS gn VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 8 x XDN1A, two of them for the code-0 sink at fast
+XON2 VVSS gn VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XCMP VVSS gp cap_cmim w=8.2u l=8.2u  $ 0.1 pF Miller
 XCMN VVSS gn cap_cmim w=8.2u l=8.2u  $ 0.1 pF Miller
 
@@ -99,5 +126,15 @@ XOFP vfp en VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.26u ad=0.051p as=0.051p p
 XOFN vfn enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XGP gp en VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XGN gn enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* footer hand-over
+* While HOLD is high the footer holds VVSS at VSS, where XON has no drain voltage, so the loop winds GP down
+* on its own offset and XOP then drives up to 2 uA into the footer, which lifted VVSS by 40 mV at the
+* hand-over at sf. XHC clamps GP one diode below VDDARRAY, where XOP passes a quarter of the clamp current,
+* and lets go when the footer does, so GP starts near its working level.
+XHP1 holdb HOLD VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XHN1 holdb HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XHS hc holdb VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ long, so its leakage into GP is small when hot
+XHC gp gp hc VDDARRAY sg13_lv_pmos w=4.8u l=0.13u ad=1.632p as=1.632p pd=10.28u ps=10.28u  $ four times XOP
 
 .ends baril_vreg

@@ -153,7 +153,8 @@ def test_simulate_retries_a_late_stall(tmp_path, monkeypatch):
     assert fake.ramps == ["2n", "3n"]
 
 
-@pytest.mark.parametrize("logs, tries", [([STALL.format(1.4e-9), STALL.format(120e-9), STALL.format(6e-9)], 3),
+@pytest.mark.parametrize("logs, tries", [([STALL.format(1.4e-9), STALL.format(120e-9), STALL.format(6e-9),
+                                            STALL.format(2e-9), STALL.format(0.5e-9)], 5),
                                           (["Error: no such vector\n"], 1)])
 def test_simulate_fails_on_stalls_with_every_ramp_or_any_other_error(tmp_path, monkeypatch, logs, tries):
     fake = FakeNgspice(logs)
