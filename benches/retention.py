@@ -120,12 +120,13 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     saved = ["v(clk)", "v(vvss)", "v(foot_en)", "v(reg_en)", "v(retained)", "i(vvdd)", "i(vvddarray)", "i(vvladder)"]
     saved += [f"v(q{bit})" for bit in bits]
     saved += [f"{instance}:{port}#branch" for instance, _, port in branches]
-    # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. Nothing
-    # switches in a hold, so the step may grow to 20 ns there; every clock edge is a breakpoint, so accesses
-    # still get picosecond steps. rshunt is there for the same reason as in the access deck. KLU is left out:
-    # it was 1.2 times faster, but stopped a typical run with "timestep too small" where REG_EN rises. A 5 ns
-    # print step made the first steps too coarse at slow, -40 C, and the clock buffer stopped at 0.77 ns.
-    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 20n uic",
+    # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. Every
+    # clock edge is a breakpoint, so accesses still get picosecond steps. rshunt is there for the same reason
+    # as in the access deck. KLU is left out: it was 1.2 times faster, but stopped a typical run with
+    # "timestep too small" where REG_EN rises. A 5 ns print step made the first steps too coarse at slow,
+    # -40 C, and the clock buffer stopped at 0.77 ns. With a 20 ns step cap the placed runs at slow, sf and
+    # typical seed 1 stalled on FOOT_EN 0.36 to 0.85 us in, at the hand-over, so the cap is 5 ns.
+    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 5n uic",
         ".control", "set filetype=binary", "save " + " ".join(saved), "run", f"write {raw}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -91,7 +91,8 @@ def deck(code, inverse, header, netlist):
     saved += [node(row, column, side) for row in range(WORDS) for column in range(BITS) for side in ("q", "qb")]
     # rshunt as in the macro benches. Nothing switches in the hold, so the step may grow to 20 ns there.
     # With gear the slow die at 125 C stalled 0.37 us in at codes 13 and 14 and, at codes 6 and 12, jumped
-    # every cell of the inverse pattern over in one step at that instant, so the search integrates with trap.
+    # every cell of the inverse pattern over in one step at that instant. Trap got those runs through, but
+    # an fs search with trap still changed every cell in one step at code 15, so the 20 ns cap is suspect.
     lines += [".options reltol=1e-3 rshunt=1e12 method=trap", f".tran 1n {STOP:.10g} 0 20n uic",
               ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write search.raw",
               ".endc", ".end"]

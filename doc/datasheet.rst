@@ -114,11 +114,11 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from the CI run named in the README (commit 5c93029), with its margin. The
+Every row of the specification, from the CI run named in the README (commit 59b9330), with its margin. The
 macro benches simulate the drawn ladder and footer from their extracted layout and the follower from its
-schematic, because the drawn follower's wiring lifts the start-up overshoot over its limit (design notes,
-third pass). core_vvss_error comes from signoff/baril_retention_core.toml with all three drawn cells
-extracted.
+schematic (see Layout). The retention row at slow and sf comes from single-bench runs after that CI run,
+with the retention deck's 5 ns step cap. core_vvss_error comes from signoff/baril_retention_core.toml with all
+three drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +174,14 @@ extracted.
      - schematic
    * - vvss_accuracy
      - at most 15 mV
-     - 9.24 mV
-     - 5.76 mV
-     - typical, 125 C, 1.08 V
+     - 5.28 mV
+     - 9.72 mV
+     - typical, -40 C, 1.08 V
      - schematic
    * - vvss_error_corners
      - at most 15 mV
-     - 11.02 mV
-     - 3.98 mV
+     - 5.60 mV
+     - 9.40 mV
      - slow
      - schematic
    * - ladder_current
@@ -192,44 +192,44 @@ extracted.
      - schematic
    * - phase_margin
      - at least 50 degrees
-     - 54.4 degrees
-     - 4.4 degrees
-     - slow, code 10
+     - 58.8 degrees
+     - 8.8 degrees
+     - sf
      - schematic
    * - startup
      - at most 5 us
-     - 4.31 us
-     - 0.69 us
+     - 3.88 us
+     - 1.12 us
      - slow
      - schematic
    * - startup_overshoot
      - at most 40 mV
-     - 39.4 mV
-     - 0.6 mV
-     - sf, code 0
+     - 16.9 mV
+     - 23.1 mV
+     - slow
      - schematic
    * - retention
      - 0 errors
      - 0
      - 0
-     - every corner, code 13
+     - typical, fast, fs in CI; slow, sf in single runs; code 13
      - schematic
    * - retention_mismatch
      - 0 errors
-     - not measured
+     - 0 at seeds 2 and 3
      - none
-     - five typical seeds, no code
+     - seed 1 stalled in CI, seeds 4 and 5 no code
      - schematic
    * - retention_current
      - at most 3 uA
-     - 2.03 uA
-     - 0.97 uA
+     - 2.26 uA
+     - 0.74 uA
      - fast, 1.32 V, 125 C
      - schematic
    * - retention_current_stretch
      - at most 1.5 uA
-     - 2.03 uA
-     - missed by 0.53 uA
+     - 2.26 uA
+     - missed by 0.76 uA
      - fast
      - schematic
    * - model_leakage
@@ -270,9 +270,9 @@ extracted.
      - routed gates
    * - core_vvss_error
      - at most 15 mV
-     - 3.61 mV
-     - 11.39 mV
-     - fast
+     - 4.20 mV
+     - 10.80 mV
+     - fast (signoff run on the tree, not CI)
      - extracted
 
 Trim procedure
@@ -299,20 +299,29 @@ trim/checks/.
 
    * - Die
      - Failing codes
-     - Whole-macro check at code 15
+     - Whole-macro check
      - Code
-   * - typical, slow, fast, sf, fs (nominal)
+   * - typical, slow, fast, sf (nominal)
      - none
-     - 0 errors, agrees
+     - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 1 to 5
-     - no table
-     - not run
+   * - fs (nominal)
+     - 11 (checkerboard, every cell in one step)
+     - code 10, 0 errors, agrees
+     - 8
+   * - typical seeds 1, 2, 3
+     - none
+     - code 15, 0 errors, agrees
+     - 13
+   * - typical seeds 4, 5
+     - none
+     - stalled at start-up
      - none
 
-No code fails on any nominal die, so every die keeps 13. The five typical mismatch seeds have no code,
-because the follower does not hold VVSS within 15 mV of its code under mismatch (design review R21), and
-the search then stops with a bench error rather than judge the cells.
+No cell fails at any code on any die. The fs die's table nevertheless fails code 11, because in that run
+every cell changed state within one time step, a numerical fault of the search deck (design notes, fourth
+pass), so fs keeps code 8 until the search is run again with a smaller step. The whole-macro checks of
+seeds 4 and 5 stall within the first nanoseconds, so those seeds have no code yet.
 
 Failure point against the ladder's range
 ----------------------------------------
@@ -330,11 +339,13 @@ Retention current
 .. image:: plots/retention_current_code.png
 
 Retention current against code on the search's retention path at the corner's own supply and temperature
-(make retention_sweep, tables/retention_code_fast.csv and tables/retention_code_typical.csv, schematic). At
-fast and code 13 the total is 2.03 uA: array 0.62, follower and bias 0.64, ladder 0.67, footer 0.09, bitline
-path 0.045 and ladder selector 0.02 uA. The array branch is 1.41 uA at code 0, so the lifted rail cuts the
-array's leakage 2.3 times at fast. At typical the total is 0.65 to 0.67 uA at every code, almost all of it
-ladder and follower.
+(make retention_sweep, schematic). The plot was made by tools/plots.py from the tables of the third pass,
+before the follower was resized, and was not made again. With this follower tables/retention_code_fast.csv
+gives 2.26 uA at fast and code 13: array 0.62, follower and bias 0.87, ladder 0.67, footer 0.09, bitline
+path 0.045 and ladder selector 0.02 uA. The total is 3.36 uA at code 0 and 3.01 uA at code 1, so c_min is 2.
+The array branch is 1.43 uA at code 0, so the lifted rail cuts the array's leakage 2.3 times at fast. The
+typical table is still the third pass's (0.65 to 0.67 uA, almost all of it ladder and follower), because the
+sweep on this follower stopped at code 1.
 
 .. image:: plots/vvss_error_code.png
 
@@ -365,10 +376,15 @@ Layout
 
 .. image:: plots/retention_core_layout.png
 
-The drawn retention core (layout/baril_retention_core.py): the footer in fingers, the ladder with its
-selector, and the follower with common-centroid input pairs. All three pass the kit's KLayout DRC and match
-their schematics in netgen (``signoff run signoff/baril_retention_core.toml``). The macro benches simulate
-the ladder and footer from their extracted layout. The follower is simulated from its schematic there,
-because its drawn wiring (about 20 fF on each output gate, with the coupling on VREF) lifts the start-up
-overshoot at code 0 to 76.4 mV at slow against the 40 mV limit. A more compact follower floor plan is needed
-before its layout can stand in the macro benches.
+The drawn retention core (layout/baril_retention_core.py, picture generated by
+layout/plot_retention_core.py): the footer in fingers, the ladder with its selector, and the follower with
+common-centroid input pairs and its two twelve-segment mirror stacks interleaved in one row with a dummy at
+each end. All three pass the kit's KLayout DRC and match their schematics in netgen (``signoff run
+signoff/baril_retention_core.toml``, 22.5 s, SIGNOFF PASS). The follower is 372 by 79 um.
+
+The macro benches simulate the ladder and footer from their extracted layout and the follower from its
+schematic. With the follower extracted as well (a copy of signoff/baril.toml with its layout key), the
+startup bench met its rows at all five corners (2.88 us and 3.9 mV at slow), the regulator bench gave
+5.65 mV at slow and 4.58 mV at fast, the retention bench at fast gave 2.25 uA, and the stability bench at
+slow read at least 55.9 degrees over codes 0 to 14 before its time limit on a loaded machine. The other
+benches were not run with it, so its key is not yet in the configuration.

@@ -2100,7 +2100,10 @@ at ``-j 5``, side by side on the 8 cores with two other jobs running, so the tim
   to the end with every cell held (scratch copies of the run folders, by hand with ngspice). The search
   deck now integrates with trap, and the slow die was searched again with it (``tools/trim_run.py
   --corner slow -j 6``): every code passed both patterns. The other nine dies were searched with gear
-  before this change. A forced-seed search on a scratch copy found the same kind of fault, a whole column
+  before this change. The fs die had kept code 8 because its gear table failed code 11 with all 256 cells
+  of the checkerboard wrong, the same fault. Searched again with trap it failed code 15 the same way
+  (every cell, checkerboard), so trap is no cure, and the fs search with trap was stopped before its check;
+  the recorded fs code is the gear search's 8, with its whole-macro check at code 10 agreeing. A forced-seed search on a scratch copy found the same kind of fault, a whole column
   changing state in one step while one weak cell flipped, with the 20 ns step cap of the search deck (see
   "Forced weak cell, fourth pass" below).
 - The five seeds: every code passed both patterns at every seed, with VVSS within 12.9 mV of its code in
@@ -2149,3 +2152,73 @@ fourth pass"), and the search deck now integrates with trap. The forced-seed sea
 trap. tools/forced_seed.py and ``make forced_seed`` (not in CI, it costs a search) apply the patch to a
 fresh copy, run the search and fail unless the kept code is below 13; tests/test_forced_seed.py covers its
 parsing and the patch.
+
+Crossings with this follower
+----------------------------
+
+tools/rc_crossing.py as in the third pass, one run at a time on one core while the trims ran (so the wall
+times are long). Schematic; signoff's run has R and C at the MOS corner's own section, the second run has
+them opposite.
+
+==========================================  ==============================  ==============================  =====
+Point                                       Own R and C (signoff)           R and C opposite                Wall
+==========================================  ==============================  ==============================  =====
+startup, ff 1.32 V 125 C                    0.79 us, 12.0 mV                1.74 us, 2.6 mV                 290 s
+startup, ss 1.08 V -40 C                    3.88 us, 16.9 mV                2.19 us, 20.1 mV                312 s
+regulator, ff 1.32 V 125 C                  4.26 mV                         5.13 mV                         308 s
+regulator, ss 1.08 V -40 C                  5.60 mV                         stalled at 4.93 us (REG_EN)     225 s
+startup, ss 1.32 V -40 C                    3.85 us, 7.7 mV                 1.99 us, 9.6 mV                 348 s
+regulator, ss 1.32 V -40 C                  4.72 mV                         2.92 mV                         359 s
+startup, ff 1.08 V 125 C                    0.76 us, 14.6 mV                1.65 us, 2.9 mV                 305 s
+regulator, ff 1.08 V 125 C                  4.45 mV                         5.52 mV                         358 s
+==========================================  ==============================  ==============================  =====
+
+Every figure that was measured meets its limit. The regulator run at ss, 1.08 V, -40 C with R and C at bcs
+stopped with "timestep too small" on REG_EN 4.93 us in, so that crossing was not shown on this follower.
+
+Follower extracted
+------------------
+
+With a copy of signoff/baril.toml that adds the follower's layout key (GDS of the drawn netlist above), the
+startup bench gave 2.88 us and 3.9 mV at slow, 1.33 us and 3.8 mV at sf, 0.66 us and 2.6 mV at fast,
+0.86 us and 3.9 mV at typical and 0.88 us and 3.9 mV at fs, against 3.88 us and 16.9 mV at slow from the
+schematic. The regulator bench gave 5.65 mV at slow and 4.58 mV at fast. The retention bench at fast gave
+0 errors and 2.254 uA (follower and bias 0.867 uA, VVSS 3.1 mV from its code). The stability bench at slow
+read 63.8 degrees at code 1 falling to 55.9 degrees at code 11 and rising to 64.8 at code 14, and then hit its
+20 minute limit on a machine running ten other jobs. Why the extracted follower settles faster than its
+schematic was not found; its junction areas are about 1.5 times the schematic's and every follower net
+carries 15 to 50 fF more. The stability bench at the other corners, the regulator at typical, sf and fs, and
+the access bench were not run with the follower extracted, so the macro configuration keeps its schematic.
+
+CI run of the fourth pass
+-------------------------
+
+``.ci/run`` on a clean clone of commit 59b9330 (HOME empty, CI=true), started at 05:53, exited 2 after
+3,716 s (62 minutes) with SIGNOFF FAIL on signoff/baril.toml, so signoff/baril_retention_core.toml was not
+reached. pytest passed 296 tests and the three planted faults were caught (868 s). The spec step of
+signoff/baril.toml took 2,835 s and passed 19 of 21 rows. The two that failed:
+
+- retention gave no value at slow and sf. The placed checkerboard runs stalled with "timestep too small" on
+  FOOT_EN 0.85 us (slow) and 0.67 us (sf) in, at the hand-over to the follower, with the 20 ns step cap of
+  the retention deck. typical, fast and fs held every bit (0.779, 2.258 and 1.194 uA).
+- retention_mismatch (on signoff/pending): seed 1 stalled in the same way at 0.36 us, seeds 4 and 5 have no
+  code, and seeds 2 and 3 held every bit (VVSS within 0.65 and 3.52 mV of code 13).
+
+The other rows, all from the schematic: function_typical and function 0 errors; read_access 2.096 ns (slow,
+-40 C); bitline_differential 247.5 mV (sf); sense_offset 7.82 mV; active_current 169.8 uA; vvss_accuracy
+5.28 mV (typical, -40 C, 1.08 V); vvss_error_corners 5.60 mV (slow, 4.26 to 5.60 mV over the corners);
+ladder_current 0.4005 uA; phase_margin 58.8 deg (sf; 60.7 typical, 62.1 slow, 59.6 fast, 60.6 fs); startup
+3.88 us (slow); startup_overshoot 16.9 mV (slow); retention_current 2.258 uA at fast (stretch 1.5 uA
+missed); model_leakage 5.25 %; the sequencer and flow rows as before.
+
+Afterwards, scratch copies of the slow run folder, stopped at 1.5 us, ran past the hand-over with a 5 ns or
+2 ns step cap and stalled at 0.90 us with method=trap. The retention deck's cap is now 5 ns. That change was
+checked with ``signoff sim signoff/baril.toml retention --corner slow`` and ``--corner sf`` only (see below);
+CI was not run again on it.
+
+With the 5 ns cap, ``signoff sim signoff/baril.toml retention --corner slow -j 2`` and ``--corner sf -j 2``
+(run side by side while CI was still running, 20 min 14 s and 19 min 44 s wall) met the retention row:
+0 errors at both, 0.471 uA and VVSS within 3.8 mV of code 13 at slow, 0.589 uA and 0.28 mV at sf. The
+mismatch samples of those runs stopped at once, because the seeds have codes at typical only. The typical,
+fast and fs runs and the seeds were not run again with the 5 ns cap, and the run time of the retention bench
+in CI with it was not measured.

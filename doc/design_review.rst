@@ -58,11 +58,13 @@ First review
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high
      - The search runs hot (125 C), where a statically unstable cell flips within the hold.
-     - Partly covered. The search runs at 125 C and 1.08 V (see case C1 below). The forced-seed case could
-       not be built: no sizing slip of one cell that was tried (one pull-down down to 0.15/100 um, wide or
-       long pull-ups, both pull-downs weak) brings its static failure point inside the ladder's range, and
-       the drawn cell holds to a VVSS of about 0.92 V at 1.08 V and 125 C (design notes, third pass). The
-       case stays on signoff/pending.
+     - Partly covered. The search runs at 125 C and 1.08 V (see case C1 below). The forced-seed case is
+       tests/cases/forced_seed/weak_cell.patch with make forced_seed: one cell with 0.30 V threshold shifts
+       (17.5 to 19 sigma, since no seed-sized draw brings the failure point inside the ladder's range) fails
+       from code 8, which by the rule gives code 5. At 25 C that cell already flips within the 2 us hold, so
+       the slow drift of R5 was not shown for any cell failing inside the range. make forced_seed fails as a
+       listed miss, because the search deck loses a whole column in one step where the cell flips (design
+       notes, fourth pass), and the item stays on signoff/pending.
    * - R6
      - The trim rule was stated two ways, and a non-monotonic table read in another order gave another answer.
      - medium
@@ -255,10 +257,15 @@ These came from the trim searches and the design runs of the third pass. Each ha
        VVSS up to 855 mV from code 0 at seed 2 and 1,080 mV at seed 4, and four of five seeds missed the
        15 mV band at most codes. At 1.2 V and 25 C the model bench saw VVSS rise past 0.7 V at seed 1.
      - high
-     - Open. The minimum-size weak-inversion devices of the class-AB control and the summing mirror set
-       the offset and can starve the a1 branch. Thirteen sizings were tried on a scratch copy. The best ones
-       pass the mismatch screen but lose the slow corner, or the reverse (design notes, third pass).
-     - retention_mismatch stays on signoff/pending, and the five typical seeds have no trim code.
+     - The summing mirror's threshold error reached the input multiplied by its current over an input
+       device's. The mirror halves are now twelve 0.13 um segments in series (5.6 um2 each), the A1 to B1
+       replica that forced B1 to track GN is gone, the tail is 45 nA (the NMOS pair keeps 30 nA), the output
+       stage is twice as large for phase margin, and a clamp on GP removes the wind-up against the footer
+       (design notes, fourth pass).
+     - Partly covered. The search at the five seeds passed every code with VVSS within 12.9 mV of its
+       level, and seeds 1 to 3 carry code 13 in trim/codes.csv. The whole-macro checks of seeds 4 and 5 stall
+       at start-up on the clock net, so those seeds have no code and retention_mismatch stays on
+       signoff/pending.
    * - R22
      - The trim digest changed with the folder the project sits in, so CI on a fresh clone refused every
        recorded code.

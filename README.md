@@ -42,12 +42,13 @@ rate.
 ## Results
 
 Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
-signoff/baril_retention_core.toml) on a clean clone of commit 5c93029 on the 8-core machine, 60 minutes
-(3,581 s: baril spec 2,714 s, faults 847 s, the core's configuration 10 s) in all.
-"Schematic" means the netlists as written, with the drawn ladder and footer simulated from their extracted
-layout (capacitance only) in every macro bench and the follower from its schematic. "Extracted" means all
-three drawn cells extracted. "Model" is the Python model. doc/design_notes.rst gives the single-bench runs
-behind each figure. A row whose status is open stands on signoff/pending with its reason.
+signoff/baril_retention_core.toml) on a clean clone of commit 59b9330 on the 8-core machine, whose spec step
+took 2,835 s and ended with two rows failed (below); the whole run exited 2 after 3,716 s, before the core's configuration. The retention deck's step cap was changed after that
+run, and CI was not run again. "Schematic" means the netlists as written, with the drawn ladder and footer
+simulated from their extracted layout (capacitance only) in every macro bench and the follower from its
+schematic. "Extracted" means all three drawn cells extracted. "Model" is the Python model.
+doc/design_notes.rst gives the single-bench runs behind each figure. A row whose status is open stands on
+signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -58,30 +59,31 @@ behind each figure. A row whose status is open stands on signoff/pending with it
 | bitline_differential | at least 90 mV | 247.6 mV | sf | schematic | met |
 | sense_offset | sigma at most 12 mV | 7.82 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300) | schematic | met |
 | active_current | at most 180 uA | 169.8 uA | typical | schematic | met |
-| vvss_accuracy | at most 15 mV | 9.24 mV | typical, 125 C, 1.08 V (nine supply and temperature points) | schematic | met |
-| vvss_error_corners (project row) | at most 15 mV | 11.02 mV | slow (7.75 to 11.02 mV over the five corners) | schematic | met |
+| vvss_accuracy | at most 15 mV | 5.28 mV | typical, -40 C, 1.08 V (nine supply and temperature points) | schematic | met |
+| vvss_error_corners (project row) | at most 15 mV | 5.60 mV | slow (4.26 to 5.60 mV over the five corners) | schematic | met |
 | ladder_current (project row) | 0.36 to 0.44 uA | 0.4005 uA | typical | schematic | met |
-| phase_margin | at least 50 degrees | 54.4 degrees | slow, code 10 (57.4 sf, 62.1 fs, 62.8 typical, 64.7 fast) | schematic | met |
-| startup | at most 5 us | 4.31 us | slow (0.62 us fast) | schematic | met |
-| startup_overshoot (project row) | at most 40 mV | 39.4 mV | sf, code 0 (37.7 mV fast) | schematic | met |
-| retention | 0 errors | 0 | typical, slow, fast, sf, fs at code 13 | schematic | met |
-| retention_mismatch | 0 errors | not measured | five typical seeds have no trim code (design review R21) | schematic | open |
-| retention_current | at most 3 uA | 2.03 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.64, ladder 0.67 uA) | schematic | met |
-| retention_current_stretch | at most 1.5 uA | 2.03 uA | fast | schematic | stretch, missed |
+| phase_margin | at least 50 degrees | 58.8 degrees | sf (60.7 typical, 62.1 slow, 59.6 fast, 60.6 fs) | schematic | met |
+| startup | at most 5 us | 3.88 us | slow (0.79 us fast) | schematic | met |
+| startup_overshoot (project row) | at most 40 mV | 16.9 mV | slow | schematic | met |
+| retention | 0 errors | 0 | typical, fast and fs in CI; slow and sf stalled there at the hand-over with the 20 ns step cap and gave 0 with the 5 ns cap in single-bench runs (design notes) | schematic | met outside CI at slow and sf |
+| retention_mismatch | 0 errors | 0 at seeds 2 and 3 | seed 1 stalled like slow, seeds 4 and 5 have no trim code | schematic | open |
+| retention_current | at most 3 uA | 2.26 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.87, ladder 0.67 uA); 2.25 uA with the follower extracted too | schematic | met |
+| retention_current_stretch | at most 1.5 uA | 2.26 uA | fast | schematic | stretch, missed |
 | model_leakage | at most 25 % | 5.25 % | fast, seed 1 (0.0002 to 5.25 % over five corners and two seeds) | model against schematic | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate | routed gates | met |
 | flow_routing | 0 violations | 0 | stock flow | routed gates | met |
-| core_vvss_error (retention core configuration) | at most 15 mV | 3.61 mV (1.07 typical, 0.82 slow) | fast, code 13 with the array's leakage | extracted | met |
+| core_vvss_error (retention core configuration) | at most 15 mV | 4.20 mV (0.72 typical, 0.60 slow) | fast, code 13 with the array's leakage; `signoff run signoff/baril_retention_core.toml -j 1` on the tree (SIGNOFF PASS), because CI stopped after baril failed | extracted | met |
 
 The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
 The planted faults (two in circuits, one in the logic, one in the layout) are each caught.
 
-The trim search gives code 13 on all five nominal dies, because no cell fails at any code of the ladder. One
-cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin, tools/hold_margin.csv),
-so the failure point lies above the ladder's range. The stretch goal for retention current (1.5 uA) is missed
-at 2.03 uA, of which the follower and the ladder take 1.32 uA.
+No cell fails at any code on any die, so the dies keep code 13, except fs, whose search table holds a
+numerical fault at code 11 (every cell changed state in one step) and keeps code 8 until it is searched
+again. One cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin,
+tools/hold_margin.csv), so the failure point lies above the ladder's range. The stretch goal for retention
+current (1.5 uA) is missed at 2.26 uA, of which the follower and the ladder take 1.54 uA.
 
 ## Datasheet
 
@@ -165,17 +167,20 @@ Other targets, whose results are committed and which CI does not run:
 
 Each stands on signoff/pending, so CI prints it:
 
-- retention_mismatch and the five typical seeds' trim codes. The follower does not hold VVSS within 15 mV
-  of its code under the kit's mismatch (design review R21). Thirteen sizings were tried and recorded in
-  doc/design_notes.rst. The best pass the mismatch screen but break a nominal row.
-- The drawn follower in the macro benches. It passes DRC, LVS and its own row in
-  signoff/baril_retention_core.toml, but its extracted wiring lifts the start-up overshoot to 76.4 mV at
-  slow (limit 40 mV), so the macro benches keep the follower's schematic, with the ladder and footer
-  extracted.
-- The forced-seed case of design review R5, which no sizing slip of one cell can place inside the ladder's
-  range.
+- retention_mismatch at seeds 4 and 5. The resized follower holds VVSS within 12.9 mV of its code at all
+  five seeds in the search, and seeds 1 to 3 carry code 13, but the whole-macro checks of seeds 4 and 5
+  stall on the clock net at start-up with every supply ramp tried, so those seeds have no code.
+- The trim search's numerics. Its 20 ns step cap let a whole column or the whole array change state in one
+  step (the fs die keeps code 8 from such a step at code 11), and the forced-seed case of design review R5
+  fails on the same fault. A 5 ns cap ran the forced-seed search clean and has not been tried on the dies.
+- The drawn follower in the macro benches. Extracted, it met the startup rows at all five corners and the
+  regulator at slow and fast, and the retention bench at fast gave 2.25 uA, but the other benches were not
+  run with it, so the macro benches keep its schematic, with the ladder and footer extracted.
+- tables/retention_code_typical.csv, which is still the third pass's sweep, because the sweep on this
+  follower stopped at code 1.
 - The crossings with the resistor and capacitor corners opposite to the MOS corner, which signoff cannot
-  set. tools/rc_crossing.py stands in outside CI, and every figure it gave is met.
+  set. tools/rc_crossing.py stands in outside CI. Every figure it measured is met, but the regulator at ss,
+  1.08 V, -40 C with R and C at bcs stalled.
 
 The specification also asks for two of the kit's rules (LU.b, and the spacing beside wide metal) to be
 measured by a script of our own. signoff's DRC runs the kit's KLayout deck, which measures both, and the
