@@ -99,31 +99,32 @@ def stall_time(log):
     return float(match[1]) if match else None
 
 
-def simulate(folder, make_deck):
-    """Run make_deck(ramp) for each supply ramp in turn until one passes.
+def simulate(folder, make_deck, variants=RAMPS, name="access", what="supply ramp"):
+    """Run make_deck(variant) for each variant in turn (supply ramps here) until one passes, as NAME.sp with
+    its log in NAME.log, and return the variant that passed.
 
     From all nodes at 0 V the transient sometimes stalls with "timestep too small", always reported at the
     clock buffer, at a point that moves with any change to the netlist: while the supplies rise or at the
     first clock edge in most runs so far (1.4 to 6.2 ns), and once at 356 ns at slow and -40 C once the ladder
     and footer were extracted. Another ramp changes the whole step history, so a stall is retried with the
-    next ramp wherever it falls. A run that stalls with every ramp, or fails in any other way, ends the bench;
-    a run that finishes is judged on its data and timing as usual."""
+    next ramp wherever it falls. A run that stalls with every variant, or fails in any other way, ends the
+    bench; a run that finishes is judged on its data and timing as usual."""
     logs = []
-    for ramp in RAMPS:
-        (folder / "access.sp").write_text(make_deck(ramp))
-        done = subprocess.run(["ngspice", "-b", "access.sp"], cwd=folder, capture_output=True, text=True)
+    for variant in variants:
+        (folder / f"{name}.sp").write_text(make_deck(variant))
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
-        logs.append(f"* supply ramp {ramp}\n{log}")
-        (folder / "access.log").write_text("\n".join(logs))
+        logs.append(f"* {what} {variant}\n{log}")
+        (folder / f"{name}.log").write_text("\n".join(logs))
         stall = stall_time(log)
         if done.returncode == 0 and stall is None and not re.search(r"(?m)^\s*(Error|ERROR)\b", log):
-            if ramp != RAMPS[0]:
-                print(f"access: passed with a {ramp} supply ramp after stalls", file=sys.stderr)
-            return ramp
+            if variant != variants[0]:
+                print(f"{name}: passed with {what} {variant} after stalls", file=sys.stderr)
+            return variant
         if stall is None:
             break
-        print(f"access: stalled at {stall:g} s with a {ramp} supply ramp", file=sys.stderr)
-    raise measure.MeasureError(f"ngspice failed; see {folder / 'access.log'}")
+        print(f"{name}: stalled at {stall:g} s with {what} {variant}", file=sys.stderr)
+    raise measure.MeasureError(f"ngspice failed; see {folder / f'{name}.log'}")
 
 
 def main():

@@ -89,6 +89,9 @@ iload 0 vvss pwl(0 0 {tlead+tcode} 0 {tlead+tcode+tedge} {iload} {tlead+tstep-te
 * Every operating point with the follower and the array falls back to gmin stepping and leaves
 * the cells metastable, so the run starts from the checkerboard's .ic lines under uic. The
 * signoff reltol of 1e-4 is kept, because 1e-3 stops on a too-small timestep in xbuf_reg.
+* rshunt as in the startup deck: without it the slow corner at -40 C with the resistor and capacitor
+* corners at bcs stopped on a too-small timestep on REG_EN 4.93 us in.
+.options rshunt=1e12
 .tran 10n {tlead+16*tstep} 0 1u uic
 
 .control

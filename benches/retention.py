@@ -5,7 +5,6 @@ both patterns written in one run, at the search table's highest passing code."""
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -219,20 +218,9 @@ def simulate(folder, program, code, header, netlist, vdd, name):
     """One run of the program. A written program starts from 0 V with the supplies ramped, and a stall is
     retried with the access bench's other ramps, as there; a placed program has no ramp."""
     ramps = (access.RAMPS[0],) if program.marks.get("placed") else access.RAMPS
-    logs = []
-    for ramp in ramps:
-        (folder / f"{name}.sp").write_text(deck(program, code, header, netlist, raw=f"{name}.raw", ramp=ramp))
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        logs.append(f"* supply ramp {ramp}\n{log}")
-        (folder / f"{name}.log").write_text("\n".join(logs))
-        stall = access.stall_time(log)
-        if done.returncode == 0 and stall is None and not re.search(r"(?m)^\s*(Error|ERROR)\b", log):
-            return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
-        if stall is None:
-            break
-        print(f"retention: stalled at {stall:g} s with a {ramp} supply ramp", file=sys.stderr)
-    raise measure.MeasureError(f"ngspice failed; see {folder / f'{name}.log'}")
+    access.simulate(folder, lambda ramp: deck(program, code, header, netlist, raw=f"{name}.raw", ramp=ramp), ramps,
+                    name)
+    return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
 
 
 def main():

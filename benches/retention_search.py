@@ -2,8 +2,6 @@
 """Trim search bench: the retention path alone, one code and one pattern a run, judged cell by cell."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
+import access  # noqa: E402
 import measure  # noqa: E402
 import retention  # noqa: E402
 import stimulus  # noqa: E402
@@ -27,6 +26,8 @@ VVSS_FROM = REG_RISE + retention.STARTUP_BOUND
 VVSS_BAND = 15e-3
 CODE_STEP = 40e-3
 POINT_HEADER = "corner,seed,code,pattern,errors,netlist_sha256"
+# integration methods tried in turn after a stall
+METHODS = ("trap", "gear")
 PATTERNS = {"checkerboard": False, "inverse": True}
 
 
@@ -44,7 +45,7 @@ def node(row, column, side):
     return f"v(xarray.xc{row}_{column}.{side})"
 
 
-def deck(code, inverse, header, netlist):
+def deck(code, inverse, header, netlist, method=METHODS[0]):
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
             + [f"q{bit}" for bit in range(BITS)]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
@@ -86,14 +87,17 @@ def deck(code, inverse, header, netlist):
     lines.append(".ic " + " ".join(f"v(bl{bit})={{vdd}} v(blb{bit})={{vdd}}" for bit in range(BITS)))
     # The run starts in active mode, so the footer's gate and the rail start where the sequencer left them.
     lines.append(".ic v(foot_en)={vdd} v(reg_en)=0 v(vvss)=0")
+    # The two enable buffers' inner nodes start at their DC levels too. Left at 0 V under uic, the REG_EN
+    # buffer's inner node stalled seed 4 at code 9 (inverse) 0.33 ns in, every time the deck was run.
+    lines.append(".ic v(xreg_buffer.net1)={vdd} v(xfoot_buffer.net1)=0")
 
     saved = ["v(vvss)", "v(reg_en)", "v(foot_en)"]
     saved += [node(row, column, side) for row in range(WORDS) for column in range(BITS) for side in ("q", "qb")]
-    # rshunt as in the macro benches. Nothing switches in the hold, so the step may grow to 20 ns there.
-    # With gear the slow die at 125 C stalled 0.37 us in at codes 13 and 14 and, at codes 6 and 12, jumped
-    # every cell of the inverse pattern over in one step at that instant. Trap got those runs through, but
-    # an fs search with trap still changed every cell in one step at code 15, so the 20 ns cap is suspect.
-    lines += [".options reltol=1e-3 rshunt=1e12 method=trap", f".tran 1n {STOP:.10g} 0 20n uic",
+    # rshunt as in the macro benches. With a 20 ns step cap, gear stalled the slow die 0.37 us in at codes 13
+    # and 14 and jumped every cell of the inverse pattern over in one step at codes 6 and 12, and trap did the
+    # same to the fs checkerboard at code 15, while nothing in the circuit switches there. With an 8 ns cap
+    # those six decks hold every cell with either method, at 55 s a run (5 ns: 82 s, the same result).
+    lines += [f".options reltol=1e-3 rshunt=1e12 method={method}", f".tran 1n {STOP:.10g} 0 8n uic",
               ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write search.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -132,6 +136,15 @@ def judge(vectors, code, inverse, vdd):
     return {"errors": cell_errors(vectors, inverse, vdd), "vvss_error_mv": error * 1e3}
 
 
+def simulate(folder, code, inverse, header, netlist):
+    """Run the deck with each method in turn until one finishes, and return the method. With trap, the REG_EN
+    buffer's inner node stalled seed 4 at code 3 (checkerboard) 0.32 ns in and the slow die at codes 13 and
+    14 (inverse) at the wake, the same way at every run; gear ran those decks to the end with every cell
+    held. A stall is tried again with the next method, and any other failure ends the bench."""
+    return access.simulate(folder, lambda method: deck(code, inverse, header, netlist, method), METHODS,
+                           "search", "method")
+
+
 def main():
     corner, seed = os.environ["SIGNOFF_CORNER"], os.environ.get("SIGNOFF_SEED", "") or "nominal"
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -143,11 +156,7 @@ def main():
         raise trim_search.TrimError(f"code {code} is not 0 to 15")
     digest = trim_search.fingerprint(retention.retention_sources(header, folder))
 
-    (folder / "search.sp").write_text(deck(code, PATTERNS[pattern], header, netlist))
-    done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "search.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout + done.stderr):
-        raise measure.MeasureError(f"ngspice failed; see {folder / 'search.log'}")
+    simulate(folder, code, PATTERNS[pattern], header, netlist)
     found = judge(measure.read_raw(folder / "search.raw"), code, PATTERNS[pattern], vdd)
     print(f"code = {code}")
     print(f"pattern = {int(PATTERNS[pattern])}")

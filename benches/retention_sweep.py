@@ -36,6 +36,12 @@ def with_probes(text, nets):
     saves = [index for index, line in enumerate(lines) if line.startswith("save ")]
     if len(options) != 1 or len(saves) != 1:
         raise measure.MeasureError("the search deck has no single .options line and save line to extend")
+    # Currents are measured with gear. Under the search deck's trap the footer's VVSS pin rang by 10 uA from
+    # one step to the next at typical, code 13, and its average came out at -18 nA. With the search deck's
+    # 8 ns cap, gear held every cell in the decks where it once failed.
+    if lines[options[0]].count("method=trap") != 1:
+        raise measure.MeasureError("the search deck's .options line sets no method=trap to replace")
+    lines[options[0]] = lines[options[0]].replace("method=trap", "method=gear")
     lines[saves[0]] += " i(vvdd) i(vvddarray) i(vvladder) " + " ".join(
         f"{instance}:{port}#branch" for instance, _, port in branches)
     probe_lines = [f".probe i({instance},{position})" for instance, position, _ in branches]

@@ -286,42 +286,36 @@ every supply and temperature. The rule is:
 * the first failing code F gives F minus 3;
 * no failure gives 13;
 * a die whose kept code would fall below c_min = 2 is rejected, because below code 2 the fast corner draws
-  more than the 3 uA limit in retention (3.36 uA at code 0 and 3.01 uA at code 1, schematic,
+  more than the 3 uA limit in retention (3.36 uA at code 0 and 3.01 uA at code 1, drawn cells extracted,
   make retention_sweep CORNER=fast).
 
 ``make trim CORNER=NAME`` runs the same search on the retention path alone (benches/retention_search.py, 32
-runs of about 35 s), then one whole-macro run at 1.08 V and 125 C at the highest passing code, and records the
-code in trim/codes.csv only when the two agree. Each die's table is in trim/tables/ and its check in
-trim/checks/.
+runs of about 55 s with the follower, ladder and footer extracted), then one whole-macro run at 1.08 V and
+125 C at the highest passing code, and records the code in trim/codes.csv only when the two agree. Each die's
+table is in trim/tables/ and its check in trim/checks/.
 
-.. list-table:: Recorded codes (schematic, make trim)
+.. list-table:: Recorded codes (make trim, fifth pass, drawn cells extracted)
    :header-rows: 1
 
    * - Die
      - Failing codes
      - Whole-macro check
      - Code
-   * - typical, slow, fast, sf (nominal)
+   * - typical, slow, fast, sf, fs (nominal)
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - fs (nominal)
-     - 11 (checkerboard, every cell in one step)
-     - code 10, 0 errors, agrees
-     - 8
    * - typical seeds 1, 2, 3
      - none
      - code 15, 0 errors, agrees
      - 13
    * - typical seeds 4, 5
      - none
-     - stalled at start-up
+     - stalled at start-up with every supply ramp
      - none
 
-No cell fails at any code on any die. The fs die's table nevertheless fails code 11, because in that run
-every cell changed state within one time step, a numerical fault of the search deck (design notes, fourth
-pass), so fs keeps code 8 until the search is run again with a smaller step. The whole-macro checks of
-seeds 4 and 5 stall within the first nanoseconds, so those seeds have no code yet.
+No cell fails at any code on any die. The whole-macro checks of seeds 4 and 5 stall within the first 1.5 ns
+of every supply ramp tried, so those seeds have no code yet (design notes, fifth pass).
 
 Failure point against the ladder's range
 ----------------------------------------
@@ -339,13 +333,13 @@ Retention current
 .. image:: plots/retention_current_code.png
 
 Retention current against code on the search's retention path at the corner's own supply and temperature
-(make retention_sweep, schematic). The plot was made by tools/plots.py from the tables of the third pass,
-before the follower was resized, and was not made again. With this follower tables/retention_code_fast.csv
-gives 2.26 uA at fast and code 13: array 0.62, follower and bias 0.87, ladder 0.67, footer 0.09, bitline
-path 0.045 and ladder selector 0.02 uA. The total is 3.36 uA at code 0 and 3.01 uA at code 1, so c_min is 2.
-The array branch is 1.43 uA at code 0, so the lifted rail cuts the array's leakage 2.3 times at fast. The
-typical table is still the third pass's (0.65 to 0.67 uA, almost all of it ladder and follower), because the
-sweep on this follower stopped at code 1.
+(``signoff sim signoff/baril.toml retention_sweep`` and tools/retention_table.py, the two commands of make
+retention_sweep, with the follower, ladder and footer extracted; tools/plots.py). At fast and code 13,
+tables/retention_code_fast.csv gives 2.25 uA: array 0.62, follower and bias 0.87, ladder 0.67, footer 0.087,
+bitline path 0.045 and ladder selector 0.020 uA. The total is 3.36 uA at code 0 and 3.01 uA at code 1, so
+c_min is 2. The array branch is 1.43 uA at code 0, so the lifted rail cuts the array's leakage 2.3 times at
+fast. At typical the total is 0.63 uA at code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and
+follower (0.37 uA).
 
 .. image:: plots/vvss_error_code.png
 
@@ -382,9 +376,6 @@ common-centroid input pairs and its two twelve-segment mirror stacks interleaved
 each end. All three pass the kit's KLayout DRC and match their schematics in netgen (``signoff run
 signoff/baril_retention_core.toml``, 22.5 s, SIGNOFF PASS). The follower is 372 by 79 um.
 
-The macro benches simulate the ladder and footer from their extracted layout and the follower from its
-schematic. With the follower extracted as well (a copy of signoff/baril.toml with its layout key), the
-startup bench met its rows at all five corners (2.88 us and 3.9 mV at slow), the regulator bench gave
-5.65 mV at slow and 4.58 mV at fast, the retention bench at fast gave 2.25 uA, and the stability bench at
-slow read at least 55.9 degrees over codes 0 to 14 before its time limit on a loaded machine. The other
-benches were not run with it, so its key is not yet in the configuration.
+Every macro bench of signoff/baril.toml simulates all three drawn cells from their extracted layout
+(capacitance only). Extraction costs the follower 6 to 7 degrees of phase margin at every corner (52.1
+degrees at sf against 58.8 from the schematic, single-bench runs in the design notes, fifth pass).

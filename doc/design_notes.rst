@@ -2222,3 +2222,153 @@ With the 5 ns cap, ``signoff sim signoff/baril.toml retention --corner slow -j 2
 mismatch samples of those runs stopped at once, because the seeds have codes at typical only. The typical,
 fast and fs runs and the seeds were not run again with the 5 ns cap, and the run time of the retention bench
 in CI with it was not measured.
+
+
+Fifth pass
+==========
+
+Search deck step cap
+--------------------
+
+The search deck's 20 ns step cap was the cause of the whole-array flips of the fourth pass. Six of its
+failing run decks (fs checkerboard at code 11 with gear and at code 15 with trap; slow inverse at codes 6,
+12, 13 and 14 with gear) were run again by hand with ngspice in scratch folders, changing only the
+``.tran`` cap and the method, and judged with the bench's own judge. With a 5 ns cap all six held every
+cell with either method (81 to 84 s a run, six at once on the 8 cores). With an 8 ns cap all six held every
+cell too (52 to 56 s a run, VVSS within 0.03 to 0.54 mV of its code). The deck now caps the step at 8 ns and
+keeps trap. At 55 s a run a search is 32 runs, about 29 core-minutes a die, inside the 40 core-minute budget;
+with the 5 ns cap it would be about 44. The VVSS errors of these runs (0.03 to 1.0 mV) are also well below
+those of the 20 ns runs (3 to 5 mV), which were partly the integration's.
+
+The sweep deck (benches/retention_sweep.py) is the search deck with probes, so it takes the same cap.
+
+Follower extracted in the macro benches
+---------------------------------------
+
+With a copy of signoff/baril.toml that adds the follower's layout key, ``signoff sim ... stability --corner
+C -j 1`` at the five corners and ``regulator`` at typical, sf and fs were run side by side (eight jobs on the
+8 cores):
+
+===========  ==========================================  =============================================
+Corner       phase margin, extracted (schematic, CI)       regulator, extracted
+===========  ==========================================  =============================================
+typical      54.3 deg at code 9 (60.7)                     5.21 mV; vvss_accuracy 5.64 mV (-40 C, 1.08 V)
+slow         55.9 deg at code 11 (62.1)                    5.65 mV (fourth pass)
+fast         52.9 deg at code 15, no load (59.6)           4.58 mV (fourth pass)
+sf           52.1 deg at code 10 (58.8)                    4.88 mV
+fs           55.4 deg at code 7 (60.6)                     5.23 mV
+===========  ==========================================  =============================================
+
+Extraction costs 6 to 7 degrees of phase margin at every corner, from the 15 to 50 fF that every follower
+net gains, and the worst corner keeps 2.1 degrees above the 50 degree limit. Every row these benches judge
+is met, so signoff/baril.toml now simulates the follower from its extracted layout in every macro bench,
+like the ladder and the footer. The trim digest reads the circuit sources, not the extracted netlist, so
+the recorded codes would have stood, but every die was searched and checked again on the extracted follower
+with the new search deck (below).
+
+Regulator bench numerics
+------------------------
+
+The regulator deck now sets rshunt=1e12 like the startup deck. The crossing that had stalled, ``python3
+tools/rc_crossing.py regulator --corner slow`` (ss, 1.08 V, -40 C, R and C at bcs), then finished with
+4.01 mV (extracted follower); the same point with R and C at the MOS corner's own section gave 5.63 mV.
+
+Search deck start, seed 4
+-------------------------
+
+The first search on this deck (all ten dies side by side, ten jobs on the 8 cores) stopped for the seeds:
+seed 4 at code 9, inverse, stalled 0.33 ns in with "timestep too small" on the REG_EN buffer's inner node,
+and the same deck stalled at the same instant when run again by hand. The run starts under uic with the
+supplies already up, so every node without an initial condition starts at 0 V, and the buffer's inner node,
+whose DC level is the supply, was the one left. With ``.ic`` lines that start both enable buffers' inner
+nodes at their DC levels the same deck ran to the end and held every cell (57 s, VVSS within 2.6 mV). The
+deck now carries those lines. The nominal dies had passed every code with both patterns on the deck without
+them; that search was stopped and every die was searched again on the final deck, so every table in trim/
+comes from one deck.
+
+Retention current against code, trap and gear
+---------------------------------------------
+
+The first sweeps on the 8 ns deck, integrated with trap like the search, gave a footer branch of -18 nA at
+typical and an array branch of 0.23 nA at code 13, against 0.31 nA and 1.58 nA before. The footer's VVSS pin
+current alternated between +10 uA and -10 uA from one step to the next through the whole hold, the known
+point-to-point ringing of the trapezoidal rule on a capacitive branch, and the window average kept what was
+left of it. benches/retention_sweep.py now replaces trap by gear in the deck it takes from the search (a
+test checks it, and that a deck without the method fails). ``signoff sim signoff/baril.toml retention_sweep
+--corner C --at trim_code=0,...,15 -j 2`` and tools/retention_table.py (the two commands of make
+retention_sweep), follower, ladder and footer extracted, side by side with the searches:
+
+- fast (1.32 V, 125 C), 975 s wall: 3.36 uA at code 0, 3.01 uA at code 1, 2.79 uA at code 2, 2.25 uA at
+  code 13 (array 0.62, follower and bias 0.87, ladder 0.67, footer 0.087, bitline path 0.045, selector
+  0.020 uA), 2.21 uA at code 15. c_min stays 2.
+- typical (1.2 V, 25 C), 1,000 s wall: 0.63 uA at code 0, 0.78 uA at code 13 (follower and bias 0.374,
+  ladder 0.401, array 0.0016 uA). Every cell held at every code (the sweep holds the checkerboard only).
+  This replaces the third pass's typical table.
+
+Forced weak cell, fifth pass (R5)
+---------------------------------
+
+``python3 tools/forced_seed.py -j 2`` (make forced_seed without make all, on the extracted follower and the
+final search deck, 1,968 s wall on the loaded machine) passed: only the forced cell XC6_9 failed, on the
+inverse pattern, from code 9 to 15, exactly where its hold margin at 125 C reaches zero, and the search kept
+code 6 against 13 for the nominal die. No column or array changed state in one step. The first half of R5's
+case, a cell that passes the 2 us hold and fails a long one, stays unshown: the fourth pass found that a cell
+survives 2 us only within about 10 uV of its fold, so no forced draw inside the ladder's range shows it at
+the level of the macro, where VVSS itself moves by millivolts.
+
+Search stalls on trap
+---------------------
+
+The final search (ten dies side by side, ten to sixteen jobs on the 8 cores with the sweeps and the
+forced-seed search) finished every run of typical, fast, sf and fs, but three runs stalled with "timestep
+too small" on the REG_EN buffer's inner node: the slow die at codes 13 and 14 (inverse) at 7.21075 us, just
+after the wake, and seed 4 at code 3 (checkerboard) 0.32 ns in, so the initial conditions of that node were
+not the whole cure. These are the points where gear stalled with the 20 ns cap in the fourth pass and trap
+got through, so neither method is safe alone. The same decks run by hand with gear finished with every cell
+held (VVSS within 0.22 and 4.7 mV). The search bench now runs a stalled deck again with gear (METHODS in
+benches/retention_search.py; tests with a stand-in for ngspice cover the retry, a run that finishes first, a
+stall with both and another failure). Its first attempt is the deck every other run used, so the runs that
+had finished stand, and only the three points were run again through signoff with the new bench (``signoff
+sim signoff/baril.toml trim_search --corner slow --at trim_code=13,14 --at pattern=1 ...`` and the same for
+seed 4's code 3), each stalling with trap at the same instant as before and finishing with gear. Their run
+folders replaced the failed ones in the search folders, and a scratch driver ran tools/trim_run.py's own
+table, check and record steps on them, the search not repeated.
+
+Whole-macro checks at seeds 4 and 5
+-----------------------------------
+
+The checks of seeds 4 and 5 stalled with every supply ramp again (2, 3 and 2.5 ns ramps 1.25 to 1.54 ns in,
+0.1 and 0.3 ns ramps 0.86 to 1.03 ns in), "timestep too small" on the clock net or the clock buffer's inner
+node. Scratch copies of both check decks with the 2 ns ramp, stopped at 30 ns, stalled at the same instants
+with trap in place of gear, with itl4=100, and with gmin and abstol at 1e-11; with the clock buffer on a
+supply of its own, steady from t = 0 and its nodes started at their DC levels, they stalled 1.07 and 1.36 ns
+in. With reltol=1e-4 (the deck has 1e-3) or with trtol=1 (ngspice's default is 7) both decks ran the 30 ns
+through. On the nominal typical deck those settings ran 1.7 and 1.5 times slower over the first 60 ns, so a
+whole check would take about 40 minutes of one core, near the trim bench's 45-minute limit. Neither was made
+a retry of the check in this pass, and seeds 4 and 5 keep no code.
+
+make trim, fifth pass
+---------------------
+
+Every die was searched again on the final search deck with the follower, ladder and footer extracted:
+``python3 tools/trim_run.py --corner C -j 1`` for the five nominal corners and ``--corner typical --samples
+5 -j 5`` for the seeds, all six side by side, with the two sweeps and the forced-seed search on the same
+8 cores for the first 40 minutes (10 to 16 jobs), so the wall times are long. A search run took about
+100 s of wall time there, and 55 s on a machine running six such runs (29 core-minutes a die, inside the
+40 core-minute budget).
+
+- typical, fast, sf and fs: every code passed both patterns, VVSS within 3.5 mV of its code in every hold
+  (fast, code 15), and the whole-macro check at code 15 held every bit. Each keeps code 13. Whole command
+  4,829 to 4,949 s wall, of which the check took about 25 minutes.
+- fs now keeps 13: the failure at code 11 of the fourth pass was the 20 ns cap's.
+- slow: codes 13 and 14 (inverse) stalled with trap and were run again with gear (above); every code passed.
+  Its check stalled with the 2 and 3 ns ramps and held every bit at code 15 with the 2.5 ns ramp, so slow
+  keeps 13.
+- The seeds: every code passed both patterns at every seed, VVSS within 12.1 mV of its code (the worst at
+  code 1). Seed 4's code 3 (checkerboard) was run again with gear (above). The checks of seeds 1 and 3
+  (2 ns ramp) and seed 2 (after stalls with the 2, 3 and 2.5 ns ramps, with the 0.1 ns ramp) held every bit
+  at code 15, so each keeps 13. Seeds 4 and 5 stalled with every ramp (see above); the record step wrote
+  trim/checks/typical_4.csv and typical_5.csv as disagreeing and refused both.
+
+The slow die and the seeds were checked by the scratch driver on the search folders with the three points
+replaced, niced below the running checks of the other dies (1,896 and 1,885 s wall).

@@ -60,11 +60,11 @@ First review
      - The search runs hot (125 C), where a statically unstable cell flips within the hold.
      - Partly covered. The search runs at 125 C and 1.08 V (see case C1 below). The forced-seed case is
        tests/cases/forced_seed/weak_cell.patch with make forced_seed: one cell with 0.30 V threshold shifts
-       (17.5 to 19 sigma, since no seed-sized draw brings the failure point inside the ladder's range) fails
-       from code 8, which by the rule gives code 5. At 25 C that cell already flips within the 2 us hold, so
-       the slow drift of R5 was not shown for any cell failing inside the range. make forced_seed fails as a
-       listed miss, because the search deck loses a whole column in one step where the cell flips (design
-       notes, fourth pass), and the item stays on signoff/pending.
+       (17.5 to 19 sigma, since no seed-sized draw brings the failure point inside the ladder's range).
+       make forced_seed passes on the final search deck: only that cell fails, from code 9, and the search
+       keeps code 6 against 13 (design notes, fifth pass). At 25 C the cell already flips within the 2 us
+       hold, and a cell survives 2 us only within about 10 uV of its fold, so the first half of the case (a
+       2 us hold that passes where a long one fails) was not shown, and the item stays on signoff/pending.
    * - R6
      - The trim rule was stated two ways, and a non-monotonic table read in another order gave another answer.
      - medium
@@ -189,8 +189,8 @@ that circuit.
      - The bias wait is 16 cycles (the bias reaches 90 % in 3.4 ns at slow), the search runs on the
        retention path alone, one run per code and pattern, and the CI bench places each pattern by initial
        conditions.
-     - Covered by timed runs in the design notes: about 31 s a search run, 15.5 minutes for the CI
-       retention bench at typical (over its 15-minute budget by 29 s), and the CI wall time.
+     - Covered by timed runs in the design notes: about 55 s a search run on the final deck with its 8 ns
+       step cap (29 core-minutes a die), the CI retention bench, and the CI wall time.
    * - R14
      - A search that held one pattern a code, checked only at the die's own corner, could record a code two
        too high.
@@ -262,10 +262,9 @@ These came from the trim searches and the design runs of the third pass. Each ha
        replica that forced B1 to track GN is gone, the tail is 45 nA (the NMOS pair keeps 30 nA), the output
        stage is twice as large for phase margin, and a clamp on GP removes the wind-up against the footer
        (design notes, fourth pass).
-     - Partly covered. The search at the five seeds passed every code with VVSS within 12.9 mV of its
-       level, and seeds 1 to 3 carry code 13 in trim/codes.csv. The whole-macro checks of seeds 4 and 5 stall
-       at start-up on the clock net, so those seeds have no code and retention_mismatch stays on
-       signoff/pending.
+     - The search at the five seeds, with the follower extracted, passed every code with VVSS within
+       12.1 mV of its level (design notes, fifth pass); trim/codes.csv and the retention_mismatch row give
+       each seed's code and its whole-macro result.
    * - R22
      - The trim digest changed with the folder the project sits in, so CI on a fresh clone refused every
        recorded code.
@@ -278,3 +277,18 @@ These came from the trim searches and the design runs of the third pass. Each ha
      - medium
      - The retention bench retries a start-up stall with the access bench's other supply ramps.
      - make trim at slow (recorded with the 2.5 ns ramp).
+   * - R24
+     - The trim search deck's 20 ns step cap let a whole column or the whole array change state in one step,
+       and the fs die kept code 8 from such a step.
+     - high
+     - The search deck caps the step at 8 ns, starts the enable buffers' inner nodes at their DC levels and
+       runs a stalled deck again with gear.
+     - Six of the failing decks held every cell with the 8 ns cap; every die was searched again on the final
+       deck, and make forced_seed loses only the forced cell (design notes, fifth pass).
+   * - R25
+     - Under trap the retention sweep's branch currents rang from step to step (10 uA on the footer pin at
+       typical), so the footer and array branches of the typical table were wrong.
+     - medium
+     - The sweep integrates with gear.
+     - tests/test_retention_sweep.py checks the method; tables/retention_code_typical.csv and
+       retention_code_fast.csv were made again with it.

@@ -336,3 +336,31 @@ def test_placed_deck_sets_every_cell_and_keeps_the_array_supplied(tmp_path):
     assert "write checkerboard.raw" in text
     written = retention.deck(stimulus.retention_program(retention.HOLD), 13, tmp_path / "h", tmp_path / "c")
     assert ".ic v(xarray" not in written and re.search(r"(?m)^vvddarray vddarray 0 pwl\(", written)
+
+
+STALL_LOG = "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-20\n"
+
+
+@pytest.mark.parametrize("placed, ramps", [(True, [None]), (False, ["2n", "3n"])])
+def test_simulate_retries_only_a_written_program(tmp_path, monkeypatch, placed, ramps):
+    """A written program's stall is run again with the next ramp; a placed program has its one ramp."""
+    tried = []
+
+    def fake_run(command, cwd, **_):
+        ramp = re.search(r"(?m)^vvdd vdd 0 pwl\(0 0 (\S+) \{vdd\}\)", (cwd / "hold.sp").read_text())
+        tried.append(ramp and ramp[1])
+        log = STALL_LOG if len(tried) == 1 else "done\n"
+        return type("Done", (), {"stdout": log, "stderr": "", "returncode": 1 if log == STALL_LOG else 0})()
+
+    monkeypatch.setattr(retention.access.subprocess, "run", fake_run)
+    monkeypatch.setattr(retention.measure, "read_raw", lambda path: {"raw": str(path)})
+    monkeypatch.setattr(retention, "figures", lambda vectors, program, vdd, code: vectors)
+    program = (stimulus.placed_program(retention.HOLD, False) if placed
+               else stimulus.retention_program(retention.HOLD))
+    if placed:
+        with pytest.raises(measure.MeasureError):
+            retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
+    else:
+        found = retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
+        assert found == {"raw": str(tmp_path / "hold.raw")}
+    assert tried == ramps

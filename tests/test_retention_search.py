@@ -125,3 +125,51 @@ def test_deck_places_the_pattern_and_orders_entry_and_wake(tmp_path):
     # both change together at the wake
     assert reg_times[3] == foot_times[3] == pytest.approx(search.WAKE)
     assert search.WAKE - search.FOOT_FALL == pytest.approx(search.retention.STARTUP_BOUND + 2e-6)
+
+
+class FakeNgspice:
+    """ngspice stand-in: the log it returns for each method, in the order the bench asks."""
+
+    def __init__(self, logs):
+        self.logs, self.methods = logs, []
+
+    def __call__(self, command, cwd, **_):
+        method = re.search(r"method=(\w+)", (cwd / "search.sp").read_text())[1]
+        self.methods.append(method)
+        log, code = self.logs[method]
+        return type("Done", (), {"stdout": log, "stderr": "", "returncode": code})()
+
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 3.16638e-10, timestep = 1e-20: trouble with node \"x\"\n"
+
+
+def test_deck_takes_the_method(tmp_path):
+    for method in search.METHODS:
+        text = search.deck(3, False, tmp_path / "header.spice", tmp_path / "cells.spice", method)
+        assert re.findall(r"(?m)^\.options .*method=(\w+)", text) == [method]
+
+
+def test_a_stall_is_run_again_with_gear(tmp_path, monkeypatch):
+    fake = FakeNgspice({"trap": (STALL, 1), "gear": ("done\n", 0)})
+    monkeypatch.setattr(search.access.subprocess, "run", fake)
+    assert search.simulate(tmp_path, 3, False, tmp_path / "h", tmp_path / "n") == "gear"
+    assert fake.methods == ["trap", "gear"]
+    assert "* method trap" in (tmp_path / "search.log").read_text()
+
+
+def test_a_run_that_finishes_first_is_not_repeated(tmp_path, monkeypatch):
+    fake = FakeNgspice({"trap": ("done\n", 0), "gear": (STALL, 1)})
+    monkeypatch.setattr(search.access.subprocess, "run", fake)
+    assert search.simulate(tmp_path, 3, False, tmp_path / "h", tmp_path / "n") == "trap"
+    assert fake.methods == ["trap"]
+
+
+@pytest.mark.parametrize("logs", [{"trap": (STALL, 1), "gear": (STALL, 1)},
+                                  {"trap": ("Error: no such model\n", 1), "gear": ("done\n", 0)}])
+def test_a_stall_with_both_or_another_failure_fails(tmp_path, monkeypatch, logs):
+    fake = FakeNgspice(logs)
+    monkeypatch.setattr(search.access.subprocess, "run", fake)
+    with pytest.raises(measure.MeasureError):
+        search.simulate(tmp_path, 3, False, tmp_path / "h", tmp_path / "n")
+    # another failure is not retried
+    assert fake.methods == (["trap", "gear"] if logs["trap"][0] == STALL else ["trap"])

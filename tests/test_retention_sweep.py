@@ -43,6 +43,17 @@ def test_currents_missing_probe_fails():
         retention_sweep.currents(vectors(**{"i(vvddarray)": -2e-6, "i(vvladder)": -0.5e-6, "i(vvdd)": 0.0}, **names))
 
 
+def test_probes_integrate_with_gear():
+    deck = "* deck\n.options reltol=1e-3 method=trap\nsave v(vvss)\n.end\n"
+    nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(16)]
+            + [f"q{bit}" for bit in range(16)]
+            + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
+    text = retention_sweep.with_probes(deck, nets)
+    assert "method=gear" in text and "method=trap" not in text
+    with pytest.raises(measure.MeasureError):
+        retention_sweep.with_probes(deck.replace(" method=trap", ""), nets)
+
+
 def test_probes_need_one_save_line():
     with pytest.raises(measure.MeasureError):
         retention_sweep.with_probes("* deck\n.options reltol=1e-3\n.end\n", ["0"] * 47)
@@ -98,11 +109,25 @@ def test_read_refuses_missing_and_garbled(tmp_path):
         retention_table.read(tmp_path / "none.csv")
     rows = [[code, 3.0 - 0.1 * code] + [0.1] * 8 + [0] for code in range(16)]
     path = tmp_path / "table.csv"
-    retention_table.write(path, "fast", rows, "a test")
+    retention_table.write(path, "fast", rows, "a test", [])
     assert retention_table.read(path)[15]["i_retention_ua"] == pytest.approx(1.5)
     path.write_text(path.read_text().replace("\n15,1.5,", "\n15,x1.5,"))
     with pytest.raises(TableError):
         retention_table.read(path)
-    retention_table.write(path, "fast", rows[:-1], "a test")
+    retention_table.write(path, "fast", rows[:-1], "a test", [])
     with pytest.raises(TableError):
         retention_table.read(path)
+
+
+def test_header_names_the_extracted_cells(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "baril_vreg"\nlayout = "a.gds"\n\n[[cell]]\nname = "baril_ladder"\n')
+    assert retention_table.drawn_cells(config) == ["baril_vreg"]
+    rows = [[code, 1.0] + [0.1] * 8 + [0] for code in range(16)]
+    path = tmp_path / "table.csv"
+    retention_table.write(path, "fast", rows, "a test", ["baril_vreg"])
+    assert "baril_vreg extracted, the other cells schematic" in path.read_text().splitlines()[0]
+    retention_table.write(path, "fast", rows, "a test", [])
+    assert ", schematic, " in path.read_text().splitlines()[0]
+    with pytest.raises(FileNotFoundError):
+        retention_table.drawn_cells(tmp_path / "none.toml")

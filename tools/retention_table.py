@@ -6,9 +6,11 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "baril.toml"
 COLUMNS = ["code", "i_retention_ua", "i_array_ua", "i_bitline_ua", "i_regulator_ua", "i_ladder_ua", "i_selector_ua",
            "i_footer_ua", "i_vdd_ua", "vvss_error_mv", "errors"]
 LIMIT_UA = 3.0  # retention current at the fast corner, the specification's limit
@@ -50,9 +52,17 @@ def collect(folder):
     return [rows[code] for code in CODES]
 
 
-def write(path, corner, rows, run):
+def drawn_cells(config=CONFIG):
+    """The cells that the sweep's configuration simulates from their extracted layout."""
+    with open(config, "rb") as handle:
+        cells = tomllib.load(handle).get("cell", [])
+    return [cell["name"] for cell in cells if "layout" in cell]
+
+
+def write(path, corner, rows, run, drawn):
+    netlist = f"{', '.join(drawn)} extracted, the other cells schematic" if drawn else "schematic"
     with open(path, "w", newline="") as handle:
-        handle.write(f"# written by tools/retention_table.py from {run}, schematic, retention path at {corner}\n")
+        handle.write(f"# written by tools/retention_table.py from {run}, {netlist}, retention path at {corner}\n")
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for row in rows:
@@ -103,7 +113,7 @@ def main():
         print(f"retention table: {error}", file=sys.stderr)
         return 1
     path = ROOT / "tables" / f"retention_code_{args.corner}.csv"
-    write(path, args.corner, rows, f"make retention_sweep CORNER={args.corner}")
+    write(path, args.corner, rows, f"make retention_sweep CORNER={args.corner}", drawn_cells())
     table = read(path)
     print(f"{path.relative_to(ROOT)}: c_min {c_min(table)} at {LIMIT_UA} uA")
     return 0

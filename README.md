@@ -79,11 +79,10 @@ signoff/pending with its reason.
 The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
 The planted faults (two in circuits, one in the logic, one in the layout) are each caught.
 
-No cell fails at any code on any die, so the dies keep code 13, except fs, whose search table holds a
-numerical fault at code 11 (every cell changed state in one step) and keeps code 8 until it is searched
-again. One cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin,
-tools/hold_margin.csv), so the failure point lies above the ladder's range. The stretch goal for retention
-current (1.5 uA) is missed at 2.26 uA, of which the follower and the ladder take 1.54 uA.
+No cell fails at any code on any die, so every recorded die keeps code 13 (make trim, fifth pass). One
+cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin, tools/hold_margin.csv),
+so the failure point lies above the ladder's range. The stretch goal for retention current (1.5 uA) is
+missed at 2.25 uA, of which the follower and the ladder take 1.54 uA.
 
 ## Datasheet
 
@@ -140,6 +139,7 @@ Other targets, whose results are committed and which CI does not run:
 | `make layout` | writes the drawn retention core's GDS to build/layout/ (part of `make all`) |
 | `make trim CORNER=typical` | the retention search at one corner (`SAMPLES=5` for the mismatch seeds), checked on the whole macro and recorded in trim/codes.csv |
 | `make retention_sweep CORNER=fast` | retention current and its branches against code, into tables/retention_code_CORNER.csv; at fast it sets c_min |
+| `make forced_seed` | design review R5: the search on a copy with one forced weak cell must keep a code below 13 (about 30 core-minutes) |
 | `make hold_margin` | one cell's hold margin against VVSS, into tools/hold_margin.csv |
 | `make offset300` | the sense-amplifier offset over 300 seeds, into tables/sense_offset_300.csv |
 | `make flow` | the sequencer through the stock OpenROAD flow, outside signoff |
@@ -167,20 +167,13 @@ Other targets, whose results are committed and which CI does not run:
 
 Each stands on signoff/pending, so CI prints it:
 
-- retention_mismatch at seeds 4 and 5. The resized follower holds VVSS within 12.9 mV of its code at all
-  five seeds in the search, and seeds 1 to 3 carry code 13, but the whole-macro checks of seeds 4 and 5
-  stall on the clock net at start-up with every supply ramp tried, so those seeds have no code.
-- The trim search's numerics. Its 20 ns step cap let a whole column or the whole array change state in one
-  step (the fs die keeps code 8 from such a step at code 11), and the forced-seed case of design review R5
-  fails on the same fault. A 5 ns cap ran the forced-seed search clean and has not been tried on the dies.
-- The drawn follower in the macro benches. Extracted, it met the startup rows at all five corners and the
-  regulator at slow and fast, and the retention bench at fast gave 2.25 uA, but the other benches were not
-  run with it, so the macro benches keep its schematic, with the ladder and footer extracted.
-- tables/retention_code_typical.csv, which is still the third pass's sweep, because the sweep on this
-  follower stopped at code 1.
+- retention_mismatch at seeds 4 and 5. Their searches passed every code with VVSS within 12.1 mV of its
+  level, but their whole-macro checks stall in the first 1.5 ns of every supply ramp tried, so those seeds
+  have no code.
+- Design review R5's slow-drift case. make forced_seed passes (the forced cell alone fails, from code 9, and
+  the search keeps code 6), but a cell that passes the 2 us hold and fails a long one was not shown.
 - The crossings with the resistor and capacitor corners opposite to the MOS corner, which signoff cannot
-  set. tools/rc_crossing.py stands in outside CI. Every figure it measured is met, but the regulator at ss,
-  1.08 V, -40 C with R and C at bcs stalled.
+  set. tools/rc_crossing.py stands in outside CI, and every figure it measured is met.
 
 The specification also asks for two of the kit's rules (LU.b, and the spacing beside wide metal) to be
 measured by a script of our own. signoff's DRC runs the kit's KLayout deck, which measures both, and the
