@@ -100,13 +100,14 @@ Timing
      - every access bench
    * - Read access, CLK to Q
      - 2.10 ns
-     - slow corner, 1.08 V, worst of -40 C and 125 C (1.28 ns at typical), schematic, CI (read_access)
+     - slow corner, 1.08 V, worst of -40 C and 125 C, core extracted, CI (read_access); 1.28 ns at typical
+       in an earlier schematic run
    * - Retention entry, REG_EN to FOOT_EN low
      - 16 cycles
      - rtl/baril_sequencer.sv
    * - VVSS settled within 15 mV of its code
-     - 4.31 us
-     - after REG_EN, worst of codes 0, 13 and 15 at slow (0.62 us at fast), schematic, CI (startup)
+     - 2.88 us
+     - after REG_EN, worst of codes 0, 13 and 15 at slow (0.66 us at fast), core extracted, CI (startup)
    * - Wake, FOOT_EN high to the first access
      - 8 cycles
      - rtl/baril_sequencer.sv
@@ -114,11 +115,10 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from the CI run named in the README (commit 59b9330), with its margin. The
-macro benches simulate the drawn ladder and footer from their extracted layout and the follower from its
-schematic (see Layout). The retention row at slow and sf comes from single-bench runs after that CI run,
-with the retention deck's 5 ns step cap. core_vvss_error comes from signoff/baril_retention_core.toml with all
-three drawn cells extracted.
+Every row of the specification, from the CI run named in the README (commit cb0fa4a), with its margin. The
+macro benches simulate the retention core's three drawn cells (ladder, footer and follower) from their
+extracted layout ("core extracted"). core_vvss_error comes from signoff/baril_retention_core.toml with the
+drawn cells alone.
 
 .. list-table::
    :header-rows: 1
@@ -135,31 +135,31 @@ three drawn cells extracted.
      - 0
      - 0
      - typical
-     - schematic
+     - core extracted
    * - function
      - 0 errors
      - 0
      - 0
      - every corner
-     - schematic
+     - core extracted
    * - read_access
      - at most 4 ns
      - 2.10 ns
      - 1.90 ns
      - slow, 1.08 V, -40 C
-     - schematic
+     - core extracted
    * - read_access_stretch
      - at most 3 ns
      - 2.10 ns
      - 0.90 ns
      - slow, 1.08 V, -40 C
-     - schematic
+     - core extracted
    * - bitline_differential
      - at least 90 mV
-     - 247.6 mV
-     - 157.6 mV
+     - 247.8 mV
+     - 157.8 mV
      - sf
-     - schematic
+     - core extracted
    * - sense_offset
      - sigma at most 12 mV
      - 7.82 mV
@@ -171,73 +171,73 @@ three drawn cells extracted.
      - 169.8 uA
      - 10.2 uA
      - typical
-     - schematic
+     - core extracted
    * - vvss_accuracy
      - at most 15 mV
-     - 5.28 mV
-     - 9.72 mV
+     - 5.62 mV
+     - 9.38 mV
      - typical, -40 C, 1.08 V
-     - schematic
+     - core extracted
    * - vvss_error_corners
      - at most 15 mV
-     - 5.60 mV
-     - 9.40 mV
+     - 5.63 mV
+     - 9.37 mV
      - slow
-     - schematic
+     - core extracted
    * - ladder_current
      - 0.36 to 0.44 uA
-     - 0.4005 uA
-     - 0.0395 uA
+     - 0.4006 uA
+     - 0.0394 uA
      - typical
-     - schematic
+     - core extracted
    * - phase_margin
      - at least 50 degrees
-     - 58.8 degrees
-     - 8.8 degrees
+     - 52.1 degrees
+     - 2.1 degrees
      - sf
-     - schematic
+     - core extracted
    * - startup
      - at most 5 us
-     - 3.88 us
-     - 1.12 us
+     - 2.88 us
+     - 2.12 us
      - slow
-     - schematic
+     - core extracted
    * - startup_overshoot
      - at most 40 mV
-     - 16.9 mV
-     - 23.1 mV
+     - 3.94 mV
+     - 36.1 mV
      - slow
-     - schematic
+     - core extracted
    * - retention
      - 0 errors
      - 0
      - 0
-     - typical, fast, fs in CI; slow, sf in single runs; code 13
-     - schematic
+     - every corner, code 13
+     - core extracted
    * - retention_mismatch
      - 0 errors
-     - 0 at seeds 2 and 3
+     - 0 at seeds 1, 2 and 3
      - none
-     - seed 1 stalled in CI, seeds 4 and 5 no code
-     - schematic
+     - seeds 4 and 5 no code
+     - core extracted
    * - retention_current
      - at most 3 uA
-     - 2.26 uA
-     - 0.74 uA
+     - 2.25 uA
+     - 0.75 uA
      - fast, 1.32 V, 125 C
-     - schematic
+     - core extracted
    * - retention_current_stretch
      - at most 1.5 uA
-     - 2.26 uA
-     - missed by 0.76 uA
+     - 2.25 uA
+     - missed by 0.75 uA
      - fast
-     - schematic
+     - core extracted
    * - model_leakage
      - at most 25 %
      - 5.25 %
      - 19.75 %
      - fast, seed 1
-     - model against schematic
+     - model against core extracted
    * - sequencer_bench
      - 0 failures
      - 0
@@ -272,7 +272,7 @@ three drawn cells extracted.
      - at most 15 mV
      - 4.20 mV
      - 10.80 mV
-     - fast (signoff run on the tree, not CI)
+     - fast
      - extracted
 
 Trim procedure

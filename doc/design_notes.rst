@@ -2372,3 +2372,18 @@ Every die was searched again on the final search deck with the follower, ladder 
 
 The slow die and the seeds were checked by the scratch driver on the search folders with the three points
 replaced, niced below the running checks of the other dies (1,896 and 1,885 s wall).
+
+CI run of the fifth pass
+------------------------
+
+``.ci/run`` on a clean clone of commit cb0fa4a (HOME empty, CI=true), started at 11:04, exited 0 after
+3,903 s (65 minutes, against the 75-minute budget): pytest passed 305 tests, signoff/baril.toml ended
+SIGNOFF OPEN (spec 20 of 21 rows in 3,067 s, the three planted faults caught in 817 s), and
+signoff/baril_retention_core.toml ended SIGNOFF PASS (core_vvss_error 4.20 mV at fast, 0.72 mV typical,
+0.60 mV slow). The open row is retention_mismatch: seeds 1, 2 and 3 held every bit (VVSS within 5.5, 1.7
+and 1.2 mV of code 13) and seeds 4 and 5 have no code. With the follower extracted in every macro bench:
+retention held every bit at all five corners (0.78 uA typical, 0.54 slow, 2.254 fast, 0.60 sf, 1.19 fs;
+VVSS within 3.9 mV), phase_margin 52.1 degrees (sf), startup 2.88 us and startup_overshoot 3.94 mV (slow),
+vvss_error_corners 5.63 mV (slow), vvss_accuracy 5.62 mV (typical, -40 C, 1.08 V), and the other rows as
+in the README. The spec step took 232 s longer than in the fourth pass's run, mostly in the retention runs
+with the 5 ns step cap.

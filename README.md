@@ -42,39 +42,40 @@ rate.
 ## Results
 
 Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
-signoff/baril_retention_core.toml) on a clean clone of commit 59b9330 on the 8-core machine, whose spec step
-took 2,835 s and ended with two rows failed (below); the whole run exited 2 after 3,716 s, before the core's configuration. The retention deck's step cap was changed after that
-run, and CI was not run again. "Schematic" means the netlists as written, with the drawn ladder and footer
-simulated from their extracted layout (capacitance only) in every macro bench and the follower from its
-schematic. "Extracted" means all three drawn cells extracted. "Model" is the Python model.
-doc/design_notes.rst gives the single-bench runs behind each figure. A row whose status is open stands on
-signoff/pending with its reason.
+signoff/baril_retention_core.toml) on a clean clone of commit cb0fa4a on the 8-core machine. Its spec step
+took 3,067 s and passed 20 of 21 rows; the one open row is on signoff/pending. The whole run exited 0
+after 3,903 s (65 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's configuration. "Core
+extracted" means the netlists as written with the retention core's three drawn cells (ladder, footer and
+follower) simulated from their extracted layout (capacitance only) in every macro bench; signoff's own
+table calls such a run "on the schematic", because the other cells have no layout. "Extracted" means the
+drawn cells alone, in the core's configuration. "Model" is the Python model. doc/design_notes.rst gives the
+single-bench runs behind each figure. A row whose status is open stands on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_typical | 0 errors | 0 | typical (access bench) | schematic | met |
-| function | 0 errors | 0 | typical, slow, fast, sf, fs | schematic | met |
-| read_access | at most 4 ns | 2.10 ns | slow, 1.08 V, -40 C and 125 C (2.08 ns at 125 C) | schematic | met |
-| read_access_stretch | at most 3 ns | 2.10 ns | slow | schematic | stretch, met |
-| bitline_differential | at least 90 mV | 247.6 mV | sf | schematic | met |
+| function_typical | 0 errors | 0 | typical (access bench) | core extracted | met |
+| function | 0 errors | 0 | typical, slow, fast, sf, fs | core extracted | met |
+| read_access | at most 4 ns | 2.10 ns | slow, 1.08 V, -40 C and 125 C (2.08 ns at 125 C) | core extracted | met |
+| read_access_stretch | at most 3 ns | 2.10 ns | slow | core extracted | stretch, met |
+| bitline_differential | at least 90 mV | 247.8 mV | sf | core extracted | met |
 | sense_offset | sigma at most 12 mV | 7.82 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300) | schematic | met |
-| active_current | at most 180 uA | 169.8 uA | typical | schematic | met |
-| vvss_accuracy | at most 15 mV | 5.28 mV | typical, -40 C, 1.08 V (nine supply and temperature points) | schematic | met |
-| vvss_error_corners (project row) | at most 15 mV | 5.60 mV | slow (4.26 to 5.60 mV over the five corners) | schematic | met |
-| ladder_current (project row) | 0.36 to 0.44 uA | 0.4005 uA | typical | schematic | met |
-| phase_margin | at least 50 degrees | 58.8 degrees | sf (60.7 typical, 62.1 slow, 59.6 fast, 60.6 fs) | schematic | met |
-| startup | at most 5 us | 3.88 us | slow (0.79 us fast) | schematic | met |
-| startup_overshoot (project row) | at most 40 mV | 16.9 mV | slow | schematic | met |
-| retention | 0 errors | 0 | typical, fast and fs in CI; slow and sf stalled there at the hand-over with the 20 ns step cap and gave 0 with the 5 ns cap in single-bench runs (design notes) | schematic | met outside CI at slow and sf |
-| retention_mismatch | 0 errors | 0 at seeds 2 and 3 | seed 1 stalled like slow, seeds 4 and 5 have no trim code | schematic | open |
-| retention_current | at most 3 uA | 2.26 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.87, ladder 0.67 uA); 2.25 uA with the follower extracted too | schematic | met |
-| retention_current_stretch | at most 1.5 uA | 2.26 uA | fast | schematic | stretch, missed |
-| model_leakage | at most 25 % | 5.25 % | fast, seed 1 (0.0002 to 5.25 % over five corners and two seeds) | model against schematic | met |
+| active_current | at most 180 uA | 169.8 uA | typical | core extracted | met |
+| vvss_accuracy | at most 15 mV | 5.62 mV | typical, -40 C, 1.08 V (nine supply and temperature points) | core extracted | met |
+| vvss_error_corners (project row) | at most 15 mV | 5.63 mV | slow (4.58 to 5.63 mV over the five corners) | core extracted | met |
+| ladder_current (project row) | 0.36 to 0.44 uA | 0.4006 uA | typical | core extracted | met |
+| phase_margin | at least 50 degrees | 52.1 degrees | sf (54.3 typical, 55.9 slow, 52.9 fast, 55.4 fs) | core extracted | met |
+| startup | at most 5 us | 2.88 us | slow (0.66 us fast) | core extracted | met |
+| startup_overshoot (project row) | at most 40 mV | 3.94 mV | slow | core extracted | met |
+| retention | 0 errors | 0 | typical, slow, fast, sf, fs at code 13 (VVSS within 3.9 mV of its code) | core extracted | met |
+| retention_mismatch | 0 errors | 0 at seeds 1, 2 and 3 | seeds 4 and 5 have no trim code | core extracted | open |
+| retention_current | at most 3 uA | 2.25 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.87, ladder 0.67 uA) | core extracted | met |
+| retention_current_stretch | at most 1.5 uA | 2.25 uA | fast | core extracted | stretch, missed |
+| model_leakage | at most 25 % | 5.25 % | fast, seed 1 (0.0002 to 5.25 % over five corners and two seeds) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate | routed gates | met |
 | flow_routing | 0 violations | 0 | stock flow | routed gates | met |
-| core_vvss_error (retention core configuration) | at most 15 mV | 4.20 mV (0.72 typical, 0.60 slow) | fast, code 13 with the array's leakage; `signoff run signoff/baril_retention_core.toml -j 1` on the tree (SIGNOFF PASS), because CI stopped after baril failed | extracted | met |
+| core_vvss_error (retention core configuration) | at most 15 mV | 4.20 mV (0.72 typical, 0.60 slow) | fast, code 13 with the array's leakage | extracted | met |
 
 The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
 The planted faults (two in circuits, one in the logic, one in the layout) are each caught.
