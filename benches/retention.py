@@ -27,6 +27,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 VVSS_BAND = 15e-3
 CODE_STEP = 40e-3
 SEARCH_VDD, SEARCH_TEMP = 1.08, 125
+TIGHT_RELTOL = "1e-4"
 
 
 def subckt(path, name):
@@ -86,7 +87,7 @@ def probes(lines):
     return found
 
 
-def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[0]):
+def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[0], reltol="1e-3"):
     bits = range(stimulus.BITS)
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in bits] + [f"q{bit}" for bit in bits]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
@@ -125,7 +126,7 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     # "timestep too small" where REG_EN rises. A 5 ns print step made the first steps too coarse at slow,
     # -40 C, and the clock buffer stopped at 0.77 ns. With a 20 ns step cap the placed runs at slow, sf and
     # typical seed 1 stalled on FOOT_EN 0.36 to 0.85 us in, at the hand-over, so the cap is 5 ns.
-    lines += [".options reltol=1e-3 rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 5n uic",
+    lines += [f".options reltol={reltol} rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 5n uic",
         ".control", "set filetype=binary", "save " + " ".join(saved), "run", f"write {raw}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -216,10 +217,13 @@ def die_code(corner, seed, digest, checking, trim=ROOT / "trim"):
 
 def simulate(folder, program, code, header, netlist, vdd, name):
     """One run of the program. A written program starts from 0 V with the supplies ramped, and a stall is
-    retried with the access bench's other ramps, as there; a placed program has no ramp."""
+    retried with the access bench's other ramps, as there; a placed program has no ramp. Either is last run
+    with the tighter reltol, because the checks at typical seeds 4 and 5 stalled 1 to 1.5 ns into every ramp
+    at 1e-3 and ran to the end at 1e-4, at 1.5 to 1.7 times the run time."""
     ramps = (access.RAMPS[0],) if program.marks.get("placed") else access.RAMPS
-    access.simulate(folder, lambda ramp: deck(program, code, header, netlist, raw=f"{name}.raw", ramp=ramp), ramps,
-                    name)
+    variants = [(ramp, "1e-3") for ramp in ramps] + [(access.RAMPS[0], TIGHT_RELTOL)]
+    access.simulate(folder, lambda variant: deck(program, code, header, netlist, raw=f"{name}.raw", ramp=variant[0],
+                                                 reltol=variant[1]), variants, name, "supply ramp and reltol")
     return figures(measure.read_raw(folder / f"{name}.raw"), program, vdd, code)
 
 

@@ -341,15 +341,22 @@ def test_placed_deck_sets_every_cell_and_keeps_the_array_supplied(tmp_path):
 STALL_LOG = "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-20\n"
 
 
-@pytest.mark.parametrize("placed, ramps", [(True, [None]), (False, ["2n", "3n"])])
-def test_simulate_retries_only_a_written_program(tmp_path, monkeypatch, placed, ramps):
-    """A written program's stall is run again with the next ramp; a placed program has its one ramp."""
+@pytest.mark.parametrize("placed, stalls, tried_variants", [
+    (True, 1, [("2n", "1e-3"), ("2n", "1e-4")]),
+    (False, 1, [("2n", "1e-3"), ("3n", "1e-3")]),
+    (False, 5, [(ramp, "1e-3") for ramp in retention.access.RAMPS] + [("2n", "1e-4")]),
+])
+def test_simulate_retries_ramps_then_the_tighter_reltol(tmp_path, monkeypatch, placed, stalls, tried_variants):
+    """A written program's stall is run again with the next ramp and a placed one keeps its single start; both
+    end with the tighter reltol."""
     tried = []
 
     def fake_run(command, cwd, **_):
-        ramp = re.search(r"(?m)^vvdd vdd 0 pwl\(0 0 (\S+) \{vdd\}\)", (cwd / "hold.sp").read_text())
-        tried.append(ramp and ramp[1])
-        log = STALL_LOG if len(tried) == 1 else "done\n"
+        text = (cwd / "hold.sp").read_text()
+        ramp = re.search(r"(?m)^vvdd vdd 0 pwl\(0 0 (\S+) \{vdd\}\)", text)
+        reltol = re.search(r"(?m)^\.options reltol=(\S+) ", text)[1]
+        tried.append((ramp[1] if ramp else "2n", reltol))
+        log = STALL_LOG if len(tried) <= stalls else "done\n"
         return type("Done", (), {"stdout": log, "stderr": "", "returncode": 1 if log == STALL_LOG else 0})()
 
     monkeypatch.setattr(retention.access.subprocess, "run", fake_run)
@@ -357,10 +364,22 @@ def test_simulate_retries_only_a_written_program(tmp_path, monkeypatch, placed, 
     monkeypatch.setattr(retention, "figures", lambda vectors, program, vdd, code: vectors)
     program = (stimulus.placed_program(retention.HOLD, False) if placed
                else stimulus.retention_program(retention.HOLD))
-    if placed:
-        with pytest.raises(measure.MeasureError):
-            retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
-    else:
-        found = retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
-        assert found == {"raw": str(tmp_path / "hold.raw")}
-    assert tried == ramps
+    found = retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
+    assert found == {"raw": str(tmp_path / "hold.raw")}
+    assert tried == tried_variants
+
+
+@pytest.mark.parametrize("placed, runs", [(True, 2), (False, 6)])
+def test_simulate_fails_when_every_variant_stalls(tmp_path, monkeypatch, placed, runs):
+    tried = []
+
+    def fake_run(command, cwd, **_):
+        tried.append(command)
+        return type("Done", (), {"stdout": STALL_LOG, "stderr": "", "returncode": 1})()
+
+    monkeypatch.setattr(retention.access.subprocess, "run", fake_run)
+    program = (stimulus.placed_program(retention.HOLD, False) if placed
+               else stimulus.retention_program(retention.HOLD))
+    with pytest.raises(measure.MeasureError):
+        retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
+    assert len(tried) == runs
