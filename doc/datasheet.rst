@@ -3,9 +3,14 @@ BARIL datasheet
 
 BARIL is a 16-word by 16-bit single-port 6T SRAM hard macro on IHP SG13G2 for the tightly coupled scratchpad
 of a processor core. It reads and writes one word per clock at 100 MHz. In retention the sources of every
-bitcell pull-down, which meet on a virtual ground rail (VVSS), are lifted to 40 mV times a 4-bit trim code,
-held there by a complementary-input class-AB follower, so that the array leaks as little as its cells allow.
-The code is found for each die by a production search and applied on the TRIM pins.
+bitcell pull-down, which meet on a virtual ground rail (VVSS), are lifted to 40 mV times a 4-bit trim code
+and held there by a complementary-input class-AB follower. The code is applied on the TRIM pins.
+
+A production search raises the code until the die loses data and keeps three codes below the first failure,
+or 13 when nothing fails. On the dies simulated no code up to 15 fails. Every search table passes codes 0 to
+15 (make trim, fifth pass), and one cell's hold margin at code 15 and 125 C is about 180 mV (make
+hold_margin, typical, schematic), so the search gives every die the default code 13 and acts as a screen.
+It would find a failure point only on a die far weaker than the five mismatch seeds.
 
 Every figure below names the run that made it and says whether it comes from the schematic, from an
 extracted layout or from the model. "CI" means the run of ``signoff run signoff/baril.toml`` inside

@@ -4,9 +4,14 @@ BARIL is a 16-word by 16-bit single-port 6T SRAM hard macro on IHP SG13G2, built
 scratchpad of a processor core. Its main figure is retention-mode leakage at 125 C. In retention the
 sources of every bitcell pull-down, which meet on a virtual ground rail (VVSS), are lifted to 40 mV times a
 4-bit trim code. A complementary-input class-AB follower holds VVSS there, referenced to an rhigh ladder fed
-with 0.60 V. The code is found on each die by a production search and sits three codes below the first code
-at which the die loses data, so the array leaks about as little as its cells allow. In active mode an
-sg13_lv footer ties VVSS to ground.
+with 0.60 V. In active mode an sg13_lv footer ties VVSS to ground.
+
+The trim code comes from a production search that raises the code until the die loses data and keeps three
+codes below the first failure, or 13 when nothing fails. On the dies we simulated nothing fails at any code
+up to 15. Every search table passes codes 0 to 15 (make trim, fifth pass), and one cell still has about
+180 mV of hold margin at code 15 and 125 C (make hold_margin, typical, schematic). The search therefore
+gives every die the default code 13 and acts as a screen. It would find a failure point only on a die far
+weaker than the five mismatch seeds.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, sized from gm/ID and delay
 tables that scripts in tools/ make in ngspice. The access and retention sequencer is SystemVerilog,
