@@ -34,7 +34,7 @@ DIBL. The array branch at fast is 1.43 uA at code 0 and 0.62 uA at code 13 (make
 CORNER=fast, extracted, fifth pass, tables/retention_code_fast.csv).
 
 The pull-up was kept at minimum length (R16), because against 2.03 uA at fast (retention, fast, schematic,
-second pass) a 0.26 um pull-up would still leave about 1.8 uA, over the 1.5 uA stretch row. R26 of the
+second circuit) a 0.26 um pull-up would still leave about 1.8 uA, over the 1.5 uA stretch row. R26 of the
 design review now asks for longer pull-ups together with a lower-power follower, and neither is built.
 
 One cell keeps 180.0 mV of hold margin at code 15 and 125 C (200.4 mV at -40 C), and 167.6 to 177.9 mV
@@ -51,7 +51,7 @@ at 0.20 fF/um (bitlines 38.8 um, each word line and row VVSS rail 41.6 um, the V
 same script writes benches/array_checkerboard.inc, which places the checkerboard by ``.ic`` on each cell's
 high node only, so the low node settles at whatever level VVSS has, and benches/array_checkerboard_op.inc,
 which hands both storage nodes to an operating point as nodesets. VVSS carries 0.59 to 0.62 pF in the
-stability deck (stability, typical and sf, schematic, second pass).
+stability deck (stability, typical and sf, schematic, second circuit).
 
 Precharge
 ~~~~~~~~~
@@ -59,7 +59,7 @@ Precharge
 baril_precharge is two 0.6 um PMOS and a 0.4 um equaliser on VDDARRAY, so the bitlines stay at VDDARRAY in
 retention and their leakage is counted in the retention current. A bitline carries 19.4 fF at typical,
 7.1 fF of it from the sense amplifier (column scratch deck, typical, schematic, first circuit). Precharge
-draws 26.9 uA of the active current at typical (access, typical, schematic, second pass, run acc_typ2).
+draws 26.9 uA of the active current at typical (access, typical, schematic, second circuit, run acc_typ2).
 
 Write driver
 ~~~~~~~~~~~~
@@ -81,11 +81,11 @@ with a gain near one. The PMOS pair (1.0/0.26 um) reaches it at about a third. T
 keeps the tail node up and the input pair at a lower gate drive. The set-reset latch outputs sit at the
 bottom of the NAND stacks, so their load does not follow the stored bit.
 
-The offset sigma is 7.82 mV over 30 seeds (sense_offset, typical, schematic, second pass, and CI) and
-9.73 mV over 300 seeds (make offset300, typical, schematic, second pass, tables/sense_offset_300.csv). The
+The offset sigma is 7.82 mV over 30 seeds (sense_offset, typical, schematic, second circuit, and CI) and
+9.73 mV over 300 seeds (make offset300, typical, schematic, second circuit, tables/sense_offset_300.csv). The
 row's 12 mV is met, and the design budget of 8 mV is missed at 300 seeds. Dropping the two largest and two
 smallest of the 300 still leaves 9.22 mV, so the 30-seed sample was simply low. The amplifiers draw 47.2 uA
-at typical (access, typical, schematic, second pass, acc_typ2).
+at typical (access, typical, schematic, second circuit, acc_typ2).
 
 Row decoder
 ~~~~~~~~~~~
@@ -123,7 +123,7 @@ tools/gen_ladder.py types out baril_ladder: fifteen rhigh segments of 0.5/30.6 u
 one tap. Its complements are made on VDDARRAY, and its devices are minimum because the tree carries only
 leakage. The ladder draws 0.4006 uA at typical (CI, extracted). Its current follows the resistor corner,
 not the MOS corner: 0.675 uA at fast and 0.277 uA at slow with R and C at the MOS corner's own section
-(regulator, schematic, second pass), and 0.406 uA at ff with wcs and 0.461 uA at ss with bcs
+(regulator, schematic, second circuit), and 0.406 uA at ff with wcs and 0.461 uA at ss with bcs
 (tools/rc_crossing.py, schematic, third pass). At slow the selector adds about 2 MOhm in series with the
 reference ramp (startup, slow, schematic, first circuit). The ladder is fed outside retention too, which
 R30 of the design review covers.
@@ -162,7 +162,7 @@ Bias
    The bias is a weak-inversion beta multiplier. XBN1 (0.5/8 um) and XBN2 (eight times XBN1) are long so
    that BN sits above 4 kT/q when hot, and the resistor is 1.3 MOhm (XRB1) plus 2.6 MOhm (XRB2) of rhigh.
    Its current scales as T/R: 21.6 nA at typical, 13.4 nA at slow and 55.1 nA at fast (regulator,
-   schematic, second pass). XNFP and XTD are half of XBN1 by length, because a narrower copy ran at 0.40 to
+   schematic, second circuit). XNFP and XTD are half of XBN1 by length, because a narrower copy ran at 0.40 to
    0.84 of it over the corners. A start-up kick (XSK) feeds BN until the core's own current lifts S and
    turns it off. The regulator and startup decks read the bias as the voltage across the bias resistor over
    a replica of it, so that it survives extraction.
@@ -240,11 +240,11 @@ edge, and accesses resume 8 cycles later. After reset FOOT_EN is high and REG_EN
 
 The wait covers the bias start-up many times. At slow the bias reached 90 % of its boosted level 3.2 ns
 (-40 C) and 3.4 ns (125 C) after REG_EN crossed half supply, and after the first 14 ns it never fell below
-0.98 of that level (scratch deck of the core alone, slow, schematic, second pass). 16 cycles are 160 ns,
+0.98 of that level (scratch deck of the core alone, slow, schematic, second circuit). 16 cycles are 160 ns,
 about 47 times that, where the first circuit's 64 cycles cost 128 clock edges in every written retention
 run.
 
-Yosys maps the sequencer to 61 sg13g2_stdcell cells (tools/synth_sequencer.tcl, second pass). The Icarus
+Yosys maps the sequencer to 61 sg13g2_stdcell cells (tools/synth_sequencer.tcl, second circuit). The Icarus
 bench (tb/baril_sequencer_tb.sv) runs around a macro model that samples at the clock edge and fails an
 access taken while FOOT_EN is low or REG_EN high. It checks write 3, read 5, read 3, the entry and wake
 edges, a stopped clock in retention and a reset asserted in retention. A monitor fails the bench on any
@@ -363,7 +363,7 @@ Clock-buffer stalls at start-up
    gmin 1e-10 did not. Later the stall moved with every change to the netlist (1.39 to 6.20 ns). The saved
    currents showed the cause: the 256 cells, started at 0 V, were resolving together from their metastable
    point. With the checkerboard placed by ``.ic`` the access deck ran past 12 ns in 32 s (access deck
-   stopped at 12 ns, schematic, second pass), and the bench keeps that start. Every word is written before
+   stopped at 12 ns, schematic, second circuit), and the bench keeps that start. Every word is written before
    it is read, so the start state reaches no figure.
 
 Access bench stalled late at slow
@@ -380,7 +380,7 @@ Probes do not reach into the macro
 KLU
    KLU stopped a placed retention slice at typical at 47.8 ns, where REG_EN rises, while the same slice ran
    through in 64 s without it, and an access slice with KLU had not finished after 23 min 48 s against 3 min
-   01 s without (scratch decks, typical, schematic, second pass). KLU is used in no macro deck, although it
+   01 s without (scratch decks, typical, schematic, second circuit). KLU is used in no macro deck, although it
    was 1.2 times faster on one written retention program.
 
 Checkerboard lost in the operating point
@@ -402,7 +402,7 @@ Sense-amplifier offset
    systematic offset, 0.68 mV once moved to the bottom). Q was read 0.75 ns after SAE, so slow decisions
    counted as offset, and it is read 1.9 ns after SAE now. The NMOS latch pair reached the input with a gain
    of 1.3 and was enlarged. The amplifier was later cut to about 0.65 times its area for active current,
-   which gave 9.38 mV, and the final sizes gave 7.82 mV (sense_offset, typical, schematic, second pass).
+   which gave 9.38 mV, and the final sizes gave 7.82 mV (sense_offset, typical, schematic, second circuit).
 
 Precharge and write-pulse order
    WLEN rose before PCB, and WP fell only just before PCB (first circuit). PCB is now a NOR and one large
@@ -427,14 +427,14 @@ Word line fell slower than it rose
 Word line ended too early
    Ending the read word line from the second chain stage gave 16 wrong bits at typical and 56 at sf, with
    0.1 mV at SAE, because the pulse was then three stage delays wide (access slices by a scratch driver,
-   schematic, second pass). It ends from the fourth stage.
+   schematic, second circuit). It ends from the fourth stage.
 
 Active current over its limit (R18)
    The access run printed 195.5 uA against 180 uA (access, typical, schematic, first circuit). A breakdown
    run gave 63 uA in the sense amplifiers, about 61 uA in control, 23 uA in the write drivers, 10 uA in the
    decoder, 33 uA through precharge and 3.6 uA into the retention core. The amplifier was shrunk, the read
    word line ended with SAE, the SAE and WP drivers made smaller and the core's current traced (next
-   section), which gave 168.9 uA (acc_typ2, second pass).
+   section), which gave 168.9 uA (acc_typ2, second circuit).
 
 Follower and core
 ~~~~~~~~~~~~~~~~~
@@ -467,18 +467,18 @@ Follower could not sink at fast (R11)
    At fast and 125 C VVSS ran away above code 8, to 1.26 V at code 15 (regulator, fast, schematic, first
    circuit). Two weak-inversion diodes sat below 4 kT/q when hot. NT at 53 mV ran the NMOS pair at 1.8 times
    its share, and BN at 72 mV doubled the class-AB current (follower scratch deck, ff, 1.32 V, 125 C,
-   schematic, second pass). The NMOS replica XFN1 then took the starved a1 branch, the input pair lost its
+   schematic, second circuit). The NMOS replica XFN1 then took the starved a1 branch, the input pair lost its
    gain, and at code 15 VVSS had a second stable state at 1.3 V. The tail mirror and the bias NMOS were
    made long and narrow and the output NMOS doubled. The error at fast fell to 10.37 mV (regulator, fast,
-   schematic, second pass, run reg_fast2).
+   schematic, second circuit, run reg_fast2).
 
 Current into the core in active mode
    With REG_EN low the core drew 3.72 uA from VDDARRAY, all of it through XGP, because VFP rose slowly once
    the follower was off and XAP conducted between the two parked gates (core scratch deck, typical,
-   schematic, second pass). XOFP and XOFN now park VFP and VFN, and the core draws 2.5 nA.
+   schematic, second circuit). XOFP and XOFN now park VFP and VFN, and the core draws 2.5 nA.
 
 Overshoot at the hand-over (code 0)
-   Code 0 overshot 39.4 mV at sf against 40 mV (startup, sf, schematic, second pass, and CI of that pass),
+   Code 0 overshot 39.4 mV at sf against 40 mV (startup, sf, schematic, second circuit, and CI of that pass),
    where the array leaks almost nothing. The third pass saw 40.07 mV at typical once the follower was
    extracted, and moving VREF to a quiet track gained only 0.3 mV (startup, typical, extracted, third pass).
    A waveform of a fourth-pass variant showed VVSS jump 36 mV within 10 ns of FOOT_EN falling, with GP and
@@ -536,7 +536,7 @@ Start-up bench (R19)
    The deck measured settling to its own final level and hit its 20-minute limit at slow and sf (startup,
    schematic, first circuit). It now runs codes 0, 13 and 15, measures the last crossing of a 15 mV band
    around 40 mV times the code, and runs with ``tran 5n 6.5u 0 50n`` and KLU, 54 to 62 s a corner (startup,
-   schematic, second pass). Saves must follow ``reset``, and a ``meas`` at the last time point fails, so
+   schematic, second circuit). Saves must follow ``reset``, and a ``meas`` at the last time point fails, so
    the bias is read 10 ns before the end. The REG_EN buffer's inner node later stopped the run at slow and
    sf on three netlists, so the deck sets rshunt (startup, schematic, fourth pass).
 
@@ -555,7 +555,7 @@ Trim, retention and search
 
 Digest named the bench
    The whole-macro run and the search printed different digests for one netlist, because signoff writes the
-   bench name on the first line of $SIGNOFF_NETLIST (second pass). Comment lines are left out of the digest
+   bench name on the first line of $SIGNOFF_NETLIST (second circuit). Comment lines are left out of the digest
    now, and a test checks that the trim, trim_search and retention netlists agree.
 
 Digest moved with the project folder (R22)
@@ -566,20 +566,20 @@ Digest moved with the project folder (R22)
 
 Branch names in the raw file
    The first make trim CORNER=typical stopped at its recording step after 28 min 13 s, because branch
-   currents were looked up as NAME#branch where the raw file holds i(NAME:PORT) (second pass). Both
+   currents were looked up as NAME#branch where the raw file holds i(NAME:PORT) (second circuit). Both
    spellings are accepted and tested.
 
 Retention deck stalled at its start
    The written retention deck stopped at 0.77 ns at slow and -40 C on the kit clock buffer, and a placed deck
    with only the logic supplies ramped stopped at 1.35 ns (typical) and 2.5 ns (slow) (60 ns scratch
-   slices, schematic, second pass). The retention deck now prints at 0.2 ns, so its first steps are small,
+   slices, schematic, second circuit). The retention deck now prints at 0.2 ns, so its first steps are small,
    the written program keeps its 2 ns ramp, and a placed run starts with every supply up.
 
 Retention run time (R13)
    One whole-macro retention run took 42 min 53 s for 220 clock edges, 128 of them in the two 64-cycle bias
    waits (trim, typical, code 13, schematic, first circuit). The bias wait went to 16 cycles, the search
    moved to the retention path alone, and the CI bench runs one placed pattern a run. A placed pair then
-   took 15 min 15 s at typical (ngspice by hand, schematic, second pass).
+   took 15 min 15 s at typical (ngspice by hand, schematic, second circuit).
 
 Whole-macro check stalled at slow (R23)
    The first check at slow stopped at 1.53 ns at node clk, so make trim recorded nothing there (trim, slow,
@@ -737,9 +737,9 @@ where a note says so, and those times are long.
 =================================  ==========================  ================================================
 Run                                wall time                   conditions
 =================================  ==========================  ================================================
-access, one corner                 12 min 39 s to 16 min 16 s  two or three at a time, second pass
-sense_offset, 30 seeds             2 min 01 s                  ``-j 2``, second pass
-make offset300                     19 min 29 s                 ``-j 2``, second pass
+access, one corner                 12 min 39 s to 16 min 16 s  two or three at a time, second circuit
+sense_offset, 30 seeds             2 min 01 s                  ``-j 2``, second circuit
+make offset300                     19 min 29 s                 ``-j 2``, second circuit
 retention, one corner              19 min 44 s to 20 min 14 s  sf and slow, ``-j 2``, 5 ns cap, fourth pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
 trim_search, one die (32 runs)     about 29 core-minutes       from the 55 s run, fifth pass
@@ -753,7 +753,7 @@ startup, one corner                58 s                        typical, extracte
 model, one corner                  39 to 47 s                  two samples, third pass
 sequencer                          about 1 s                   third pass
 flow                               1 min 20 s                  third pass
-make hold_margin                   5.6 s                       second pass
+make hold_margin                   5.6 s                       second circuit
 make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
 CI, ``.ci/run``                    3,903 s                     spec 3,067 s, faults 817 s, commit cb0fa4a
