@@ -58,13 +58,14 @@ First review
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high
      - The search runs hot (125 C), where a statically unstable cell flips within the hold.
-     - Partly covered. The search runs at 125 C and 1.08 V (see case C1 below). The forced-seed case is
+     - Covered. The search runs at 125 C and 1.08 V (see case C1 below). The forced-seed case is
        tests/cases/forced_seed/weak_cell.patch with make forced_seed: one cell with 0.30 V threshold shifts
        (17.5 to 19 sigma, since no seed-sized draw brings the failure point inside the ladder's range).
        make forced_seed passes on the final search deck: only that cell fails, from code 9, and the search
-       keeps code 6 against 13 (design notes, fifth pass). At 25 C the cell already flips within the 2 us
-       hold, and a cell survives 2 us only within about 10 uV of its fold, so the first half of the case (a
-       2 us hold that passes where a long one fails) was not shown, and the item stays on signoff/pending.
+       keeps code 6 against 13 (design notes, fifth pass). The first half of the case, a 2 us hold that
+       passes where a long one fails, is recorded as negligible by the fold analysis of the fourth pass
+       (R34): a cell survives 2 us only within about 10 uV of its fold, against a 40 mV code step and a
+       margin of three codes (design notes, "Slow drift near the fold").
    * - R6
      - The trim rule was stated two ways, and a non-monotonic table read in another order gave another answer.
      - medium
@@ -130,8 +131,8 @@ Second review
        carry only their quiescent current.
      - high
      - Each code also runs the load that cancels the footer leakage, with points on either side.
-     - Partly covered. The stability deck runs the zero net load and 10 nA either side at codes 7 and 13,
-       with the array capacitance in every run, but its full-load operating points still fail.
+     - Covered. The stability deck runs the zero net load and 10 nA either side at codes 7 and 13, with the
+       array capacitance in every run, and its full-load operating points now keep the cells (R12).
    * - C3
      - The entry hand-over saturates the follower, and no row limited the overshoot that follows.
      - high
@@ -292,3 +293,137 @@ These came from the trim searches and the design runs of the third pass. Each ha
      - The sweep integrates with gear.
      - tests/test_retention_sweep.py checks the method; tables/retention_code_typical.csv and
        retention_code_fast.csv were made again with it.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The design after the fifth pass (codes at the five nominal corners and three of five typical seeds, the
+drawn and extracted retention core, the model, the sequencer's flow and the datasheet) was read again as
+netlists, benches, tables and plots, with only the specification and the project at hand. Figures come from
+the committed tables and the README unless a run is named. The crossing runs used ``signoff sim`` with a
+configuration outside signoff/ that includes signoff/baril.toml and adds corners whose res and cap oppose
+the MOS corner, on the schematic netlists. R36 to R40 belong to a review of a revised plan and are not
+listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The retention mode costs more than it saves. At fast (1.32 V, 125 C) the array and bitlines on a
+       grounded rail draw 1.93 uA (tables/retention_code_fast.csv, code 0: array 1.43, bitline path
+       0.50 uA), and retention at code 13 draws 2.25 uA. The lifted rail saves 1.26 uA, while the follower
+       and bias (0.87 uA) and the ladder (0.67 uA) add 1.54 uA. At typical the array draws 7.6 nA on its
+       footer against 0.78 uA in retention.
+     - high
+     - Cut the overhead: follower and bias at most 0.25 uA at fast and 0.10 uA at typical, pull-ups long
+       enough to cut the array term, and later a sampled reference that keeps the ladder off between
+       refreshes.
+     - Open. The low-power follower, the longer pull-ups, the standby measurement in the retention bench
+       (clock stopped, footer on, every supply) and its project row on the standby to retention ratio at
+       fast are not built yet. retention_current_stretch stays missed at 2.25 uA.
+   * - R27
+     - VDD draws 3.21 uA at fast in retention (whole-macro retention run, i_vdd_ua, and 2.67 uA on the
+       search's retention path at every code), more than the whole retention figure, and the datasheet
+       does not say so. REG_EN, FOOT_EN and TRIM are received on VDDARRAY, while the benches drive every
+       supply from one level.
+     - high
+     - The periphery may be switched off in retention. Word-line clamps on VDDARRAY hold every word line at
+       VSS while REG_EN is high, the retention pins are driven from the always-on domain at VDDARRAY's
+       level, and Q is undefined while VDD is off.
+     - Open. The word-line clamps and the retention bench that takes VDD to 0 V once retention is reported,
+       brings it back before the wake and prints each supply's current are not built yet.
+   * - R28
+     - At fast MOS with slow resistors and capacitors (ff, res and cap at wcs), -40 C and 1.08 V, the
+       regulator bench reads VVSS 17.06 mV from its code (13.6 mV at 1.2 V, 10.8 mV at 1.32 V), with the
+       bias at 9.6 nA. ff with its own bcs resistors at -40 C and 1.08 V reads 6.27 mV.
+     - medium
+     - Mend the follower so that the error stays inside 15 mV wherever the bias is weakest (fast MOS,
+       high-ohmic rhigh, cold), and keep the case as a row.
+     - Kept as a row of the crossing configuration (R29), and listed on signoff/pending with its best
+       figure.
+   * - R29
+     - The 'tool:' row for the R and C crossings is not true. A configuration outside signoff/ that
+       includes signoff/baril.toml and adds [[corner]] entries with res and cap opposite to the process is
+       accepted by ``signoff validate``, and ``signoff sim`` then loads, for example, mos_ff with res_wcs
+       and cap_wcs. tools/rc_crossing.py re-implements that corner setting and judges figures itself.
+     - medium
+     - Replace tools/rc_crossing.py and its test by such a configuration, run outside CI by a make target,
+       and drop the 'tool:' row.
+     - A crossing configuration outside signoff/ that includes signoff/baril.toml, run by ``make
+       crossings``. Its results are recorded in the design notes.
+   * - R30
+     - Outside retention the ladder draws about twice its specified current. With FOOT_EN high, XHOLD holds
+       VREF at VSS and XRRAMP (1 MOhm) loads the selected tap. One run at typical, code 13, drew 0.768 uA
+       from VLADDER with FOOT_EN high and 0.401 uA in retention.
+     - medium
+     - Open the ladder outside retention, and hold VREF at VSS with no DC path from the tap.
+     - Open. The ladder that is opened outside retention and its project row ladder_idle (the ladder's draw
+       with FOOT_EN high, at most 0.02 uA at every corner) are not built yet.
+   * - R31
+     - The planted fault meant to move a figure of the model is a slip in the model bench (swapped rails in
+       benches/model.py), not in a circuit. model_leakage compares 256 single cells with an array built from
+       the same bitcell in the same deck, so a slip in the bitcell moves both sides.
+     - medium
+     - Plant a circuit slip that a designer could make and that moves model_leakage, for example one array
+       row whose pull-down sources land on VSS.
+     - A new [[fault]] in signoff/baril.toml, a patch to spice/baril_array.spice or its generator
+       tools/gen_array.py, which must fail spec:model_leakage.
+   * - R32
+     - The README and the datasheet opened by saying that each die's code sits three codes below the first
+       code at which it loses data. No die fails anywhere in the ladder's range (every search table passes
+       codes 0 to 15, and the hold margin at code 15 is about 180 mV), so every die keeps 13 by default and
+       the search only screens.
+     - medium
+     - Say so in the opening, and say that the search would find a failure point only on a die far weaker
+       than the five seeds.
+     - The openings of README.md and doc/datasheet.rst.
+   * - R33
+     - The comment on XBST in baril_vreg says its 0.5 um length leaks little, but an sg13_lv NMOS leaks more
+       at 0.5 um than at 0.13 um (46.5 against 7.1 nA/um at fast, tables/ioff_fast.csv), because its
+       threshold falls with length.
+     - low
+     - Minimum length or a stack, with the comment corrected, and every lengthened NMOS checked against
+       that table.
+     - Open. XBST and its comment are unchanged until the low-power follower is built. The regulator
+       bench's bias current at fast will cover it.
+   * - R34
+     - R5's first half, a cell that passes the 2 us hold and fails a long one, lies in a window of about
+       10 uV from the cell's fold, against a 40 mV code step and a margin of three codes.
+     - low
+     - Record R5's first half as shown negligible by that analysis.
+     - R5 above. The fold analysis of the fourth pass is a note in the design notes ("Slow drift near the
+       fold").
+   * - R35
+     - The design notes were a 2,389-line log of five passes, in which superseded figures stood beside
+       current ones.
+     - low
+     - One short note per failure (symptom, cause, fix and the run that shows it), the current reason for
+       each block and a table of bench run times. Superseded passes leave the file.
+     - doc/design_notes.rst as rewritten.
+   * - R41
+     - The drawn retention core covers 37,176 um2 (follower 29,511, ladder 7,539, footer 126, signoff's
+       figures in the core's configuration), more than the kit's whole 4 Kbit macro RM_IHPSG13_1P_256x16
+       (236.8 by 118.78 um, 28,127 um2 from its LEF) and many times this macro's 256 cells. The follower is
+       one row of devices 372 um long under one Metal3 track a net, and its bias carries about 1.2 mm of
+       rhigh.
+     - medium
+     - A compact block: matched groups in common-centroid clusters, resistors folded into one serpentine
+       block, rows stacked and local routing. A lower-current bias must not simply grow the resistor (a
+       resistorless reference or the ladder's own current are options).
+     - Open. The redrawn core is not built. Its target is at most 12,000 um2 from signoff's area figures.
+   * - R42
+     - The model's retention current at fast (2.306 uA, CI model bench, sample 1) agrees with the retention
+       bench (2.254 uA) within 2.3 %, but partly by two errors that cancel. It leaves out the footer's off
+       current (its footer term is the driver's 0.030 uA, against the macro's footer branch of 0.087 uA with
+       VVSS across it), and its array term is 10 % above the macro's (0.677 against 0.618 uA, with an ideal
+       VVSS source and bitlines at VDDARRAY in the model deck).
+     - low
+     - Give the model the footer's off current at the code's VVSS from a block run, and put the model's
+       terms beside the retention bench's branches in the datasheet, branch by branch.
+     - Open. The model's footer term and the branch table in the datasheet are not done.
