@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan, and a
-second reading of the plan and the specification added four more cases. Every finding below was worked by hand
+The plan was reviewed before any design work with only the requirements and the plan at hand, and a second
+reading of the plan and the specification added four more cases. Every finding below was worked by hand
 at the time, so its numbers are estimates. The last column says which test or run covers it now, and which
 findings still wait for later work.
 
@@ -153,8 +153,8 @@ Second review
 Review of the first circuit
 ---------------------------
 
-The first circuit was read as netlists, benches, notes and waveforms, and the revised plan went to one more
-reader with only the specification, the plan and the project. The cases below come from measured runs of
+The first circuit was read as netlists, benches, notes and waveforms, and the revised plan was read once more
+with only the specification, the plan and the project at hand. The cases below come from measured runs of
 that circuit.
 
 .. list-table::
