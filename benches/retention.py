@@ -20,7 +20,8 @@ import trim_search  # noqa: E402
 
 STARTUP_BOUND = 5e-6
 HOLD = STARTUP_BOUND + 2e-6
-QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each hold
+QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each hold and standby
+STANDBY = 1.5e-6
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -167,6 +168,31 @@ def vvss_error(vectors, program, code, vdd):
     return worst
 
 
+# branch figure: (instance pattern, supply pin) of its probes
+BRANCHES = {
+    "i_array_ua": ("xarray", "vddarray"),
+    "i_bitline_ua": (r"xprecharge\d+", "vddarray"),
+    "i_regulator_ua": (r"\w*xvreg", "vddarray"),
+    "i_selector_ua": (r"\w*xladder", "vddarray"),
+    "i_footer_ua": (r"\w*xfooter", "vvss"),
+}
+
+
+def draws(vectors, windows):
+    """Supply and branch currents in uA, each the largest average over the windows. i_retention_ua is the
+    specification's retention current (VDDARRAY and VLADDER), and i_every_supply_ua adds VDD."""
+    def draw(names, sign=-1):
+        return max(sum(sign * measure.average(vectors, name, *window) for name in names) for window in windows) * 1e6
+
+    found = {"i_retention_ua": draw(["i(vvddarray)", "i(vvladder)"]),
+             "i_every_supply_ua": draw(["i(vvddarray)", "i(vvladder)", "i(vvdd)"]),
+             "i_ladder_ua": draw(["i(vvladder)"]),
+             "i_vdd_ua": draw(["i(vvdd)"])}
+    for name, (instance, port) in BRANCHES.items():
+        found[name] = draw(branch(vectors, probe(instance, port)), sign=1)
+    return found
+
+
 def figures(vectors, program, vdd, code):
     reads = []
     for index, word, data in program.reads:
@@ -183,18 +209,19 @@ def figures(vectors, program, vdd, code):
         raise measure.MeasureError(f"VVSS strayed {error * 1e3:.1f} mV from code {code} in a hold, over the "
                                    f"{VVSS_BAND * 1e3:.0f} mV band")
     windows = [(stop - QUIET_WINDOW, stop) for _, stop in program.marks["holds"]]
-
-    def draw(names, sign=-1):
-        return max(sum(sign * measure.average(vectors, name, *window) for name in names) for window in windows) * 1e6
-
-    found["i_retention_ua"] = draw(["i(vvddarray)", "i(vvladder)"])
-    found["i_array_ua"] = draw(branch(vectors, probe("xarray", "vddarray")), sign=1)
-    found["i_bitline_ua"] = draw(branch(vectors, probe(r"xprecharge\d+", "vddarray")), sign=1)
-    found["i_regulator_ua"] = draw(branch(vectors, probe(r"\w*xvreg", "vddarray")), sign=1)
-    found["i_ladder_ua"] = draw(["i(vvladder)"])
-    found["i_selector_ua"] = draw(branch(vectors, probe(r"\w*xladder", "vddarray")), sign=1)
-    found["i_footer_ua"] = draw(branch(vectors, probe(r"\w*xfooter", "vvss")), sign=1)
-    found["i_vdd_ua"] = draw(["i(vvdd)"])
+    held = draws(vectors, windows)
+    found.update(held)
+    if "standby" in program.marks:
+        for start, stop in program.marks["standby"]:
+            for name, wanted in (("v(foot_en)", True), ("v(reg_en)", False), ("v(retained)", False)):
+                if (measure.value_at(time, measure.need(vectors, name), stop - QUIET_WINDOW) > vdd / 2) != wanted:
+                    raise measure.MeasureError(f"{name} is not {'high' if wanted else 'low'} in the standby "
+                                               f"from {start:g} s")
+        idle = draws(vectors, [(stop - QUIET_WINDOW, stop) for _, stop in program.marks["standby"]])
+        found.update({name.replace("i_", "i_standby_", 1): value for name, value in idle.items()
+                      if name not in ("i_retention_ua", "i_every_supply_ua")})
+        found["i_standby_ua"] = idle["i_every_supply_ua"]
+        found["standby_ratio"] = held["i_every_supply_ua"] / idle["i_every_supply_ua"]
     found["vvss_mv"] = max(measure.average(vectors, "v(vvss)", *window) for window in windows) * 1e3
     found["vvss_error_mv"] = error * 1e3
     return found
@@ -247,7 +274,7 @@ def main():
         found = simulate(folder, stimulus.retention_program(HOLD), code, header, netlist, vdd, "retention")
     else:
         # one run a pattern, each placed by initial conditions, to keep the bench inside its time
-        runs = [simulate(folder, stimulus.placed_program(HOLD, inverse), code, header, netlist, vdd, name)
+        runs = [simulate(folder, stimulus.placed_program(HOLD, inverse, STANDBY), code, header, netlist, vdd, name)
                 for name, inverse in (("checkerboard", False), ("inverse", True))]
         found = {name: (sum if name == "errors" else max)(run[name] for run in runs) for name in runs[0]}
     print(f"code = {code}")

@@ -18,13 +18,6 @@ import trim_search  # noqa: E402
 
 # same window as the retention bench: the last microsecond of the hold
 WINDOW = (retention_search.WAKE - retention.QUIET_WINDOW, retention_search.WAKE)
-BRANCHES = {
-    "i_array_ua": ("xarray", "vddarray"),
-    "i_bitline_ua": (r"xprecharge\d+", "vddarray"),
-    "i_regulator_ua": (r"\w*xvreg", "vddarray"),
-    "i_selector_ua": (r"\w*xladder", "vddarray"),
-    "i_footer_ua": (r"\w*xfooter", "vvss"),
-}
 
 
 def with_probes(text, nets):
@@ -51,14 +44,8 @@ def with_probes(text, nets):
 
 def currents(vectors):
     """Retention current and its branches in uA, averaged over the window."""
-    def draw(names, sign):
-        return sum(sign * measure.average(vectors, name, *WINDOW) for name in names) * 1e6
-
-    found = {"i_retention_ua": draw(["i(vvddarray)", "i(vvladder)"], -1),
-             "i_ladder_ua": draw(["i(vvladder)"], -1),
-             "i_vdd_ua": draw(["i(vvdd)"], -1)}
-    for name, (instance, port) in BRANCHES.items():
-        found[name] = draw(retention.branch(vectors, retention.probe(instance, port)), 1)
+    found = retention.draws(vectors, [WINDOW])
+    del found["i_every_supply_ua"]
     return found
 
 

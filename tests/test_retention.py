@@ -88,6 +88,61 @@ def test_figures_of_a_clean_hold(program):
     assert found["vvss_error_mv"] == pytest.approx(0, abs=1e-6)
 
 
+def with_standby(program, vddarray=-2e-6, vdd=-3e-6):
+    """synthetic() with other supply and branch currents in the standby spans."""
+    vectors = synthetic(program)
+    time = vectors["time"]
+    idle = np.zeros_like(time, dtype=bool)
+    for start, stop in program.marks["standby"]:
+        idle |= (time >= start) & (time <= stop)
+    vectors["i(vvddarray)"] = np.where(idle, vddarray, vectors["i(vvddarray)"])
+    vectors["i(vvdd)"] = np.where(idle, vdd, vectors["i(vvdd)"])
+    vectors["i(xarray:vddarray)"] = np.where(idle, -vddarray * 0.7, vectors["i(xarray:vddarray)"])
+    vectors["xcore_xfooter:vvss#branch"] = np.where(idle, -vddarray * 0.7, vectors["xcore_xfooter:vvss#branch"])
+    return vectors
+
+
+@pytest.fixture(scope="module")
+def placed():
+    return stimulus.placed_program(retention.HOLD, False, retention.STANDBY)
+
+
+def test_standby_is_measured_beside_retention(placed):
+    found = retention.figures(with_standby(placed), placed, VDD, 13)
+    assert found["errors"] == 0
+    assert found["i_retention_ua"] == pytest.approx(1.4, rel=1e-3)
+    assert found["i_every_supply_ua"] == pytest.approx(1.5, rel=1e-3)
+    assert found["i_standby_ua"] == pytest.approx(5.4, rel=1e-3)
+    assert found["i_standby_vdd_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert found["i_standby_array_ua"] == pytest.approx(1.4, rel=1e-3)
+    assert found["i_standby_footer_ua"] == pytest.approx(1.4, rel=1e-3)
+    assert found["i_standby_ladder_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert found["standby_ratio"] == pytest.approx(1.5 / 5.4, rel=1e-3)
+    assert "i_standby_retention_ua" not in found
+
+
+@pytest.mark.parametrize("vddarray, vdd", [(-2e-6, -3e-6), (-3e-6, -2e-6)])
+def test_standby_ratio_takes_every_supply_in_either_order(placed, vddarray, vdd):
+    found = retention.figures(with_standby(placed, vddarray, vdd), placed, VDD, 13)
+    assert found["standby_ratio"] == pytest.approx(1.5 / 5.4, rel=1e-3)
+
+
+def test_a_standby_without_the_footer_fails(placed):
+    vectors = with_standby(placed)
+    start, stop = placed.marks["standby"][0]
+    time = vectors["time"]
+    vectors["v(foot_en)"] = np.where((time >= start) & (time <= stop), 0.0, vectors["v(foot_en)"])
+    with pytest.raises(measure.MeasureError):
+        retention.figures(vectors, placed, VDD, 13)
+
+
+def test_placed_program_stands_by_before_entry(placed):
+    (start, stop), = placed.marks["standby"]
+    assert stop - start == pytest.approx(retention.STANDBY)
+    assert stop < placed.marks["holds"][0][0]
+    assert "standby" not in stimulus.placed_program(retention.HOLD, False).marks
+
+
 def test_a_wrong_bit_counts_every_read(program):
     found = retention.figures(synthetic(program, wrong_bit=7), program, VDD, 13)
     assert found["errors"] == len(program.reads)

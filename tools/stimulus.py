@@ -86,12 +86,16 @@ class Program:
         self.marks.setdefault("clock_stops", []).append(self.edges[-1] + PERIOD)
         return sampled
 
+    def pause(self, duration, mark):
+        """Clock stopped for duration seconds, the span kept under marks[mark], then running again."""
+        stop = self.edges[-1] + PERIOD
+        self.marks.setdefault(mark, []).append((stop, stop + duration))
+        self.edge(stop + duration + FIRST_EDGE)
+
     def hold_and_wake(self, hold):
         """Clock stopped for hold seconds, then running again with ret_req low."""
-        stop = self.edges[-1] + PERIOD
         self.set(ret_req=0)
-        self.marks.setdefault("holds", []).append((stop, stop + hold))
-        self.edge(stop + hold + FIRST_EDGE)
+        self.pause(hold, "holds")
         self.idle(WAKE_CYCLES + 1)
 
 
@@ -146,10 +150,13 @@ def retention_program(hold):
     return program
 
 
-def placed_program(hold, inverse):
-    """One pattern placed in the array by initial conditions, retention with a write in flight, and every word
-    read back. The last word is placed inverted, so the write in flight at the request must flip it."""
+def placed_program(hold, inverse, standby=0):
+    """One pattern placed in the array by initial conditions, standby with the clock stopped for standby
+    seconds, retention with a write in flight, and every word read back. The last word is placed inverted, so
+    the write in flight at the request must flip it."""
     program = reset_program()
+    if standby:
+        program.pause(standby, "standby")
     words = {word: checkerboard(word, inverse) for word in range(WORDS)}
     program.marks["placed"] = words | {WORDS - 1: words[WORDS - 1] ^ 0xFFFF}
     program.memory.update(words)
