@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 GATES := build/sequencer/baril_sequencer_gates.spice
 
-.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed clean
+.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed crossings clean FORCE
 
 all: generated sequencer layout
 
@@ -75,6 +75,38 @@ retention_sweep: all
 	$(SIGNOFF) sim signoff/baril.toml retention_sweep --corner $(CORNER) --at trim_code=$(shell seq -s, 0 15) \
 	  -j $(JOBS) --out build/sim/sweep_$(CORNER)
 	$(PYTHON) tools/retention_table.py --corner $(CORNER) --run build/sim/sweep_$(CORNER)/spec
+
+# Regulator and startup at the corners of crossings/baril_crossings.toml, which CI does not run, each
+# corner given as name:vdd:temp with the supply and temperature of its [[corner]] entry
+CROSSINGS := fast_wcs_cold:1.08:-40 fast_wcs_hot:1.32:125 slow_bcs_hot:1.32:125 slow_bcs_cold:1.08:-40 \
+	fast_low_supply:1.08:125 slow_high_supply:1.32:-40
+crossing_point = $(subst :, ,$(filter $(1):%,$(CROSSINGS)))
+CROSSING_LOGS := $(foreach bench,regulator startup,$(foreach crossing,$(CROSSINGS),\
+	build/crossings/$(bench)_$(firstword $(subst :, ,$(crossing))).log))
+
+crossings: all
+	@rm -rf build/crossings; status=0; $(MAKE) --no-print-directory -k -j $(JOBS) $(CROSSING_LOGS) || status=1; \
+	grep -h "^row \(vvss_error_corners\|startup\|startup_overshoot\)," $(CROSSING_LOGS); exit $$status
+
+# One run per bench and corner. --at gives the corner's own supply and temperature, because otherwise the
+# vvss_accuracy row's nine-point sweep runs at every corner. --corner moves every row of the bench to that
+# corner, so ladder_current (specified at typical) is printed there too, and only the rows listed below
+# decide.
+define crossing_run
+	@mkdir -p build/crossings; start=$$(date +%s); \
+	$(SIGNOFF) sim crossings/baril_crossings.toml $(1) --corner $(2) --at vdd=$(word 2,$(call crossing_point,$(2))) \
+	  --at temp=$(word 3,$(call crossing_point,$(2))) -j 1 --out build/crossings/$(1)_$(2) > $@ 2>&1; \
+	echo "$(1) at $(2): $$(( $$(date +%s) - start )) s" | tee -a $@
+	@for row in $(3); do grep -q "^row $$row, met" $@ || { echo "$(1) at $(2): $$row not met, see $@"; exit 1; }; done
+endef
+
+build/crossings/regulator_%.log: FORCE
+	$(call crossing_run,regulator,$*,vvss_error_corners)
+
+build/crossings/startup_%.log: FORCE
+	$(call crossing_run,startup,$*,startup startup_overshoot)
+
+FORCE:
 
 clean:
 	rm -rf build

@@ -144,7 +144,7 @@ Other targets, whose results are committed and which CI does not run:
 | `make hold_margin` | one cell's hold margin against VVSS, into tools/hold_margin.csv |
 | `make offset300` | the sense-amplifier offset over 300 seeds, into tables/sense_offset_300.csv |
 | `make flow` | the sequencer through the stock OpenROAD flow, outside signoff |
-| `python3 tools/rc_crossing.py` | regulator and startup with the resistor and capacitor corners opposite to the MOS corner |
+| `make crossings JOBS=2` | regulator and startup at the corners of crossings/baril_crossings.toml (resistors and capacitors opposite to the MOS corner, and supply against temperature), one `signoff sim` run each under build/crossings/ |
 | `python3 tools/plots.py` | the datasheet's plots, from committed tables and named runs |
 
 ## Files
@@ -161,6 +161,7 @@ Other targets, whose results are committed and which CI does not run:
 | tables/ | gm/ID, off-current and FO4 tables at the five corners, written by tools/tables.py |
 | trim/ | codes.csv, each die's search table (tables/) and whole-macro check (checks/), written by make trim |
 | signoff/ | baril.toml, the locked baril.limits.toml, baril_retention_core.toml (the drawn core) and the pending list |
+| crossings/ | baril_crossings.toml, the corners that the locked limits leave out, for make crossings |
 | tests/ | pytest; tests/cases/ holds our own inputs, tests/faults/ the planted faults |
 | doc/ | datasheet, design review table, design notes and plots |
 
@@ -173,8 +174,10 @@ Each stands on signoff/pending, so CI prints it:
   have no code.
 - Design review R5's slow-drift case. make forced_seed passes (the forced cell alone fails, from code 9, and
   the search keeps code 6), but a cell that passes the 2 us hold and fails a long one was not shown.
-- The crossings with the resistor and capacitor corners opposite to the MOS corner, which signoff cannot
-  set. tools/rc_crossing.py stands in outside CI, and every figure it measured is met.
+- The crossing of fast MOS with resistors and capacitors at wcs, -40 C and 1.08 V (design review R28). make
+  crossings reads a VVSS error of 25.7 mV there against the 15 mV of vvss_error_corners, the only judged
+  figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA), and at the
+  end of the unloaded code 1 step VVSS is still at 14.3 mV instead of 40 mV.
 
 The specification also asks for two of the kit's rules (LU.b, and the spacing beside wide metal) to be
 measured by a script of our own. signoff's DRC runs the kit's KLayout deck, which measures both, and the
