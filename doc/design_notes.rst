@@ -124,7 +124,7 @@ one tap. Its complements are made on VDDARRAY, and its devices are minimum becau
 leakage. The ladder draws 0.4006 uA at typical (CI, extracted). Its current follows the resistor corner,
 not the MOS corner: 0.675 uA at fast and 0.277 uA at slow with R and C at the MOS corner's own section
 (regulator, schematic, second circuit), and 0.406 uA at ff with wcs and 0.461 uA at ss with bcs
-(tools/rc_crossing.py, schematic, third pass). At slow the selector adds about 2 MOhm in series with the
+(make crossings, extracted, sixth pass). At slow the selector adds about 2 MOhm in series with the
 reference ramp (startup, slow, schematic, first circuit). The ladder is fed outside retention too, which
 R30 of the design review covers.
 
@@ -546,8 +546,8 @@ Bias probe lost in extraction
    read the voltage across the bias resistor now.
 
 Regulator crossing stalled
-   ``python3 tools/rc_crossing.py regulator --corner slow`` stalled at 4.93 us on REG_EN with R and C at bcs
-   (schematic, fourth pass). The regulator deck now sets rshunt=1e12 like the startup deck, and the same
+   The regulator at slow with R and C at bcs stalled at 4.93 us on REG_EN (the crossing script that make
+   crossings has replaced, schematic, fourth pass). The regulator deck now sets rshunt=1e12 like the startup deck, and the same
    crossing gave 4.01 mV with the follower extracted (fifth pass).
 
 Trim, retention and search
@@ -672,9 +672,19 @@ Model block terms under mismatch
    typical, seed 1, and 1.335 V at fast), the follower failure of R21 (model, schematic, third pass).
    Nominal devices held 521.3 mV in the same deck. The block terms are taken on nominal devices, as the
    retention_current row is judged, and the leakage run keeps the sample's mismatch. The planted fault of
-   the model sits in the bench's own single cells (tests/faults/swapped_cell_rails.patch), because a slip
-   in spice/ changes the netlist digest and stops the bench before it measures anything. R31 of the design
-   review replaces it by a slip in the array.
+   the model first sat in the bench's own single cells (tests/faults/swapped_cell_rails.patch, still
+   planted), because a slip in spice/ changes the netlist digest and stops the bench before it measures
+   anything, which signoff does not count as a catch.
+
+Planted fault in the array (R31)
+   tests/faults/array_pulldowns_on_vss.patch ties the VVSS pin of every instance in tools/gen_array.py to
+   VSS and carries the netlist typed out from it, so only the transistor side of model_leakage moves. The
+   patch also gives the five nominal rows of trim/codes.csv the digests of the patched sources with their
+   codes kept, as a search on the patched array would, and has to be made again whenever trim/codes.csv or
+   a file under spice/ changes. On a patched copy the row missed at every corner and both samples, 66.3 to
+   90.5 % against 0.0002 to 5.25 % unpatched (model at each corner, sixth pass). One row on VSS reached
+   only 6.6 to 12.8 % at fast and 23.4 to 24.7 % at sf, so a 25 % row does not catch a one-row slip at
+   every corner.
 
 Reset test saw unknown outputs
    Declaring rst_n as 0 gives no falling edge, so the flip-flops never reset and the test counted 4 unknown
@@ -704,28 +714,36 @@ First DRC and LVS runs
 Crossings
 ---------
 
-signoff sets the resistor and capacitor corners only with the MOS corner, so tools/rc_crossing.py runs a
-bench through signoff at a crossing point and then again with the RES and CAP sections swapped to the
-opposite corner. signoff/pending lists these crossings as corner_crossings_rc. Runs of the fourth pass
-(``python3 tools/rc_crossing.py BENCH --corner C``, schematic, one at a time while the trims ran):
+The locked limits keep the resistor and capacitor corners with their MOS corner. The corners that they
+leave out are in crossings/baril_crossings.toml, which includes signoff/baril.toml and adds six corners:
+ff with rhigh and capacitors at wcs (cold at 1.08 V, hot at 1.32 V), ss with them at bcs (hot at 1.32 V,
+cold at 1.08 V), ff at 1.08 V and 125 C, and ss at 1.32 V and -40 C. signoff then loads, for example,
+mos_ff with res_wcs and cap_wcs. CI runs only the configurations in signoff/, so ``make crossings`` runs the
+regulator and startup benches once per corner at its own supply and temperature, each through ``signoff
+sim``. ``--corner`` moves every row of a bench to that corner, so ladder_current (specified at typical) is
+printed there but not judged, and only vvss_error_corners, startup and startup_overshoot decide. The
+configuration keeps the weakest-bias point as its own row, vvss_error_fast_wcs_cold.
 
-==========================  ========================  ========================  ==============================
-Point                       own R and C (signoff)     R and C opposite          note
-==========================  ========================  ========================  ==============================
-startup, ff 1.32 V 125 C    0.79 us, 12.0 mV          1.74 us, 2.6 mV
-startup, ss 1.08 V -40 C    3.88 us, 16.9 mV          2.19 us, 20.1 mV
-startup, ss 1.32 V -40 C    3.85 us, 7.7 mV           1.99 us, 9.6 mV
-startup, ff 1.08 V 125 C    0.76 us, 14.6 mV          1.65 us, 2.9 mV
-regulator, ff 1.32 V 125 C  4.26 mV                   5.13 mV
-regulator, ss 1.08 V -40 C  5.60 mV                   stalled at 4.93 us        4.01 mV extracted, fifth pass
-regulator, ss 1.32 V -40 C  4.72 mV                   2.92 mV
-regulator, ff 1.08 V 125 C  4.45 mV                   5.52 mV
-==========================  ========================  ========================  ==============================
+``make crossings JOBS=2`` (extracted core, sixth pass, 7 min 38 s on two cores):
 
-Every measured figure meets its limit. These points leave out fast MOS with R and C at wcs at -40 C, where
-R28 of the design review found the regulator over its limit. The sense amplifier, unchanged since, gave
-9.26 mV over 30 seeds at ff, 1.08 V, 125 C and 7.34 mV at ss, 1.32 V, -40 C (sense_offset, schematic,
-third pass).
+=================  ===========  =============  ============  ==========  ===========
+Corner             VVSS error   ladder (info)  bias          settling    overshoot
+=================  ===========  =============  ============  ==========  ===========
+fast_wcs_cold      25.68 mV     0.277 uA       9.59 nA       2.54 us     9.84 mV
+fast_wcs_hot       5.51 mV      0.406 uA       26.6 nA       1.06 us     1.51 mV
+slow_bcs_hot       3.21 mV      0.674 uA       57.0 nA       0.62 us     4.43 mV
+slow_bcs_cold      4.01 mV      0.461 uA       23.1 nA       2.26 us     2.98 mV
+fast_low_supply    4.79 mV      0.675 uA       45.7 nA       0.69 us     4.13 mV
+slow_high_supply   3.74 mV      0.277 uA       13.8 nA       1.26 us     3.71 mV
+=================  ===========  =============  ============  ==========  ===========
+
+Every judged figure is met except at fast_wcs_cold (R28 of the design review), where the follower's bias
+falls to 9.6 nA and VVSS misses by 25.68 mV. The worst point is the unloaded step to code 1, where VVSS
+still reads 14.3 mV against 40 mV at the end of the step, and every other code is within 11.5 mV. The
+review's 17.06 mV at that point was taken on an earlier follower. A follower bias that does not fall with
+T/R is meant to mend it, and the row stands on signoff/pending until then. The sense amplifier, unchanged
+since, gave 9.26 mV over 30 seeds at ff, 1.08 V, 125 C and 7.34 mV at ss, 1.32 V, -40 C (sense_offset,
+schematic, third pass).
 
 
 Run times
