@@ -299,6 +299,16 @@ runs each die at its own corner on its recorded code. It places each pattern by 
 ngspice run a pattern (``.tran 0.2n`` with a 5 ns step cap, every supply up from t = 0). The last word is
 placed inverted and written at the retention request, so the write in flight at entry must still flip it.
 
+Before entry each run stands by for 1.5 us with the clock stopped, the footer on and the regulator off, and
+the bench averages every supply and branch over the last microsecond of that standby, as it does over the
+last microsecond of the hold. standby_ratio is the draw of every supply in retention over the same in
+standby, so that the retention mode is judged against what a system gets without it. At fast, code 13,
+retention drew 5.47 uA (VDDARRAY and VLADDER 2.25, VDD 3.21) against 6.62 uA in standby (array 1.43,
+bitline path 0.52, ladder 1.30, VDD 3.25), a ratio of 0.83 (retention bench at fast with the code forced to
+13 in a scratch folder, core extracted, sixth pass, 20 min 39 s). The ladder draws 1.30 uA in standby
+because FOOT_EN holds VREF at VSS through XHOLD and XRRAMP loads the selected tap (R30). A run at typical
+seed 5 drew 0.69 uA in retention against 0.79 uA in standby, 0.76 uA of it the idle ladder.
+
 Model
 ~~~~~
 

@@ -324,9 +324,11 @@ listed here.
      - Cut the overhead: follower and bias at most 0.25 uA at fast and 0.10 uA at typical, pull-ups long
        enough to cut the array term, and later a sampled reference that keeps the ladder off between
        refreshes.
-     - Open. The low-power follower, the longer pull-ups, the standby measurement in the retention bench
-       (clock stopped, footer on, every supply) and its project row on the standby to retention ratio at
-       fast are not built yet. retention_current_stretch stays missed at 2.25 uA.
+     - Partly covered. The retention bench holds each die in standby (clock stopped, footer on, regulator
+       off, every supply) for 1.5 us before entry and prints that draw, branch by branch, beside the
+       retention draw, and the project row standby_ratio holds retention over standby at fast to 0.5. It
+       reads 0.83 and stands on signoff/pending. The low-power follower and the longer pull-ups are not
+       built, and retention_current_stretch stays missed at 2.25 uA.
    * - R27
      - VDD draws 3.21 uA at fast in retention (whole-macro retention run, i_vdd_ua, and 2.67 uA on the
        search's retention path at every code), more than the whole retention figure, and the datasheet
@@ -336,8 +338,9 @@ listed here.
      - The periphery may be switched off in retention. Word-line clamps on VDDARRAY hold every word line at
        VSS while REG_EN is high, the retention pins are driven from the always-on domain at VDDARRAY's
        level, and Q is undefined while VDD is off.
-     - Open. The word-line clamps and the retention bench that takes VDD to 0 V once retention is reported,
-       brings it back before the wake and prints each supply's current are not built yet.
+     - Open. The retention bench prints each supply's current in retention and in standby, but the
+       word-line clamps, and the retention bench that takes VDD to 0 V once retention is reported and
+       brings it back before the wake, are not built yet.
    * - R28
      - At fast MOS with slow resistors and capacitors (ff, res and cap at wcs), -40 C and 1.08 V, the
        regulator bench reads VVSS 17.06 mV from its code (13.6 mV at 1.2 V, 10.8 mV at 1.32 V), with the

@@ -174,11 +174,14 @@ Other targets, whose results are committed and which CI does not run:
 
 Each stands on signoff/pending, so CI prints it:
 
-- retention_mismatch at seeds 4 and 5. Their searches passed every code with VVSS within 12.1 mV of its
-  level, but their whole-macro checks stall in the first 1.5 ns of every supply ramp tried, so those seeds
-  have no code.
-- Design review R5's slow-drift case. make forced_seed passes (the forced cell alone fails, from code 9, and
-  the search keeps code 6), but a cell that passes the 2 us hold and fails a long one was not shown.
+- Retention does not pay for itself yet. At fast and code 13 the macro draws 5.47 uA from every supply in
+  retention against 6.62 uA in standby (clock stopped, footer on), a ratio of 0.83 against the project row's
+  0.5. The lifted rail cuts the array and bitlines from 1.95 to 0.66 uA, but the periphery stays on VDD
+  (3.21 uA) and the follower with its bias (0.87 uA) and the ladder (0.67 uA) are added.
+- The parts that cut that overhead are not built: word-line clamps on VDDARRAY so that VDD can be switched
+  off in retention, the ladder opened outside retention (it draws 1.30 uA in standby at fast), longer
+  pull-ups, a low-power follower and a compact core. The sampled reference and the model's footer term are
+  not built either.
 - The crossing of fast MOS with resistors and capacitors at wcs, -40 C and 1.08 V (design review R28). make
   crossings reads a VVSS error of 25.7 mV there against the 15 mV of vvss_error_corners, the only judged
   figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA), and at the
