@@ -121,7 +121,12 @@ does both.
 
 The test command is `make test`. It builds everything from source (the sequencer's gate netlist is
 synthesised with Yosys), runs pytest and then `signoff run` on every configuration in signoff/.
-`.ci/run` installs what the tests use and calls it.
+`.ci/run` installs what the tests use and calls it. On a fresh machine with the tools below:
+
+| Command | What it does | Time |
+|---|---|---|
+| `python3 -m pip install -r requirements.txt && make all` | installs the Python packages, synthesises the sequencer and draws the retention core into build/ | about a minute (`make all` alone, 1.3 s) |
+| `make test` | pytest, then `signoff run` on every configuration in signoff/ | about 75 minutes on 8 cores |
 
 The project needs these tools of the machine:
 
