@@ -283,14 +283,14 @@ netlist and the run's model and option lines with the seed, taken in order of fi
 bench fails on a code made on other sources. An extracted layout adds capacitance only, so a cell keeps
 the code found on its schematic.
 
-Recorded codes (make trim, fifth pass, extracted):
+Recorded codes (make trim, extracted; seeds 1 to 5 from ``make trim CORNER=typical SAMPLES=5 JOBS=5`` in the
+sixth pass, the nominal dies from the fifth):
 
 ===============================  ==============  ===============================  ======
 Die                              failing codes   whole-macro check                code
 ===============================  ==============  ===============================  ======
 typical, slow, fast, sf, fs      none            code 15, 0 errors, agrees        13
-typical seeds 1, 2 and 3         none            code 15, 0 errors, agrees        13
-typical seeds 4 and 5            none            stalls with every supply ramp    none
+typical seeds 1 to 5             none            code 15, 0 errors, agrees        13
 ===============================  ==============  ===============================  ======
 
 No die fails at any code up to 15, so the search acts as a screen and every recorded die keeps the default
@@ -626,10 +626,9 @@ Sweep currents rang on trap (R25)
    window average gave -18 nA on the footer at typical (retention_sweep, typical, extracted, fifth pass).
    The sweep now integrates with gear, and a test checks the method.
 
-Whole-macro checks at seeds 4 and 5 (open)
-   Both searches passed every code with VVSS within 12.1 mV of its level, but both checks stall, so the two
-   seeds have no code and retention_mismatch stays on signoff/pending. The attempts so far, all on the check
-   deck at typical, 1.08 V and 125 C:
+Whole-macro checks at seeds 4 and 5
+   Both searches passed every code with VVSS within 12.1 mV of its level, but both checks stalled, so for
+   three passes the two seeds had no code. The attempts, all on the check deck at typical, 1.08 V and 125 C:
 
    1. Fourth pass, schematic. Ramps of 2, 3 and 2.5 ns stalled on the clock net 1.2 to 2.4 ns in, while the
       nominal die on the same deck does not. Scratch runs of seed 1's deck stalled with ramps of 1, 1.5, 4,
@@ -647,9 +646,19 @@ Whole-macro checks at seeds 4 and 5 (open)
       ran 1.7 and 1.5 times slower over the first 60 ns, so a whole check would take about 40 minutes of
       one core.
 
-   benches/retention.py now runs a stalled written program last with reltol 1e-4, and the trim bench's
-   limit is 90 minutes. No check of seeds 4 and 5 with that retry is recorded in these notes or in
-   trim/codes.csv.
+   4. Sixth pass, extracted. benches/retention.py now runs a stalled program last with reltol 1e-4 after
+      its supply ramps, and the trim bench's limit is 90 minutes. ``make trim CORNER=typical SAMPLES=5
+      JOBS=5`` searched all five seeds again (every code passed, VVSS within 8.4 mV of its level, about 26
+      minutes on five cores) and checked them side by side. Seeds 4 and 5 stalled with all five ramps 0.86
+      to 1.54 ns in and then ran through at 1e-4: code 15, 0 errors, VVSS within 0.66 and 2.08 mV of its
+      level, 49 minutes of wall each. Seed 2 stalled with three ramps and passed with the 0.1 ns ramp, and
+      seeds 1 and 3 passed with the first ramp. All five agree with their searches and keep code 13. The
+      whole target took 81 minutes.
+
+   The retention bench places its patterns with every supply up from the start and never ramps, and at
+   seeds 4 and 5 it held both patterns at code 13 with no stall at 1e-3 (0 errors, VVSS within 0.26 and
+   1.96 mV, 20 min 30 s and 18 min 41 s, retention bench at typical with the code forced to 13 in a
+   scratch folder before the codes were recorded, sixth pass).
 
 Forced weak cell (R5)
    R5 asks for a die whose search records a lower code because a cell fails in the hot hold. No one-cell
@@ -768,17 +777,23 @@ Run                                wall time                   conditions
 access, one corner                 12 min 39 s to 16 min 16 s  two or three at a time, second circuit
 sense_offset, 30 seeds             2 min 01 s                  ``-j 2``, second circuit
 make offset300                     19 min 29 s                 ``-j 2``, second circuit
-retention, one corner              19 min 44 s to 20 min 14 s  sf and slow, ``-j 2``, 5 ns cap, fourth pass
+retention, one corner or seed      17 min 27 s to 20 min 39 s  fast, slow, sf and typical seeds 4 and 5 with the
+                                                               code forced, 1.5 us standby, three or four jobs
+                                                               on 8 cores, sixth pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
 trim_search, one die (32 runs)     about 29 core-minutes       from the 55 s run, fifth pass
 trim, whole-macro check            about 25 minutes            inside make trim at a nominal corner, fifth pass
+trim, whole-macro check, seed      40 to 49 minutes            five side by side, seeds 4 and 5 on the reltol
+                                                               1e-4 retry, sixth pass
+make trim, typical seeds 1 to 5    81 min 12 s                 ``JOBS=5``, sixth pass
+make crossings                     7 min 38 s                  ``JOBS=2``, twelve runs of 68 to 82 s, sixth pass
+model, one corner                  41 to 60 s                  two samples, sixth pass
 make trim, one nominal corner      4,829 to 4,949 s            ``-j 1``, 10 to 16 jobs on 8 cores, fifth pass
 make retention_sweep               975 s (fast), 1,000 s       ``-j 2``, fifth pass
                                    (typical)
 regulator, one corner (ten runs)   12 min 38 s                 typical, ``-j 1``, extracted, third pass
 stability, one corner              720 s                       slow, schematic, third pass
 startup, one corner                58 s                        typical, extracted, third pass
-model, one corner                  39 to 47 s                  two samples, third pass
 sequencer                          about 1 s                   third pass
 flow                               1 min 20 s                  third pass
 make hold_margin                   5.6 s                       second circuit
