@@ -8,7 +8,7 @@ and held there by a complementary-input class-AB follower. The code is applied o
 
 A production search raises the code until the die loses data and keeps three codes below the first failure,
 or 13 when nothing fails. On the dies simulated no code up to 15 fails. Every search table passes codes 0 to
-15 (make trim, fifth pass), and one cell's hold margin at code 15 and 125 C is about 180 mV (make
+15 (make trim, fifth and sixth pass), and one cell's hold margin at code 15 and 125 C is about 180 mV (make
 hold_margin, typical, schematic), so the search gives every die the default code 13 and acts as a screen.
 It would find a failure point only on a die far weaker than the five mismatch seeds.
 
@@ -299,7 +299,7 @@ runs of about 55 s with the follower, ladder and footer extracted), then one who
 125 C at the highest passing code, and records the code in trim/codes.csv only when the two agree. Each die's
 table is in trim/tables/ and its check in trim/checks/.
 
-.. list-table:: Recorded codes (make trim, fifth pass, drawn cells extracted)
+.. list-table:: Recorded codes (make trim, drawn cells extracted; nominal dies fifth pass, seeds sixth pass)
    :header-rows: 1
 
    * - Die
@@ -310,17 +310,13 @@ table is in trim/tables/ and its check in trim/checks/.
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 1, 2, 3
+   * - typical seeds 1 to 5
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 4, 5
-     - none
-     - stalled at start-up with every supply ramp
-     - none
 
-No cell fails at any code on any die. The whole-macro checks of seeds 4 and 5 stall within the first 1.5 ns
-of every supply ramp tried, so those seeds have no code yet (design notes, fifth pass).
+No cell fails at any code on any die. The whole-macro checks of seeds 4 and 5 finish only with reltol 1e-4,
+which the check takes after every supply ramp has stalled (design notes, sixth pass).
 
 Failure point against the ladder's range
 ----------------------------------------

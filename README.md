@@ -8,7 +8,7 @@ with 0.60 V. In active mode an sg13_lv footer ties VVSS to ground.
 
 The trim code comes from a production search that raises the code until the die loses data and keeps three
 codes below the first failure, or 13 when nothing fails. On the dies we simulated nothing fails at any code
-up to 15. Every search table passes codes 0 to 15 (make trim, fifth pass), and one cell still has about
+up to 15. Every search table passes codes 0 to 15 (make trim, fifth and sixth pass), and one cell still has about
 180 mV of hold margin at code 15 and 125 C (make hold_margin, typical, schematic). The search therefore
 gives every die the default code 13 and acts as a screen. It would find a failure point only on a die far
 weaker than the five mismatch seeds.
