@@ -342,6 +342,51 @@ c_min is 2. The array branch is 1.43 uA at code 0, so the lifted rail cuts the a
 fast. At typical the total is 0.63 uA at code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and
 follower (0.37 uA).
 
+Standby against retention
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each retention run of the CI first holds the die in standby for 1.5 us (clock stopped, footer on, regulator
+off, every supply on) and then in retention, and prints both draws branch by branch. At fast and code 13
+(CI retention run at fast, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Standby (uA)
+     - Retention (uA)
+   * - array into VVSS
+     - 1.43
+     - 0.62
+   * - bitline path (precharge)
+     - 0.52
+     - 0.045
+   * - follower and bias
+     - 0.083
+     - 0.87
+   * - ladder, from VLADDER
+     - 1.30
+     - 0.67
+   * - ladder selector
+     - 0.020
+     - 0.020
+   * - VDD periphery
+     - 3.25
+     - 3.21
+   * - VDDARRAY and VLADDER
+     - 3.38
+     - 2.25
+   * - every supply
+     - 6.62
+     - 5.47
+
+The footer's own branch is a path to VSS and not a supply term. In standby it carries the array and bitline
+current (1.92 uA), and in retention only its off current (0.087 uA). The lifted rail cuts the array and
+bitlines from 1.95 to 0.66 uA, but the retention mode still costs nearly what it saves. The periphery stays on
+VDD, and the ladder draws 1.30 uA in standby because FOOT_EN holds VREF at VSS through a resistor from the
+selected tap. Retention over standby, every supply, is 0.83 at fast and fs, 0.93 at sf, 1.00 at typical and
+1.05 at slow (CI), against 0.5 for the project row standby_ratio at fast, which is not met.
+
 .. image:: plots/vvss_error_code.png
 
 The largest distance of VVSS from 40 mV times the code during the hold, from the same runs.
