@@ -342,6 +342,10 @@ c_min is 2. The array branch is 1.43 uA at code 0, so the lifted rail cuts the a
 fast. At typical the total is 0.63 uA at code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and
 follower (0.37 uA).
 
+.. image:: plots/vvss_error_code.png
+
+The largest distance of VVSS from 40 mV times the code during the hold, from the same runs.
+
 Standby against retention
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -386,10 +390,6 @@ bitlines from 1.95 to 0.66 uA, but the retention mode still costs nearly what it
 VDD, and the ladder draws 1.30 uA in standby because FOOT_EN holds VREF at VSS through a resistor from the
 selected tap. Retention over standby, every supply, is 0.83 at fast and fs, 0.93 at sf, 1.00 at typical and
 1.05 at slow (CI), against 0.5 for the project row standby_ratio at fast, which is not met.
-
-.. image:: plots/vvss_error_code.png
-
-The largest distance of VVSS from 40 mV times the code during the hold, from the same runs.
 
 Model
 -----
