@@ -120,7 +120,7 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from the CI run named in the README (commit cb0fa4a), with its margin. The
+Every row of the specification, from the CI run named in the README (commit 3ec768b), with its margin. The
 macro benches simulate the retention core's three drawn cells (ladder, footer and follower) from their
 extracted layout ("core extracted"). core_vvss_error comes from signoff/baril_retention_core.toml with the
 drawn cells alone.
@@ -221,9 +221,9 @@ drawn cells alone.
      - core extracted
    * - retention_mismatch
      - 0 errors
-     - 0 at seeds 1, 2 and 3
-     - none
-     - seeds 4 and 5 no code
+     - 0
+     - 0
+     - typical seeds 1 to 5, code 13
      - core extracted
    * - retention_current
      - at most 3 uA
@@ -236,6 +236,12 @@ drawn cells alone.
      - 2.25 uA
      - missed by 0.75 uA
      - fast
+     - core extracted
+   * - standby_ratio (project row)
+     - at most 0.5
+     - 0.83
+     - missed by 0.33
+     - fast, code 13
      - core extracted
    * - model_leakage
      - at most 25 %

@@ -12,7 +12,8 @@ Every figure names its run. A tag such as (startup, slow, extracted, fifth pass)
 block from its netlist, "extracted" means the follower, ladder and footer simulated from their extracted
 layout (capacitance only) with the other blocks as schematics, and "model" is the Python model. signoff's
 own table calls an extracted macro run "on the schematic", because the other cells have no layout. "CI"
-is ``.ci/run`` on a clean clone of commit cb0fa4a, whose figures the README gives. A scratch deck is an
+is ``.ci/run`` on a clean clone of commit 3ec768b, whose figures the README gives. Every row's worst figure
+there equals that of the earlier CI run of cb0fa4a to the digits that the README prints. A scratch deck is an
 ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
 
 
@@ -305,7 +306,7 @@ last microsecond of the hold. standby_ratio is the draw of every supply in reten
 standby, so that the retention mode is judged against what a system gets without it. At fast, code 13,
 retention drew 5.47 uA (VDDARRAY and VLADDER 2.25, VDD 3.21) against 6.62 uA in standby (array 1.43,
 bitline path 0.52, ladder 1.30, VDD 3.25), a ratio of 0.83 (retention bench at fast with the code forced to
-13 in a scratch folder, core extracted, sixth pass, 20 min 39 s). The ladder draws 1.30 uA in standby
+13 in a scratch folder, core extracted, sixth pass, 20 min 39 s, and the same figures in CI). The ladder draws 1.30 uA in standby
 because FOOT_EN holds VREF at VSS through XHOLD and XRRAMP loads the selected tap (R30). A run at typical
 seed 5 drew 0.69 uA in retention against 0.79 uA in standby, 0.76 uA of it the idle ladder.
 
@@ -799,9 +800,9 @@ flow                               1 min 20 s                  third pass
 make hold_margin                   5.6 s                       second circuit
 make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
-CI, ``.ci/run``                    3,903 s                     spec 3,067 s, faults 817 s, commit cb0fa4a
+CI, ``.ci/run``                    3,794 s                     spec 2,946 s, faults 828 s, commit 3ec768b
 =================================  ==========================  ================================================
 
 The stability bench with the follower extracted reached its 20-minute limit at slow on a machine running
-ten other jobs (fourth pass), and the retention bench's time in CI with the 5 ns cap was not measured
-apart. CI's spec step took 232 s longer than in the fourth pass, mostly in the retention runs.
+ten other jobs (fourth pass). In the CI run of 3ec768b each of the ten retention runs (five corners, five
+seeds, each with its 1.5 us standby) took 1,014 to 1,122 s, from the times of its folder's files.

@@ -47,9 +47,10 @@ rate.
 ## Results
 
 Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
-signoff/baril_retention_core.toml) on a clean clone of commit cb0fa4a on the 8-core machine. Its spec step
-took 3,067 s and passed 20 of 21 rows; the one open row is on signoff/pending. The whole run exited 0
-after 3,903 s (65 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's configuration. "Core
+signoff/baril_retention_core.toml) on a clean clone of commit 3ec768b on the 8-core machine. Its spec step
+took 2,946 s and passed 21 of 22 rows; the one open row, standby_ratio, is on signoff/pending. The whole run
+exited 0 after 3,794 s (63 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's
+configuration. "Core
 extracted" means the netlists as written with the retention core's three drawn cells (ladder, footer and
 follower) simulated from their extracted layout (capacitance only) in every macro bench; signoff's own
 table calls such a run "on the schematic", because the other cells have no layout. "Extracted" means the
@@ -72,9 +73,10 @@ single-bench runs behind each figure. A row whose status is open stands on signo
 | startup | at most 5 us | 2.88 us | slow (0.66 us fast) | core extracted | met |
 | startup_overshoot (project row) | at most 40 mV | 3.94 mV | slow | core extracted | met |
 | retention | 0 errors | 0 | typical, slow, fast, sf, fs at code 13 (VVSS within 3.9 mV of its code) | core extracted | met |
-| retention_mismatch | 0 errors | 0 at seeds 1, 2 and 3 | seeds 4 and 5 have no trim code | core extracted | open |
+| retention_mismatch | 0 errors | 0 | typical seeds 1 to 5 at code 13 (VVSS within 5.5 mV of its code) | core extracted | met |
 | retention_current | at most 3 uA | 2.25 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.87, ladder 0.67 uA) | core extracted | met |
 | retention_current_stretch | at most 1.5 uA | 2.25 uA | fast | core extracted | stretch, missed |
+| standby_ratio (project row) | at most 0.5 | 0.83 | fast, code 13 (5.47 uA from every supply in retention against 6.62 uA in standby) | core extracted | open |
 | model_leakage | at most 25 % | 5.25 % | fast, seed 1 (0.0002 to 5.25 % over five corners and two seeds) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate | routed gates | met |
@@ -83,9 +85,10 @@ single-bench runs behind each figure. A row whose status is open stands on signo
 | core_vvss_error (retention core configuration) | at most 15 mV | 4.20 mV (0.72 typical, 0.60 slow) | fast, code 13 with the array's leakage | extracted | met |
 
 The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
-The planted faults (two in circuits, one in the logic, one in the layout) are each caught.
+The five planted faults (two in circuits, one in the model bench, one in the logic and one in the layout)
+are each caught.
 
-No cell fails at any code on any die, so every recorded die keeps code 13 (make trim, fifth pass). One
+No cell fails at any code on any die, so every die keeps code 13 (make trim, fifth and sixth pass). One
 cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin, tools/hold_margin.csv),
 so the failure point lies above the ladder's range. The stretch goal for retention current (1.5 uA) is
 missed at 2.25 uA, of which the follower and the ladder take 1.54 uA.
