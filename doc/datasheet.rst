@@ -66,6 +66,10 @@ Pins
      - ground
      - common ground and substrate
 
+FOOT_EN, REG_EN and TRIM[3:0] are received by the retention core on VDDARRAY (footer driver, follower and
+ladder selector), so they must be driven at VDDARRAY's level from the always-on domain. VDD stays on in
+retention in this version, because no clamp holds the word lines low without it.
+
 rtl/baril_sequencer.sv drives CEN, WEN, FOOT_EN and REG_EN from a processor's request, write and retention
 request, and reports ready and retained. Its gate netlist is placed on its own supply.
 
