@@ -190,8 +190,8 @@ Figures
    The rows from CI (extracted): vvss_accuracy 5.62 mV (typical, -40 C, 1.08 V), vvss_error_corners
    5.63 mV (slow), phase_margin 52.1 degrees (sf), startup 2.88 us and startup_overshoot 3.94 mV (slow).
    Follower and bias draw 0.87 uA at fast and 0.374 uA at typical at code 13 (make retention_sweep,
-   extracted, fifth pass). Under mismatch the five typical seeds held VVSS within 12.1 mV of every code
-   (make trim, typical, five seeds, extracted, fifth pass).
+   extracted, fifth pass). Under mismatch the five typical seeds held VVSS within 8.4 mV of every code
+   (make trim, typical, five seeds, extracted, sixth pass).
 
 Single-bench runs on a copy of signoff/baril.toml with the follower's layout key, eight jobs side by side
 (fifth pass), against the schematic's CI figures of the fourth pass:
