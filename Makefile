@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 GATES := build/sequencer/baril_sequencer_gates.spice
 
-.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed crossings clean FORCE
+.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed crossings array_fault clean FORCE
 
 all: generated sequencer layout
 
@@ -75,6 +75,11 @@ retention_sweep: all
 	$(SIGNOFF) sim signoff/baril.toml retention_sweep --corner $(CORNER) --at trim_code=$(shell seq -s, 0 15) \
 	  -j $(JOBS) --out build/sim/sweep_$(CORNER)
 	$(PYTHON) tools/retention_table.py --corner $(CORNER) --run build/sim/sweep_$(CORNER)/spec
+
+# The planted array fault, typed out again with the digests of its patched sources; run it after make trim
+# or any change under spice/, or the fault no longer applies
+array_fault: all
+	$(PYTHON) tools/array_fault.py -j $(JOBS)
 
 # Regulator and startup at the corners of crossings/baril_crossings.toml, which CI does not run, each
 # corner given as name:vdd:temp with the supply and temperature of its [[corner]] entry

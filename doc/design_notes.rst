@@ -701,15 +701,16 @@ Planted fault in the array (R31)
    VSS and carries the netlist typed out from it, so only the transistor side of model_leakage moves. The
    patch also gives the five nominal rows of trim/codes.csv the digests of the patched sources with their
    codes kept, as a search on the patched array would, and has to be made again whenever trim/codes.csv or
-   a file under spice/ changes. To remake it, apply the generator slip on a copy of the tree, run
-   tools/gen_array.py and make sequencer there, give each nominal row of the copy's trim/codes.csv the
-   digest ``trim_search.fingerprint(retention.retention_sources(header, folder, root))`` of a nominal model
-   header of its corner (the model bench writes one under nominal_header/), keep the codes, and diff the
-   three files. After make trim in the sixth pass the nominal digests of the patched sources came out as
-   before, and the remade patch differs only in the two seed rows that its context now carries. On a patched copy the row missed at every corner and both samples, 66.3 to
-   90.5 % against 0.0002 to 5.25 % unpatched (model at each corner, sixth pass). One row on VSS reached
-   only 6.6 to 12.8 % at fast and 23.4 to 24.7 % at sf, so a 25 % row does not catch a one-row slip at
-   every corner.
+   a file under spice/ changes. ``make array_fault`` (tools/array_fault.py) does that. It runs the model
+   bench at the five corners for the nominal headers that the bench checks its codes with, requires them to
+   reproduce the committed digests, makes the slip on a copy of the tree, types out the array there, gives
+   each nominal row the digest of the patched sources with its code kept, and writes the diff. After make
+   trim in the sixth pass it wrote the same diff, byte for byte, as the patch that had been made by hand
+   (45 s on 8 cores), and tests/test_array_fault.py fails a patch that no longer applies to the tree.
+
+   On a patched copy the row missed at every corner and both samples, 66.3 to 90.5 % against 0.0002 to
+   5.25 % unpatched (model at each corner, sixth pass). One row on VSS reached only 6.6 to 12.8 % at fast
+   and 23.4 to 24.7 % at sf, so a 25 % row does not catch a one-row slip at every corner.
 
 Reset test saw unknown outputs
    Declaring rst_n as 0 gives no falling edge, so the flip-flops never reset and the test counted 4 unknown

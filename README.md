@@ -157,6 +157,7 @@ Other targets, whose results are committed and which CI does not run:
 | `make hold_margin` | one cell's hold margin against VVSS, into tools/hold_margin.csv |
 | `make offset300` | the sense-amplifier offset over 300 seeds, into tables/sense_offset_300.csv |
 | `make flow` | the sequencer through the stock OpenROAD flow, outside signoff |
+| `make array_fault` | types out the planted array fault again with the digests of its patched sources; run it after make trim or any change under spice/ |
 | `make crossings JOBS=2` | regulator and startup at the corners of crossings/baril_crossings.toml (resistors and capacitors opposite to the MOS corner, and supply against temperature), one `signoff sim` run each under build/crossings/ |
 | `python3 tools/plots.py` | the datasheet's plots, from committed tables and named runs |
 
