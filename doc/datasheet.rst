@@ -124,7 +124,7 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from the CI run named in the README (commit 3ec768b), with its margin. The
+Every row of the specification, from the CI run named in the README (commit d68850e), with its margin. The
 macro benches simulate the retention core's three drawn cells (ladder, footer and follower) from their
 extracted layout ("core extracted"). core_vvss_error comes from signoff/baril_retention_core.toml with the
 drawn cells alone.

@@ -12,7 +12,7 @@ Every figure names its run. A tag such as (startup, slow, extracted, fifth pass)
 block from its netlist, "extracted" means the follower, ladder and footer simulated from their extracted
 layout (capacitance only) with the other blocks as schematics, and "model" is the Python model. signoff's
 own table calls an extracted macro run "on the schematic", because the other cells have no layout. "CI"
-is ``.ci/run`` on a clean clone of commit 3ec768b, whose figures the README gives. Every row's worst figure
+is ``.ci/run`` on a clean clone of commit d68850e, whose figures the README gives. Every row's worst figure
 there equals that of the earlier CI run of cb0fa4a to the digits that the README prints. A scratch deck is an
 ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
 
@@ -806,6 +806,7 @@ flow                               1 min 20 s                  third pass
 make hold_margin                   5.6 s                       second circuit
 make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
+CI, ``.ci/run``                    3,885 s                     spec 3,007 s, faults 858 s, commit d68850e
 CI, ``.ci/run``                    3,794 s                     spec 2,946 s, faults 828 s, commit 3ec768b
 =================================  ==========================  ================================================
 

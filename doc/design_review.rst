@@ -192,7 +192,7 @@ that circuit.
        conditions.
      - Covered by timed runs in the design notes: about 55 s a search run on the final deck with its 8 ns
        step cap (29 core-minutes a die), the CI retention bench (1,014 to 1,122 s a corner or seed), and
-       the CI wall time (3,794 s on 8 cores for commit 3ec768b, against 75 minutes).
+       the CI wall time (3,885 s on 8 cores for commit d68850e, against 75 minutes).
    * - R14
      - A search that held one pattern a code, checked only at the die's own corner, could record a code two
        too high.

@@ -47,10 +47,11 @@ rate.
 ## Results
 
 Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
-signoff/baril_retention_core.toml) on a clean clone of commit 3ec768b on the 8-core machine. Its spec step
-took 2,946 s and passed 21 of 22 rows; the one open row, standby_ratio, is on signoff/pending. The whole run
-exited 0 after 3,794 s (63 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's
-configuration. "Core
+signoff/baril_retention_core.toml) on a clean clone of commit d68850e on the 8-core machine. Its spec step
+took 3,007 s and passed 21 of 22 rows; the one open row, standby_ratio, is on signoff/pending. The whole run
+exited 0 after 3,885 s (65 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's
+configuration. An earlier run on commit 3ec768b, which lacked only make array_fault and its test, gave the
+same figures in 3,794 s. "Core
 extracted" means the netlists as written with the retention core's three drawn cells (ladder, footer and
 follower) simulated from their extracted layout (capacitance only) in every macro bench; signoff's own
 table calls such a run "on the schematic", because the other cells have no layout. "Extracted" means the
