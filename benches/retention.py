@@ -193,16 +193,23 @@ def draws(vectors, windows):
     return found
 
 
+def require_levels(vectors, when, vdd, high, low, what):
+    """Fail unless every signal in high is above half supply at when, and every one in low below it."""
+    time = measure.need(vectors, "time")
+    for names, wanted in ((high, True), (low, False)):
+        for name in names:
+            if (measure.value_at(time, measure.need(vectors, name), when) > vdd / 2) != wanted:
+                raise measure.MeasureError(f"{name} is not {'high' if wanted else 'low'} in {what}")
+
+
 def figures(vectors, program, vdd, code):
     reads = []
     for index, word, data in program.reads:
         reads.append((program.edges[index], program.edges[index + 1], word, data))
     found = {"errors": measure.read_errors(vectors, reads, vdd)}
-    time = measure.need(vectors, "time")
-    for start, stop in program.marks["holds"]:
-        for name, wanted in (("v(foot_en)", False), ("v(reg_en)", True), ("v(retained)", True)):
-            if (measure.value_at(time, measure.need(vectors, name), start + 0.1e-6) > vdd / 2) != wanted:
-                raise measure.MeasureError(f"{name} is not {'high' if wanted else 'low'} in the hold from {start:g} s")
+    for start, _ in program.marks["holds"]:
+        require_levels(vectors, start + 0.1e-6, vdd, high=("v(reg_en)", "v(retained)"), low=("v(foot_en)",),
+                       what=f"the hold from {start:g} s")
     # A rail outside its band is the follower's fault, and the cells read back say nothing about the die then.
     error = vvss_error(vectors, program, code, vdd)
     if error > VVSS_BAND:
@@ -213,10 +220,8 @@ def figures(vectors, program, vdd, code):
     found.update(held)
     if "standby" in program.marks:
         for start, stop in program.marks["standby"]:
-            for name, wanted in (("v(foot_en)", True), ("v(reg_en)", False), ("v(retained)", False)):
-                if (measure.value_at(time, measure.need(vectors, name), stop - QUIET_WINDOW) > vdd / 2) != wanted:
-                    raise measure.MeasureError(f"{name} is not {'high' if wanted else 'low'} in the standby "
-                                               f"from {start:g} s")
+            require_levels(vectors, stop - QUIET_WINDOW, vdd, high=("v(foot_en)",), low=("v(reg_en)", "v(retained)"),
+                           what=f"the standby from {start:g} s")
         idle = draws(vectors, [(stop - QUIET_WINDOW, stop) for _, stop in program.marks["standby"]])
         found.update({name.replace("i_", "i_standby_", 1): value for name, value in idle.items()
                       if name not in ("i_retention_ua", "i_every_supply_ua")})
