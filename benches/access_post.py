@@ -16,8 +16,8 @@ import stimulus  # noqa: E402
 SUPPLIES = ["i(vvdd)", "i(vvddarray)", "i(vvladder)"]
 # Printed name and the instances whose supply pins it sums
 BLOCKS = [("i_sense_ua", r"xsense\d+"), ("i_write_ua", r"xwrite\d+"), ("i_decoder_ua", r"xdecoder"),
-          ("i_control_ua", r"xcontrol"), ("i_precharge_ua", r"xprecharge\d+"), ("i_array_ua", r"xarray"),
-          ("i_core_ua", r"xcore")]
+          ("i_control_ua", r"xcontrol"), ("i_clamp_ua", r"xclamp"), ("i_precharge_ua", r"xprecharge\d+"),
+          ("i_array_ua", r"xarray"), ("i_core_ua", r"xcore")]
 # The parts must add up to the supplies within this much, beyond the few nA that rshunt draws
 SUM_TOLERANCE_UA = 0.05
 

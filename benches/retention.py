@@ -22,6 +22,7 @@ STARTUP_BOUND = 5e-6
 HOLD = STARTUP_BOUND + 2e-6
 QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each hold and standby
 STANDBY = 1.5e-6
+VDD_EDGE = 0.2e-6  # VDD falls after the start-up bound and rises at the hold's end over this long
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -101,8 +102,9 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     # "timestep too small" in the first 3 ns at typical and at slow, -40 C.
     placed = program.marks.get("placed")
     lines += [f"v{name} {name} 0 {{{level}}}" if placed else f"v{name} {name} 0 pwl(0 0 {ramp} {{{level}}})"
-              for name, level in (("vdd", "vdd"), ("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"),
-                                  ("vio", "vdd"))]
+              for name, level in (("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"), ("vio", "vdd"))]
+    lines.append("vvdd vdd 0 pwl(" + " ".join(f"{time if isinstance(time, str) else f'{time:.10g}'} {level}"
+                                               for time, level in vdd_points(program, None if placed else ramp)) + ")")
     if placed:
         for word, data in placed.items():
             for bit in bits:
@@ -119,7 +121,7 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     branches = probes(body)
     lines += [f".probe i({instance},{position})" for instance, position, _ in branches]
     saved = ["v(clk)", "v(vvss)", "v(foot_en)", "v(reg_en)", "v(retained)", "i(vvdd)", "i(vvddarray)", "i(vvladder)"]
-    saved += [f"v(q{bit})" for bit in bits]
+    saved += [f"v(q{bit})" for bit in bits] + [f"v(wl{word})" for word in range(stimulus.WORDS)]
     saved += [f"{instance}:{port}#branch" for instance, _, port in branches]
     # As in the access deck, the macro starts from 0 V and the looser reltol is enough for its logic. Every
     # clock edge is a breakpoint, so accesses still get picosecond steps. rshunt is there for the same reason
@@ -131,6 +133,27 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
         ".control", "set filetype=binary", "save " + " ".join(saved), "run", f"write {raw}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def vdd_points(program, ramp):
+    """The periphery supply: up from the start (or ramped over ramp), off in every hold once the start-up bound
+    has passed, and back from the hold's end, ahead of the wake."""
+    points = [(0, 0), (ramp, "{vdd}")] if ramp else [(0, "{vdd}")]
+    for start, stop in program.marks.get("holds", []):
+        points += [(start + STARTUP_BOUND, "{vdd}"), (start + STARTUP_BOUND + VDD_EDGE, 0),
+                   (stop, 0), (stop + VDD_EDGE, "{vdd}")]
+    return points
+
+
+def word_line_peak(vectors, program):
+    """Highest word line in any hold, from the clock stop to the wake edge, VDD's edges included."""
+    time = measure.need(vectors, "time")
+    peak = -np.inf
+    for start, stop in program.marks["holds"]:
+        window = (time >= start) & (time <= wake_edge(program, stop))
+        for word in range(stimulus.WORDS):
+            peak = max(peak, float(np.max(measure.need(vectors, f"v(wl{word})")[window])))
+    return peak
 
 
 def branch(vectors, pattern):
@@ -155,11 +178,21 @@ def regulator_rise(vectors, start, vdd):
     return rise
 
 
+def wake_edge(program, stop):
+    """The first clock edge after a hold, at which the sequencer takes the wake request."""
+    later = [edge for edge in program.edges if edge > stop]
+    if not later:
+        raise measure.MeasureError(f"the program has no clock edge after the hold that ends at {stop:g} s")
+    return later[0]
+
+
 def vvss_error(vectors, program, code, vdd):
-    """Largest |VVSS - 40 mV x code| in every hold, from the start-up bound after REG_EN rose to the hold's end."""
+    """Largest |VVSS - 40 mV x code| in every hold, from the start-up bound after REG_EN rose to the wake edge,
+    the VDD edges included."""
     time, vvss = measure.need(vectors, "time"), measure.need(vectors, "v(vvss)")
     worst = 0.0
-    for start, stop in program.marks["holds"]:
+    for start, hold_end in program.marks["holds"]:
+        stop = wake_edge(program, hold_end)
         settled = regulator_rise(vectors, start, vdd) + STARTUP_BOUND
         window = (time > settled) & (time < stop)
         samples = np.concatenate(([measure.value_at(time, vvss, settled)], vvss[window],
@@ -180,12 +213,18 @@ BRANCHES = {
 
 def draws(vectors, windows):
     """Supply and branch currents in uA, each the largest average over the windows. i_retention_ua is the
-    specification's retention current (VDDARRAY and VLADDER), and i_every_supply_ua adds VDD."""
-    def draw(names, sign=-1):
-        return max(sum(sign * measure.average(vectors, name, *window) for name in names) for window in windows) * 1e6
+    specification's retention current (VDDARRAY and VLADDER), and i_every_supply_ua adds VDD. A supply that
+    takes current back counts as zero in i_every_supply_ua: with VDD at 0 V the sense amplifiers' input gates
+    leak from the bitlines into it, and a switched-off supply returns nothing."""
+    def draw(names, sign=-1, floor=None):
+        def total(window):
+            each = [sign * measure.average(vectors, name, *window) for name in names]
+            return sum(each if floor is None else [max(value, floor) for value in each])
+        return max(total(window) for window in windows) * 1e6
 
     found = {"i_retention_ua": draw(["i(vvddarray)", "i(vvladder)"]),
-             "i_every_supply_ua": draw(["i(vvddarray)", "i(vvladder)", "i(vvdd)"]),
+             "i_every_supply_ua": draw(["i(vvddarray)", "i(vvladder)", "i(vvdd)"], floor=0.0),
+             "i_vddarray_ua": draw(["i(vvddarray)"]),
              "i_ladder_ua": draw(["i(vvladder)"]),
              "i_vdd_ua": draw(["i(vvdd)"])}
     for name, (instance, port) in BRANCHES.items():
@@ -227,6 +266,7 @@ def figures(vectors, program, vdd, code):
                       if name not in ("i_retention_ua", "i_every_supply_ua")})
         found["i_standby_ua"] = idle["i_every_supply_ua"]
         found["standby_ratio"] = held["i_every_supply_ua"] / idle["i_every_supply_ua"]
+    found["wl_peak_mv"] = word_line_peak(vectors, program) * 1e3
     found["vvss_mv"] = max(measure.average(vectors, "v(vvss)", *window) for window in windows) * 1e3
     found["vvss_error_mv"] = error * 1e3
     return found

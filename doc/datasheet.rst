@@ -66,9 +66,10 @@ Pins
      - ground
      - common ground and substrate
 
-FOOT_EN, REG_EN and TRIM[3:0] are received by the retention core on VDDARRAY (footer driver, follower and
-ladder selector), so they must be driven at VDDARRAY's level from the always-on domain. VDD stays on in
-retention in this version, because no clamp holds the word lines low without it.
+FOOT_EN, REG_EN and TRIM[3:0] are received on VDDARRAY (footer driver, follower, ladder and word-line
+clamps), so they must be driven at VDDARRAY's level from the always-on domain. VDD may be switched off in
+retention. Q is undefined while VDD is off. CLK, CEN, WEN, A and D drive gates only, so they may sit at
+either level then.
 
 rtl/baril_sequencer.sv drives CEN, WEN, FOOT_EN and REG_EN from a processor's request, write and retention
 request, and reports ready and retained. Its gate netlist is placed on its own supply.
@@ -90,6 +91,8 @@ Retention entry
 
 Hold
    The follower holds VVSS at 40 mV times the code against the array's leakage. No access is taken.
+   While REG_EN is high the word-line clamps hold every word line at VSS, so VDD may be switched off once
+   retained is reported. VDD must be back and settled before the wake request.
 
 Wake
    REG_EN falls and FOOT_EN rises on one clock edge, and ready returns 8 cycles later.

@@ -96,6 +96,25 @@ access gates and the wire. WLEN enters the high predecoder, so every word line s
 low. The four devices on the falling path of a word line are widened, so the word line ends no later than
 WLEN. It draws 10.9 uA at typical (acc_typ2).
 
+Word-line clamps
+~~~~~~~~~~~~~~~~
+
+baril_wl_clamp puts one 1.2 um NMOS from each word line to VSS, gated from REG_EN through two inverters on
+VDDARRAY. While REG_EN is high the clamps hold the word lines at VSS with the drivers unpowered, so the
+system may switch VDD off once retention is reported. The clamps are sized like the driver's NMOS. They do
+not overpower a driver that is on: a word line driven high against a clamp settles at 0.91 V at fast and
+0.34 V at slow (scratch operating-point deck, schematic, seventh pass). So the clamps rely on WLEN staying low
+while VDD ramps, and the retention bench prints the highest word line from the clock stop to the wake edge
+(wl_peak_mv). In the first run with VDD switched off it stayed at 0 V (retention deck at fast, forced code
+13, schematic, seventh pass). Outside retention the clamps only add drain capacitance to the word lines. The
+read access at slow moved from 2.096 to 2.085 ns (access, slow, schematic, seventh pass).
+
+With VDD at 0 V the bitlines stay at VDDARRAY through precharge, and each sense amplifier's input pair then
+has 1.32 V across its gate oxide onto an unpowered channel. The gates leak 5.3 nA a bitline into VDD at fast
+(one sense amplifier and one write driver, operating point, schematic), 0.17 uA for the macro, which the
+precharge branch of the retention bench shows (0.214 uA against 0.045 uA with VDD on). VDDARRAY pays for it,
+and the every-supply figure counts VDD's negative draw as zero.
+
 Control
 ~~~~~~~
 
@@ -108,7 +127,9 @@ deck with one real column, schematic, first circuit). In a read the word line en
 it falls about when SAE rises and the bitlines do not run on to a full swing. A write ends six stage delays
 later (XCH7 to XCH11 and XWRDONE), because at sf the read timing is too short for a write. A release chain
 holds WP and then PCB past the pulse. SAE is held by a set-reset latch and cleared while CLK is low. DCLK
-pulses only in write cycles, to save the clock power of the sixteen data flip-flops.
+pulses only in write cycles, to save the clock power of the sixteen data flip-flops. Every input flip-flop
+takes its pin through two inverters, so that WEN and A drive gates only. A pin held high by the always-on
+domain would otherwise feed the VDD n-well through the pass gate's diffusion while VDD is off.
 
 The access bench read every word back at typical, slow (-40 C and 125 C), sf, fast and fs, with an access
 time of 1.281 ns at typical, 2.096 ns at slow and -40 C and 0.934 ns at fast (access, schematic, second

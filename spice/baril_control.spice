@@ -40,7 +40,11 @@ XP X P Y VDD sg13_lv_pmos w={w} l=0.13u ad={w*0.34e-6} as={w*0.34e-6} pd={2*w+0.
 * Positive-edge flip-flop on the shared clock phases CK and CKB
 * Small devices throughout, because each output drives one or two gates nearby.
 .subckt baril_control_dff D Q CK CKB VDD VSS
-XIN D master CKB CK VDD VSS baril_control_pass
+* The pin drives gates only, never the pass gate's diffusion, so an input held high by the always-on
+* domain cannot feed the n-well while VDD is off.
+XDI D d_b VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XDB d_b d_buffered VDD VSS baril_control_inv wn=0.3u wp=0.45u
+XIN d_buffered master CKB CK VDD VSS baril_control_pass
 XM master masterb VDD VSS baril_control_inv wn=0.42u wp=0.64u
 XMF masterb masterf VDD VSS baril_control_inv wn=0.3u wp=0.3u
 XMK masterf master CK CKB VDD VSS baril_control_pass

@@ -33,8 +33,8 @@ def probe_vectors(draws_ua, supplies_ua, time=np.linspace(0, 10e-9, 101)):
 
 
 GROUPS = {"i(xsense0:vdd)": 20.0, "i(xsense1:vdd)": 22.0, "i(xwrite0:vdd)": 7.0, "i(xdecoder:vdd)": 10.0,
-          "i(xcontrol:vdd)": 40.0, "i(xprecharge0:vddarray)": 30.0, "i(xarray:vddarray)": 1.0,
-          "i(xcore:vddarray)": 3.5, "i(xcore:vladder)": 0.4}
+          "i(xcontrol:vdd)": 40.0, "i(xclamp:vddarray)": 0.2, "i(xprecharge0:vddarray)": 30.0,
+          "i(xarray:vddarray)": 1.0, "i(xcore:vddarray)": 3.5, "i(xcore:vladder)": 0.4}
 
 
 def test_block_currents_add_up_by_group():
@@ -43,16 +43,17 @@ def test_block_currents_add_up_by_group():
     assert found["i_control_ua"] == pytest.approx(40.0)
     assert found["i_precharge_ua"] == pytest.approx(30.0)
     assert found["i_core_ua"] == pytest.approx(3.9)
-    assert sum(found.values()) == pytest.approx(133.9)
+    assert found["i_clamp_ua"] == pytest.approx(0.2)
+    assert sum(found.values()) == pytest.approx(134.1)
 
 
 def test_block_currents_read_branch_names_before_the_run():
     renamed = {name[2:-1] + "#branch": value for name, value in GROUPS.items()}
-    found = access_post.block_currents(probe_vectors(renamed, {}), (0, 10e-9), 133.9)
+    found = access_post.block_currents(probe_vectors(renamed, {}), (0, 10e-9), 134.1)
     assert found["i_write_ua"] == pytest.approx(7.0)
 
 
-@pytest.mark.parametrize("total", [133.9 + 1.0, -133.9, 133.9 / 2])
+@pytest.mark.parametrize("total", [134.1 + 1.0, -134.1, 134.1 / 2])
 def test_block_currents_must_match_the_supplies(total):
     with pytest.raises(MeasureError):
         access_post.block_currents(probe_vectors(GROUPS, {}), (0, 10e-9), total)
@@ -106,8 +107,8 @@ def test_macro_body_fails_on_a_bad_macro(damage):
 def test_deck_probes_every_supply_pin_of_the_macro():
     text = access.deck("header.spice", "cells.spice", (access.ROOT / "spice" / "baril_macro.spice").read_text())
     probes = [line for line in text.splitlines() if line.startswith(".probe")]
-    # control, decoder, array, 16 columns of three blocks, and the core on VLADDER and VDDARRAY
-    assert len(probes) == 3 + 16 * 3 + 2
+    # control, decoder, word-line clamps, array, 16 columns of three blocks, and the core on VLADDER and VDDARRAY
+    assert len(probes) == 4 + 16 * 3 + 2
     assert ".probe i(xsense15,5)" in probes
     assert "xcontrol:vdd#branch" in text
 

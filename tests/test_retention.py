@@ -39,10 +39,11 @@ def synthetic(program, vvss=0.52, array=-1e-6, ladder=-0.4e-6, wrong_bit=None):
     regulating = np.zeros_like(time, dtype=bool)
     held = np.zeros_like(time, dtype=bool)
     for start, stop in holds:
-        in_hold |= (time >= start) & (time <= stop)
-        # the wake edge comes 5 ns after the hold, so the rail is still held at its end
-        held |= (time >= start) & (time <= stop + 2e-9)
-        regulating |= (time >= start - (stimulus.BIAS_CYCLES + 1) * stimulus.PERIOD) & (time <= stop)
+        wake = stop + stimulus.VDD_RETURN + stimulus.FIRST_EDGE
+        in_hold |= (time >= start) & (time <= wake)
+        # the rail is still held at the wake edge
+        held |= (time >= start) & (time <= wake + 2e-9)
+        regulating |= (time >= start - (stimulus.BIAS_CYCLES + 1) * stimulus.PERIOD) & (time <= wake)
     vectors["v(foot_en)"] = np.where(in_hold, 0.0, VDD)
     vectors["v(reg_en)"] = np.where(regulating, VDD, 0.0)
     vectors["v(retained)"] = np.where(in_hold, VDD, 0.0)
@@ -57,6 +58,8 @@ def synthetic(program, vvss=0.52, array=-1e-6, ladder=-0.4e-6, wrong_bit=None):
     vectors["xcore_xfooter:vvss#branch"] = np.where(in_hold, -array * 0.3, 0)
     for bit in range(16):
         vectors[f"i(xprecharge{bit}:vddarray)"] = np.where(in_hold, -array * 0.1 / 16, 0)
+    for word in range(16):
+        vectors[f"v(wl{word})"] = np.zeros_like(time)
     for bit in range(16):
         level = np.zeros_like(time)
         for index, _, data in program.reads:
@@ -125,6 +128,15 @@ def test_standby_is_measured_beside_retention(placed):
 def test_standby_ratio_takes_every_supply_in_either_order(placed, vddarray, vdd):
     found = retention.figures(with_standby(placed, vddarray, vdd), placed, VDD, 13)
     assert found["standby_ratio"] == pytest.approx(1.5 / 5.4, rel=1e-3)
+
+
+def test_a_supply_that_takes_current_back_counts_as_zero(placed):
+    vectors = with_standby(placed)
+    vectors["i(vvdd)"] = np.where(vectors["i(vvdd)"] == -0.1e-6, 0.17e-6, vectors["i(vvdd)"])
+    found = retention.figures(vectors, placed, VDD, 13)
+    assert found["i_vdd_ua"] == pytest.approx(-0.17, rel=1e-3)
+    assert found["i_every_supply_ua"] == pytest.approx(1.4, rel=1e-3)
+    assert found["standby_ratio"] == pytest.approx(1.4 / 5.4, rel=1e-3)
 
 
 def test_a_standby_without_the_footer_fails(placed):
@@ -387,7 +399,7 @@ def test_placed_deck_sets_every_cell_and_keeps_the_array_supplied(tmp_path):
     assert len(highs) == 256
     stored = {(int(word), int(bit)): side == "q" for word, bit, side in highs}
     assert stored[0, 1] and not stored[0, 0] and not stored[15, 0] and stored[15, 1]
-    assert re.search(r"(?m)^vvddarray vddarray 0 \{vdd\}$", text) and re.search(r"(?m)^vvdd vdd 0 \{vdd\}$", text)
+    assert re.search(r"(?m)^vvddarray vddarray 0 \{vdd\}$", text) and re.search(r"(?m)^vvdd vdd 0 pwl\(0 \{vdd\} ", text)
     assert "write checkerboard.raw" in text
     written = retention.deck(stimulus.retention_program(retention.HOLD), 13, tmp_path / "h", tmp_path / "c")
     assert ".ic v(xarray" not in written and re.search(r"(?m)^vvddarray vddarray 0 pwl\(", written)
@@ -408,7 +420,7 @@ def test_simulate_retries_ramps_then_the_tighter_reltol(tmp_path, monkeypatch, p
 
     def fake_run(command, cwd, **_):
         text = (cwd / "hold.sp").read_text()
-        ramp = re.search(r"(?m)^vvdd vdd 0 pwl\(0 0 (\S+) \{vdd\}\)", text)
+        ramp = re.search(r"(?m)^vvdd vdd 0 pwl\(0 0 (\S+) \{vdd\} ", text)
         reltol = re.search(r"(?m)^\.options reltol=(\S+) ", text)[1]
         tried.append((ramp[1] if ramp else "2n", reltol))
         log = STALL_LOG if len(tried) <= stalls else "done\n"
@@ -438,3 +450,58 @@ def test_simulate_fails_when_every_variant_stalls(tmp_path, monkeypatch, placed,
     with pytest.raises(measure.MeasureError):
         retention.simulate(tmp_path, program, 13, tmp_path / "h", tmp_path / "n", 1.08, "hold")
     assert len(tried) == runs
+
+
+@pytest.mark.parametrize("placed", [True, False])
+def test_vdd_is_off_through_the_quiet_window_and_back_before_the_wake(placed):
+    program = stimulus.placed_program(retention.HOLD, False) if placed else stimulus.retention_program(retention.HOLD)
+    points = retention.vdd_points(program, None if placed else "2n")
+    assert points[0] == ((0, "{vdd}") if placed else (0, 0))
+    points = points[1 if placed else 2:]
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    for start, stop in program.marks["holds"]:
+        off = [time for time, level in points if level == 0 and start < time <= stop]
+        assert min(off) == pytest.approx(start + retention.STARTUP_BOUND + retention.VDD_EDGE)
+        assert max(off) == pytest.approx(stop)
+        assert min(off) < stop - retention.QUIET_WINDOW
+        back = next(time for time, level in points if level == "{vdd}" and time > stop)
+        assert back == pytest.approx(stop + retention.VDD_EDGE)
+        assert retention.wake_edge(program, stop) - back > 0.5e-6
+
+
+def test_deck_writes_the_vdd_edges_of_every_hold(tmp_path):
+    program = stimulus.retention_program(retention.HOLD)
+    text = retention.deck(program, 13, tmp_path / "h", tmp_path / "c")
+    line = re.search(r"(?m)^vvdd vdd 0 pwl\((.*)\)$", text)[1].split()
+    assert line[:4] == ["0", "0", "2n", "{vdd}"]
+    assert line[4:].count("0") == 2 * len(program.marks["holds"])
+
+
+def test_vvss_error_runs_to_the_wake_edge(program):
+    vectors = synthetic(program)
+    time = vectors["time"]
+    _, stop = program.marks["holds"][0]
+    vectors["v(vvss)"] = np.where(np.abs(time - (stop + 0.5e-6)) < 0.05e-6, 0.60, vectors["v(vvss)"])
+    assert retention.vvss_error(vectors, program, 13, VDD) == pytest.approx(0.08, abs=1e-3)
+
+
+@pytest.mark.parametrize("word, offset, bump, peak", [
+    (3, ("stop", 0.5e-6), 0.12, 0.12),  # in the VDD return
+    (12, ("start", 1e-6), 0.05, 0.05),  # in the hold
+    (0, ("start", -0.3e-6), 0.12, 0.0),  # before the clock stopped
+])
+def test_word_line_peak_spans_the_hold_to_the_wake_edge(program, word, offset, bump, peak):
+    vectors = synthetic(program)
+    time = vectors["time"]
+    start, stop = program.marks["holds"][1]
+    moment = {"start": start, "stop": stop}[offset[0]] + offset[1]
+    vectors[f"v(wl{word})"] = np.where(np.abs(time - moment) < 0.02e-6, bump, 0.0)
+    assert retention.word_line_peak(vectors, program) == pytest.approx(peak, abs=1e-9)
+
+
+def test_word_line_peak_needs_every_word_line(program):
+    vectors = synthetic(program)
+    del vectors["v(wl15)"]
+    with pytest.raises(retention.measure.MeasureError):
+        retention.word_line_peak(vectors, program)

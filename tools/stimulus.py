@@ -15,6 +15,7 @@ EDGE = 50e-12
 RESET_RELEASE = 12e-9
 BIAS_CYCLES = 16
 WAKE_CYCLES = 8
+VDD_RETURN = 1e-6  # VDD is back and settled this long before the wake edge
 INPUTS = ["rst_n", "req", "we", "ret_req"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
 
 
@@ -86,16 +87,17 @@ class Program:
         self.marks.setdefault("clock_stops", []).append(self.edges[-1] + PERIOD)
         return sampled
 
-    def pause(self, duration, mark):
-        """Clock stopped for duration seconds, the span kept under marks[mark], then running again."""
+    def pause(self, duration, mark, tail=0):
+        """Clock stopped for duration seconds, the span kept under marks[mark], then tail seconds more and
+        running again."""
         stop = self.edges[-1] + PERIOD
         self.marks.setdefault(mark, []).append((stop, stop + duration))
-        self.edge(stop + duration + FIRST_EDGE)
+        self.edge(stop + duration + tail + FIRST_EDGE)
 
     def hold_and_wake(self, hold):
-        """Clock stopped for hold seconds, then running again with ret_req low."""
+        """Clock stopped for hold seconds and the VDD return, then running again with ret_req low."""
         self.set(ret_req=0)
-        self.pause(hold, "holds")
+        self.pause(hold, "holds", tail=VDD_RETURN)
         self.idle(WAKE_CYCLES + 1)
 
 

@@ -4,5 +4,5 @@
 name = "forced_hold"
 command = "python3 tests/cases/forced_seed/long_hold.py"
 cell = ["baril_bitcell", "baril_precharge", "baril_write_driver", "baril_sense_amp", "baril_row_decoder",
-        "baril_control", "baril_ladder", "baril_vreg", "baril_footer"]
+        "baril_control", "baril_wl_clamp", "baril_ladder", "baril_vreg", "baril_footer"]
 minutes = 60
