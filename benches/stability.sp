@@ -62,7 +62,7 @@ xbuf_trim3 trim3 trim3_src vio 0 sg13g2_buf_1
 
 * the retention core's blocks, with the follower's FB brought out
 * VREF sits outside the loop, so the core's hold and ramp network is left out here.
-xladder vladder trim0 trim1 trim2 trim3 vref vddarray 0 baril_ladder
+xladder vladder trim0 trim1 trim2 trim3 foot_en vref vddarray 0 baril_ladder
 xvreg vref fb vvss reg_en 0 vddarray 0 baril_vreg
 xfooter vload foot_en vddarray 0 baril_footer
 

@@ -1,6 +1,12 @@
 * Written by tools/gen_ladder.py: 0.60 V rhigh ladder with a 16-to-1 trim selector
 
-.subckt baril_ladder VLADDER TRIM0 TRIM1 TRIM2 TRIM3 VREF VDDARRAY VSS
+.subckt baril_ladder VLADDER TRIM0 TRIM1 TRIM2 TRIM3 FOOT_EN VREF VDDARRAY VSS
+
+* feed switch, off while the footer is on
+* Its well sits on VLADDER, because with the bulk at VDDARRAY the body effect leaves 0.6 V of gate
+* drive short of turning it on. With FOOT_EN high the chain drains to VSS and every tap rests at 0 V.
+* Its 2.2 kOhm at slow shifts code 13 by 0.76 mV, so the top segment keeps the common length.
+XSW tap15 FOOT_EN VLADDER VLADDER sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u
 
 * ladder, 40 mV a segment
 * l = 30.6 um gives 100 kOhm at 25 C (rhigh, 3.24 kOhm/um at w = 0.5 um), so 0.4 uA from 0.60 V
@@ -18,7 +24,7 @@ XR10 tap11 tap10 VSS rhigh w=0.5u l=30.6u b=0
 XR11 tap12 tap11 VSS rhigh w=0.5u l=30.6u b=0
 XR12 tap13 tap12 VSS rhigh w=0.5u l=30.6u b=0
 XR13 tap14 tap13 VSS rhigh w=0.5u l=30.6u b=0
-XR14 VLADDER tap14 VSS rhigh w=0.5u l=30.6u b=0
+XR14 tap15 tap14 VSS rhigh w=0.5u l=30.6u b=0
 
 * select complements
 XSELP0 trim0_b TRIM0 VDDARRAY VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
@@ -62,8 +68,8 @@ XN0_6_1 tap13 TRIM0 sel0_6 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.057p p
 XP0_6_1 tap13 trim0_b sel0_6 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
 XN0_7_0 tap14 trim0_b sel0_7 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
 XP0_7_0 tap14 TRIM0 sel0_7 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
-XN0_7_1 VLADDER TRIM0 sel0_7 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
-XP0_7_1 VLADDER trim0_b sel0_7 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
+XN0_7_1 tap15 TRIM0 sel0_7 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
+XP0_7_1 tap15 trim0_b sel0_7 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
 
 XN1_0_0 sel0_0 trim1_b sel1_0 VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u
 XP1_0_0 sel0_0 TRIM1 sel1_0 VDDARRAY sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u

@@ -2,12 +2,12 @@
 
 .subckt baril_retention_core VLADDER TRIM0 TRIM1 TRIM2 TRIM3 REG_EN FOOT_EN VVSS VDDARRAY VSS
 
-XLADDER VLADDER TRIM0 TRIM1 TRIM2 TRIM3 vref_tap VDDARRAY VSS baril_ladder
+XLADDER VLADDER TRIM0 TRIM1 TRIM2 TRIM3 FOOT_EN vref_tap VDDARRAY VSS baril_ladder
 
 * reference hold and ramp
 * The follower input is held at VSS while the footer is on, so the loop is balanced at the
 * hand-over and does not wind up. It then rises with the RC below once FOOT_EN falls.
-XRRAMP vref_tap vref VSS rhigh w=0.5u l=310u b=0  $ 1 MOhm, limits the tap current during the hold
+XRRAMP vref_tap vref VSS rhigh w=0.5u l=310u b=0  $ 1 MOhm
 * Keep XCRAMP small. At the slow corner the ladder mux adds about 2 MOhm to XRRAMP, and 0.5 pF
 * gave a 2 us ramp that alone missed the start-up bound.
 XCRAMP vref VSS cap_cmim w=8.2u l=8.2u  $ 0.1 pF

@@ -22,7 +22,7 @@ def test_macro_body_wires_the_bench_nets():
     ladder = next(line.split() for line in lines if line.endswith(" baril_ladder"))
     follower = next(line.split() for line in lines if line.endswith(" baril_vreg"))
     footer = next(line.split() for line in lines if line.endswith(" baril_footer"))
-    assert ladder[1] == nets[count - 2] and ladder[6] == "xcore_vref_tap"
+    assert ladder[1] == nets[count - 2] and ladder[6] == nets[count - 10] and ladder[7] == "xcore_vref_tap"
     assert follower[0] == "xcore_XVREG" and follower[4] == nets[count - 9] and follower[1] == "xcore_vref"
     assert footer[1:5] == ["vvss", nets[count - 10], nets[count - 3], nets[count - 1]]
     with pytest.raises(measure.MeasureError):

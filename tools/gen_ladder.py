@@ -13,13 +13,12 @@ NMOS = "sg13_lv_nmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u"
 PMOS = "sg13_lv_pmos w=0.3u l=0.13u ad=0.057p as=0.057p pd=0.98u ps=0.98u"
 INVERTER_PMOS = PMOS
 INVERTER_NMOS = "sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.0285p pd=0.68u ps=0.68u"
+SWITCH = "sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u"
 
 
 def tap(index):
     if index == 0:
         return "VSS"
-    if index == SEGMENTS:
-        return "VLADDER"
     return f"tap{index}"
 
 
@@ -35,7 +34,13 @@ def netlist():
     lines = [
         "* Written by tools/gen_ladder.py: 0.60 V rhigh ladder with a 16-to-1 trim selector",
         "",
-        ".subckt baril_ladder VLADDER TRIM0 TRIM1 TRIM2 TRIM3 VREF VDDARRAY VSS",
+        ".subckt baril_ladder VLADDER TRIM0 TRIM1 TRIM2 TRIM3 FOOT_EN VREF VDDARRAY VSS",
+        "",
+        "* feed switch, off while the footer is on",
+        "* Its well sits on VLADDER, because with the bulk at VDDARRAY the body effect leaves 0.6 V of gate",
+        "* drive short of turning it on. With FOOT_EN high the chain drains to VSS and every tap rests at 0 V.",
+        "* Its 2.2 kOhm at slow shifts code 13 by 0.76 mV, so the top segment keeps the common length.",
+        f"XSW {tap(SEGMENTS)} FOOT_EN VLADDER VLADDER {SWITCH}",
         "",
         "* ladder, 40 mV a segment",
         "* l = 30.6 um gives 100 kOhm at 25 C (rhigh, 3.24 kOhm/um at w = 0.5 um), so 0.4 uA from 0.60 V",
