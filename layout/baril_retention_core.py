@@ -41,6 +41,7 @@ TRACK_PITCH = 0.5
 DEVICE_GAP = 0.4
 SEGMENT_GAP = 2.0
 RESISTOR_PITCH = 1.5
+WELL_GAP = 0.5
 
 
 def snap(value):
@@ -173,12 +174,14 @@ class Sheet:
         start = self.x
         self.x += 0.8
         for device in devices:
-            if device[0] == "fingers":
-                self.fingers(*device[1:])
-            else:
-                self.mos(*device)
+            self.device(device)
         self.tap_strip(start, self.x - DEVICE_GAP, "VSS", well=False)
         self.x += SEGMENT_GAP - DEVICE_GAP
+
+    def device(self, device):
+        if device[0] == "fingers":
+            return self.fingers(*device[1:])
+        return self.mos(*device)
 
     def series_row(self, stacks, order, w, l):
         """Series stacks drawn segment by segment in the given order, one VSS-tied dummy at each end.
@@ -215,7 +218,7 @@ class Sheet:
     def pmos_group(self, bulk, devices):
         start = self.x
         self.x += 0.8
-        height = max(self.mos(*device) for device in devices)
+        height = max(self.device(device) for device in devices)
         end = self.x - DEVICE_GAP
         self.tap_strip(start, end, bulk, well=True)
         self.box(PSD, start + 0.5, -0.3, end + 0.3, height + 0.3)
@@ -334,8 +337,9 @@ def footer():
 
 
 def ladder():
-    sheet = Sheet("baril_ladder", ["VLADDER", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VREF", "VDDARRAY", "VSS"])
-    taps = ["VSS"] + [f"tap{index}" for index in range(1, 15)] + ["VLADDER"]
+    sheet = Sheet("baril_ladder", ["VLADDER", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "FOOT_EN", "VREF", "VDDARRAY",
+                                   "VSS"])
+    taps = ["VSS"] + [f"tap{index}" for index in range(1, 16)]
     sheet.resistor_chain(taps, 30.6)
 
     # selector: level k picks between pairs of level k - 1 with TRIMk
@@ -355,6 +359,10 @@ def ladder():
         inputs = outputs
     sheet.nmos_group(nmos)
     sheet.pmos_group("VDDARRAY", pmos)
+
+    # feed switch in its own well on VLADDER, 1.8 um of p-well from the selector's (NW.b1)
+    sheet.x += WELL_GAP
+    sheet.pmos_group("VLADDER", [("fingers", "tap15", "FOOT_EN", "VLADDER", 2.5, 0.13, 4)])
     return sheet.finish()
 
 
