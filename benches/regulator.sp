@@ -1,4 +1,4 @@
-BARIL regulator: VVSS against its code in retention, every code, bench load from none to the fast-corner leakage
+BARIL regulator: VVSS against its code in retention, every code, bench load from none to the fast-corner leakage, then standby
 .include ../spice/baril_retention_core.spice
 .include ../spice/baril_array.spice
 .include array_checkerboard.inc
@@ -9,7 +9,8 @@ BARIL regulator: VVSS against its code in retention, every code, bench load from
 .param tlead=12u tcode=5u tload=4u tedge=1n
 .param tstep={tcode+tload}
 .param iload=1.9u
-.csparam tlead={tlead} tcode={tcode} tload={tload} tstep={tstep}
+.param tidle={tlead+16*tstep} tstandby=5u
+.csparam tlead={tlead} tcode={tcode} tload={tload} tstep={tstep} tidle={tidle} tstandby={tstandby}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -18,9 +19,9 @@ vvddcore vddcore 0 {vdd}
 vvladder vladder 0 {vladder}
 vvio vio 0 {vdd}
 
-* retention: REG_EN high, FOOT_EN low
-vreg_src reg_src 0 {vdd}
-vfoot_src foot_src 0 0
+* retention (REG_EN high, FOOT_EN low) from the start, standby after the last code as at a wake
+vreg_src reg_src 0 pwl(0 {vdd} {tidle} {vdd} {tidle+tedge} 0)
+vfoot_src foot_src 0 pwl(0 0 {tidle} 0 {tidle+tedge} {vdd})
 xbuf_reg reg_en reg_src vio 0 sg13g2_buf_1
 xbuf_foot foot_en foot_src vio 0 sg13g2_buf_1
 
@@ -92,7 +93,7 @@ iload 0 vvss pwl(0 0 {tlead+tcode} 0 {tlead+tcode+tedge} {iload} {tlead+tstep-te
 * rshunt as in the startup deck: without it the slow corner at -40 C with the resistor and capacitor
 * corners at bcs stopped on a too-small timestep on REG_EN 4.93 us in.
 .options rshunt=1e12
-.tran 10n {tlead+16*tstep} 0 1u uic
+.tran 10n {tidle+tstandby} 0 1u uic
 
 .control
 save v(vvss) i(vvladder) i(vvddcore) v(xcore.xvreg.ba) i(vrref)
@@ -148,6 +149,22 @@ while point lt 5
 end
 let ladder_ua = -ladder_sum / 5 * 1e6
 
+* ladder draw in standby, over the last microsecond
+let t_end = tidle + tstandby - 10e-9
+let idle_sum = 0
+let point = 0
+while point lt 5
+  let t_sample = t_end - point * 0.25e-6
+  let ladder_i = 1
+  meas tran ladder_i find i(vvladder) at=$&t_sample
+  if ladder_i = 1
+    let missing = 1
+  end
+  let idle_sum = idle_sum + ladder_i
+  let point = point + 1
+end
+let ladder_idle_ua = -idle_sum / 5 * 1e6
+
 * core supply and bias at code 13 with no bench load, before the load step
 let t_quiet = tlead + 13 * tstep + tcode - 10e-9
 let core_i = 0
@@ -187,6 +204,7 @@ else
   else
     echo vvss_error_mv = $&error_worst
     echo ladder_ua = $&ladder_ua
+    echo ladder_idle_ua = $&ladder_idle_ua
     echo core_ua = $&core_ua
     echo bias_ua = $&bias_ua
   end
