@@ -126,8 +126,41 @@ leakage. The ladder draws 0.4006 uA at typical (CI, extracted). Its current foll
 not the MOS corner: 0.675 uA at fast and 0.277 uA at slow with R and C at the MOS corner's own section
 (regulator, schematic, second circuit), and 0.406 uA at ff with wcs and 0.461 uA at ss with bcs
 (make crossings, extracted, sixth pass). At slow the selector adds about 2 MOhm in series with the
-reference ramp (startup, slow, schematic, first circuit). The ladder is fed outside retention too, which
-R30 of the design review covers.
+reference ramp (startup, slow, schematic, first circuit).
+
+Outside retention the chain is cut from its feed. XSW, a 10/0.13 um sg13_lv PMOS in four 2.5 um fingers,
+sits between VLADDER and the top of the chain (tap15, which the selector also picks for code 15), and its
+gate is FOOT_EN. With FOOT_EN high the gate is 0.5 to 0.7 V above the source and the switch is off. The
+chain then drains to VSS through its bottom segment, and every tap, the selector and VREF rest at 0 V, so
+XHOLD and XRRAMP carry nothing. Before the switch the ladder drew 0.77 uA at typical in standby (R30).
+The switch sits at the top so that the open chain rests at VSS rather than at 0.6 V, and a PMOS there
+conducts with FOOT_EN low without an inverter. Its well is its own on VLADDER, drawn 1.88 um from the
+selector's VDDARRAY well (NW.b1 asks for 1.8 um). With its bulk at
+VDDARRAY the body effect would raise its threshold so far that 0.6 V no longer turned it on. At 0.4 uA it
+has 2.23 kOhm at ss and -40 C, 0.91 kOhm at tt and 27 C and 0.50 kOhm at ff and 125 C, and with 1.32 V on
+the gate it passes 0.79 nA at ff and 125 C (scratch deck, schematic, one device with 0.6 V on source and
+bulk). The 2.23 kOhm moves code 13 by 0.76 mV, so the top segment keeps the common length. Because the tap
+now charges only once FOOT_EN falls, it charges together with the VREF ramp. Start-up took 0.1 us longer
+at slow (2.98 us against 2.88 us in CI) and 0.05 us longer at fast (0.713 us against 0.66 us).
+
+The regulator bench ends with a standby phase (REG_EN low, FOOT_EN high) and prints ladder_idle_ua, the
+VLADDER draw over the last microsecond of it. A negative value is current into VLADDER, the switch's gate
+leakage from FOOT_EN, which outweighs its off current below 125 C. The runs below are regulator and
+startup at each corner with the bench of commit dfc4bee (extracted). The regulator figures are at the
+corner's own supply and temperature.
+
+=======  ==============  =========  =============  =========  ============
+Corner   ladder_idle_ua  ladder_ua  vvss_error_mv  settle_us  overshoot_mv
+=======  ==============  =========  =============  =========  ============
+typical  -3.4e-8         0.400      5.20           not run    not run
+slow     7.2e-7          0.277      5.63           2.98       3.46
+fast     6.9e-4          0.675      4.58           0.713      2.29
+=======  ==============  =========  =============  =========  ============
+
+Over the supply and temperature sweep the standby draw stays within -4.2e-6 and 6.9e-4 uA at fast and
+within -3.4e-8 and 6.4e-4 uA at typical, always largest at 125 C, and the VVSS error is at most 6.89 mV at
+fast and 5.62 mV at typical (vvss_accuracy, against 5.62 mV in CI). The ladder_idle row allows 0.02 uA
+either way.
 
 Follower (baril_vreg)
 ~~~~~~~~~~~~~~~~~~~~~
