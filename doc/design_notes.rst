@@ -88,6 +88,13 @@ row's 12 mV is met, and the design budget of 8 mV is missed at 300 seeds. Droppi
 smallest of the 300 still leaves 9.22 mV, so the 30-seed sample was simply low. The amplifiers draw 47.2 uA
 at typical (access, typical, schematic, second circuit, acc_typ2).
 
+When VDD came back after a retention hold, every set-reset latch sat at its metastable point (0.63 V on hold
+and holdb) and the sense amplifiers drew 1.1 mA until the first read (retention deck at fast with the VDD
+edges and a probe on each block, schematic, seventh pass). A noiseless, matched latch has no reason to leave
+that point in simulation, and a real one would resolve within nanoseconds, but we made XSBP2 twice as wide so
+that the latch wakes with Q low. VDD then draws 3.39 uA after the return, as before the hold (same deck).
+XSBP2 loads neither outa nor outb, so the amplifier's input offset is left alone.
+
 Row decoder
 ~~~~~~~~~~~
 

@@ -49,7 +49,9 @@ XSAP2 hold holdb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p p
 XSBN1 holdb hold setb VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.114p pd=1.88u ps=0.38u
 XSBN2 setb outb VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.114p as=0.204p pd=0.38u ps=1.88u
 XSBP1 holdb outb VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XSBP2 holdb hold VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
+* XSBP2 is twice as wide, so the latch wakes with Q low when VDD returns. A balanced latch stayed at its
+* metastable point in simulation, 0.63 V on both sides and 69 uA a bit.
+XSBP2 holdb hold VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 
 * Q buffer, sized for one standard-cell input and 10 fF of wire
 XB1N qbar hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
