@@ -6,10 +6,12 @@
 
 .subckt baril_bitcell BL BLB WL VDDARRAY VVSS VSS
 
-* pull-ups, kept minimum so that a write overpowers them (pull-up to access ratio 0.58)
-XPU1 q qb VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ng=1
+* pull-ups at 0.26 um leak 0.43 nA each at fast against 2.26 nA at 0.13 um (tables/ioff_fast.csv),
+* and a write now fights half the drive (pull-up to access ratio 0.29 against 0.58). Their
+* junctions depend on width and strip only, so they keep the minimum-length figures.
+XPU1 q qb VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.26u ng=1
 + ad=0.051p as=0.0255p pd=0.83u ps=0.49u
-XPU2 qb q VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.13u ng=1
+XPU2 qb q VDDARRAY VDDARRAY sg13_lv_pmos w=0.15u l=0.26u ng=1
 + ad=0.051p as=0.0255p pd=0.83u ps=0.49u
 
 * pull-downs, cell ratio 1.54 against the access devices for read stability
