@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -126,3 +127,13 @@ def test_long_hold_needs_a_positive_hold():
     for hold in (0.0, -1e-6, float("nan")):
         with pytest.raises(ValueError, match="not positive"):
             long_hold.stretch(hold)
+
+
+def test_forced_cell_keeps_the_drawn_devices():
+    def devices(text, name):
+        body = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?\n(.*?)^\.ends", text.replace("\n+", " "))[1]
+        return {words[0]: words[5:] for words in map(str.split, body.splitlines()) if words and words[0][0] == "X"}
+
+    drawn = devices((ROOT / "spice" / "baril_bitcell.spice").read_text(), "baril_bitcell")
+    added = "\n".join(line[1:] for line in forced_seed.PATCH.read_text().splitlines() if line.startswith("+"))
+    assert devices(added, "baril_bitcell_forced") == drawn
