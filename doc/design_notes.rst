@@ -23,26 +23,86 @@ Blocks
 Bitcell
 ~~~~~~~
 
-baril_bitcell is a 6T cell on sg13_lv at minimum length. The pull-downs are 0.40 um wide and the access
-devices 0.26 um (cell ratio 1.54). The pull-ups stay at the minimum 0.15 um so that a write overpowers
-them. The NMOS bodies sit on VSS and the pull-down sources on VVSS, so lifting VVSS back-biases the
-pull-downs, shrinks the drain-source voltage of every off device and puts a negative gate-source voltage on
-the access devices. Junction areas follow a mirrored cell whose bitline and rail contacts are shared.
+baril_bitcell is a 6T cell on sg13_lv. The pull-downs are 0.40 um wide and the access devices 0.26 um
+(cell ratio 1.54), both at minimum length. The pull-ups are 0.15 um wide and 0.26 um long. The NMOS bodies
+sit on VSS and the pull-down sources on VVSS, so lifting VVSS back-biases the pull-downs, shrinks the
+drain-source voltage of every off device and puts a negative gate-source voltage on the access devices.
+Junction areas follow a mirrored cell whose bitline and rail contacts are shared. They depend on width and
+strip length only, so the longer pull-ups keep the figures of the minimum-length ones.
 
-At fast one cell leaks 7.45 nA into VVSS at 0 V and 2.40 nA at 0.52 V, nearly all of it in the off pull-up
-(column scratch deck, fast, schematic, first circuit). The lifted rail relieves the pull-up only through
-DIBL. The array branch at fast is 1.43 uA at code 0 and 0.62 uA at code 13 (make retention_sweep
-CORNER=fast, extracted, fifth pass, tables/retention_code_fast.csv).
+With minimum-length pull-ups one cell leaked 7.45 nA into VVSS at 0 V and 2.40 nA at 0.52 V at fast,
+nearly all of it in the off pull-up (column scratch deck, fast, schematic, first circuit). The lifted rail
+relieves the pull-up only through DIBL. The array branch at fast was 1.43 uA at code 0 and 0.62 uA at
+code 13 (make retention_sweep CORNER=fast, extracted, fifth pass, tables/retention_code_fast.csv).
 
-The pull-up was kept at minimum length (R16), because against 2.03 uA at fast (retention, fast, schematic,
-second circuit) a 0.26 um pull-up would still leave about 1.8 uA, over the 1.5 uA stretch row. R26 of the
-design review now asks for longer pull-ups together with a lower-power follower, and neither is built.
+Pull-up length
+   R16 kept the pull-up at minimum length, because on its own it could not bring retention under the
+   1.5 uA stretch row. R26 asks for it again as part of cutting the retention overhead, and we chose 0.26 um
+   from tables/ioff_*.csv. An sg13_lv PMOS leaks less as it gets longer, while an NMOS leaks more up to
+   0.5 um, so only the pull-ups were lengthened. At fast a 0.15 um pull-up leaks 0.43 nA at 0.26 um
+   against 2.26 nA at 0.13 um, so each cell's off pull-up costs 1.83 nA less at full drain voltage.
+   Going on to 0.5 um would save only another 0.19 nA a cell and would cost read margin at fast.
 
-One cell keeps 180.0 mV of hold margin at code 15 and 125 C (200.4 mV at -40 C), and 167.6 to 177.9 mV
-over mismatch seeds 1 to 5 of that cell at 125 C (make hold_margin, typical, 1.08 V, schematic, second
-pass, tools/hold_margin.csv). Extending that sweep past code 15, the cell holds until VVSS is about 0.92 to
-0.96 V (hold-margin deck, typical, schematic, third pass). The failure point therefore lies about 0.3 V
-above the ladder's range.
+   In the cell the lifted rail has already taken part of that. One cell draws 1.60 nA from VDDARRAY at
+   0.52 V on VVSS against 2.54 nA with the minimum pull-ups, and 3.55 against 5.39 nA at 0 V (one-cell
+   scratch deck, fast, 1.32 V, 125 C, bitlines at VDDARRAY, schematic). Over 256 cells that is about
+   0.24 uA off the array branch at code 13 and 0.47 uA at code 0. The retention figures in these notes and
+   in tables/retention_code_*.csv were made with the minimum pull-ups and have not been run again. The
+   codes in trim/codes.csv were also found on that cell, so the model bench stops on their digests until
+   make trim runs on the new cell, and make array_fault must follow it.
+
+   The longer pull-up halves the drive that a write must overcome (pull-up to access ratio 0.29 against
+   0.58) and costs some read and hold margin, most at fast. The table gives, at each corner's own supply
+   and temperature, the hold and read margins of the butterfly (loop broken as in tools/hold_margin.py,
+   VVSS at 0 V, bitlines at the supply) and the bitline level at which a write flips the cell (word line
+   and the other bitline at the supply, so a higher level is an easier write). Over mismatch seeds 1 to 5
+   the worst read margin is 111.6 mV at fast (171.4 mV with the minimum pull-ups), and the worst write
+   level is 303 mV at sf (236 mV). These are scratch decks on the nominal models, schematic.
+
+   =======  ===================  ===================  =====================
+   Corner   hold margin (mV)     read margin (mV)     write flips at (mV)
+   =======  ===================  ===================  =====================
+   typical  470.7 (482.2)        218.2 (240.2)        471 (382)
+   slow     486.9 (482.6)        253.7 (249.3)        325 (281)
+   fast     419.8 (449.3)        133.0 (189.8)        651 (505)
+   sf       468.9 (462.9)        252.2 (262.8)        321 (244)
+   fs       374.6 (395.7)        142.1 (168.2)        489 (413)
+   =======  ===================  ===================  =====================
+
+   Figures in parentheses are of the 0.13 um pull-ups.
+
+   Every access row is met again with the 0.26 um pull-ups. Each line of the table is one run of
+   ``signoff sim signoff/baril.toml access --corner NAME --at temp=T`` at the corner's own supply and
+   temperature, and slow also at 125 C for read_access. The typical line is from ``--corner typical``
+   alone, which also ran -40 C (1.275 ns) and 125 C (1.330 ns, 313.5 mV). These are macro runs with the cells as schematics
+   and the retention core from its extracted layout (extracted, 0.26 um pull-ups), which signoff prints as
+   met on the schematic. With the minimum pull-ups the same rows read 2.10 ns of read access at slow
+   (2.08 ns at 125 C), 247.8 mV of bitline differential at sf and 169.8 uA of active current at typical (CI
+   of d68850e).
+
+   =======================  ======  ==============  =================  ==================
+   Corner                   errors  read access     bitline            active current
+                                    (ns)            differential (mV)  (uA)
+   =======================  ======  ==============  =================  ==================
+   typical, 1.2 V, 25 C     0       1.281           326.1              169.5
+   slow, 1.08 V, -40 C      0       2.096           299.0              145.2
+   slow, 1.08 V, 125 C      0       2.081           269.4              149.8
+   fast, 1.32 V, 125 C      0       0.933           330.5              207.8
+   sf, 1.08 V, -40 C        0       1.661           251.7              148.2
+   fs, 1.08 V, 125 C        0       1.655           335.3              157.6
+   =======================  ======  ==============  =================  ==================
+
+   The rows judge read access at slow only and active current at typical only. ``--corner`` moves every
+   row of the bench to the named corner, so the run at fast prints active_current as missed (207.8 uA
+   against 180 uA) although that row holds at typical alone.
+
+One cell keeps 181.4 mV of hold margin at code 15 and 125 C (194.2 mV at -40 C), and 168.6 to 179.6 mV
+over mismatch seeds 1 to 5 of that cell at 125 C (make hold_margin, typical, 1.08 V, schematic, 0.26 um
+pull-ups, tools/hold_margin.csv). The minimum pull-ups gave 180.0 mV and 167.6 to 177.9 mV there. The
+longer pull-ups cost 16 mV at code 0 (395.1 against 411.5 mV, 125 C) and almost nothing from code 9 up,
+where the lifted rail sets the margin. Extending that sweep past code 15, the minimum-length cell held
+until VVSS was about 0.92 to 0.96 V (hold-margin deck, typical, schematic, third pass), about 0.3 V above
+the ladder's range.
 
 Array
 ~~~~~
@@ -782,6 +842,11 @@ where a note says so, and those times are long.
 Run                                wall time                   conditions
 =================================  ==========================  ================================================
 access, one corner                 12 min 39 s to 16 min 16 s  two or three at a time, second circuit
+access, one corner and one temp    800 to 1,127 s              ``--at temp=T``, four at a time on a loaded
+                                                               machine, 0.26 um pull-ups
+access, ``--corner`` alone         2,816 s                     typical, ``-j 1``: the corner's own run and
+                                                               read_access's -40 C and 125 C one after
+                                                               another, 0.26 um pull-ups
 sense_offset, 30 seeds             2 min 01 s                  ``-j 2``, second circuit
 make offset300                     19 min 29 s                 ``-j 2``, second circuit
 retention, one corner or seed      17 min 27 s to 20 min 39 s  fast, slow, sf and typical seeds 4 and 5 with the

@@ -214,7 +214,8 @@ that circuit.
      - A longer pull-up is the designer's choice for the stretch row.
      - Decided: the pull-up stays at minimum length. At fast the array branch is 1.41 uA at code 0 and
        0.62 uA at code 13 (tables/retention_code_fast.csv), against 1.32 uA of follower and ladder, so a
-       0.26 um pull-up would leave about 1.8 uA, still over the 1.5 uA stretch row.
+       0.26 um pull-up would leave about 1.8 uA, still over the 1.5 uA stretch row. R26 later took the
+       0.26 um pull-up as part of cutting the overhead.
    * - R17
      - The follower's bias scales as T/R, 2.24 times typical at fast.
      - medium
@@ -328,8 +329,10 @@ listed here.
      - Partly covered. The retention bench holds each die in standby (clock stopped, footer on, regulator
        off, every supply) for 1.5 us before entry and prints that draw, branch by branch, beside the
        retention draw, and the project row standby_ratio holds retention over standby at fast to 0.5. It
-       reads 0.83 and stands on signoff/pending. The low-power follower and the longer pull-ups are not
-       built, and retention_current_stretch stays missed at 2.25 uA.
+       reads 0.83 and stands on signoff/pending. The pull-ups are now 0.26 um long, chosen from
+       tables/ioff_*.csv with the margins at every corner, and every access row is met again (design
+       notes, Bitcell). The retention figures above are of the minimum pull-ups and are not run again
+       yet. The low-power follower is not built, and retention_current_stretch stays missed at 2.25 uA.
    * - R27
      - VDD draws 3.21 uA at fast in retention (whole-macro retention run, i_vdd_ua, and 2.67 uA on the
        search's retention path at every code), more than the whole retention figure, and the datasheet

@@ -189,9 +189,10 @@ Each stands on signoff/pending, so CI prints it:
   0.5. The lifted rail cuts the array and bitlines from 1.95 to 0.66 uA, but the periphery stays on VDD
   (3.21 uA) and the follower with its bias (0.87 uA) and the ladder (0.67 uA) are added.
 - The parts that cut that overhead are not built: word-line clamps on VDDARRAY so that VDD can be switched
-  off in retention, the ladder opened outside retention (it draws 1.30 uA in standby at fast), longer
-  pull-ups, a low-power follower and a compact core. The sampled reference and the model's footer term are
-  not built either.
+  off in retention, the ladder opened outside retention (it draws 1.30 uA in standby at fast), a low-power
+  follower and a compact core. The sampled reference and the model's footer term are not built either.
+  The bitcell pull-ups are now 0.26 um long, and the retention figures above are of the minimum-length
+  cell until the retention benches and the trim search are run again.
 - The crossing of fast MOS with resistors and capacitors at wcs, -40 C and 1.08 V (design review R28). make
   crossings reads a VVSS error of 25.7 mV there against the 15 mV of vvss_error_corners, the only judged
   figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA), and at the
