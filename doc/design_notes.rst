@@ -153,7 +153,8 @@ and holdb) and the sense amplifiers drew 1.1 mA until the first read (retention 
 edges and a probe on each block, schematic, seventh pass). A noiseless, matched latch has no reason to leave
 that point in simulation, and a real one would resolve within nanoseconds, but we made XSBP2 twice as wide so
 that the latch wakes with Q low. VDD then draws 3.39 uA after the return, as before the hold (same deck).
-XSBP2 loads neither outa nor outb, so the amplifier's input offset is left alone.
+XSBP2 loads neither outa nor outb, and the offset sigma reads 7.77 mV against 7.82 mV before (sense_offset,
+typical, 30 seeds, schematic, seventh pass).
 
 Row decoder
 ~~~~~~~~~~~
@@ -644,6 +645,18 @@ Late settling on the extracted wiring
    back about 1 us later after each code step, because GP and GN carried 82 and 87 fF of coupling to the
    next Metal3 track at 0.5 um pitch. A 1.2 um pitch and the high-impedance nets on the lowest tracks
    brought GP and GN to 19.6 and 23.5 fF and the error to 9.7 mV at the same point (extracted, third pass).
+
+Follower short of code 1 on typical seed 4
+   With the seventh-pass netlist (0.26 um pull-ups, word-line clamps, ladder feed switch) the search of
+   typical seed 4 could not judge code 1 with either pattern. VVSS rose to 19.2 mV at the start-up bound and
+   24.8 mV at the wake instead of 40 mV, and each run stopped as a bench error (make trim CORNER=typical
+   SAMPLES=5, search runs at 1.08 V and 125 C, seventh pass). On the same netlist the nominal dies reach
+   38 to 40 mV at code 1 within 2 us, and seeds 1, 2, 3 and 5 settle between 35.9 and 49.1 mV. On seed 4
+   VVSS rose at the array's leakage rate from the start, so we read it as an input offset of the PMOS pair,
+   which works alone below code 5, large enough that the follower only sinks. The longer pull-ups cut the
+   leakage that used to lift the rail anyway. The search keeps its band, so seed 4 has no code and
+   retention_mismatch misses at that seed. The low-power follower of the next part is to mend it, with an
+   offset budget at low codes under mismatch. No fix has been tried yet.
 
 Benches of the core
 ~~~~~~~~~~~~~~~~~~~

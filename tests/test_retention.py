@@ -265,6 +265,25 @@ def test_a_missing_pattern_fails(tmp_path):
         trim_run.table(trim_run.collect(tmp_path)[("typical", "nominal")])
 
 
+@pytest.mark.parametrize("order", [("nominal", "4"), ("4", "nominal")])
+def test_a_die_with_an_unjudged_code_gets_no_table_and_the_others_do(tmp_path, order):
+    runs, folder = tmp_path / "runs", tmp_path / "tables"
+    runs.mkdir()
+    folder.mkdir()
+    complete, partial = order
+    for code in range(16):
+        for pattern in trim_run.PATTERNS:
+            point(runs, code, pattern, 0, seed=complete)
+            if (code, pattern) != (1, "checkerboard"):
+                point(runs, code, pattern, 0, seed=partial)
+    stale = folder / f"typical_{partial}.csv"
+    stale.write_text("an old table\n")
+    tables, unjudged = trim_run.search_tables(trim_run.collect(runs), folder)
+    assert list(tables) == [("typical", complete)]
+    assert (folder / f"typical_{complete}.csv").exists() and not stale.exists()
+    assert len(unjudged) == 1 and f"seed {partial}:" in unjudged[0] and "1 checkerboard" in unjudged[0]
+
+
 def test_trim_run_refuses_mixed_netlists(tmp_path):
     search(tmp_path)
     path = next(tmp_path.glob("nominal_3_checkerboard")) / "trim_point.csv"

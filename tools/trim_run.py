@@ -83,6 +83,24 @@ def write_table(path, corner, seed, rows):
             writer.writerow([code, "pass" if passed else "fail", *errors])
 
 
+def search_tables(found, folder):
+    """Write the search table of every die whose runs judged every code and pattern, and return them with the
+    reasons of the dies that have none. Such a die's old table is removed, so that its check finds nothing to
+    run on, and the other dies are still checked and recorded."""
+    tables, unjudged = {}, []
+    for (corner, seed), points in sorted(found.items()):
+        path = folder / f"{corner}_{seed}.csv"
+        try:
+            rows, digest = table(points)
+        except trim_search.TrimError as error:
+            unjudged.append(f"{corner} seed {seed}: {error}")
+            path.unlink(missing_ok=True)
+            continue
+        write_table(path, corner, seed, rows)
+        tables[corner, seed] = (path, digest)
+    return tables, unjudged
+
+
 def read_check(path):
     """(code or None, errors or None, digest) from one check_point.csv; 'none' marks a die with no passing code."""
     row = rows_of(path, CHECK_HEADER)
@@ -170,11 +188,9 @@ def main():
     found = collect(out / "search")
     if not found:
         raise SystemExit("trim: no run of the search finished")
-    tables = {}
-    for (corner, seed), points in sorted(found.items()):
-        rows, digest = table(points)
-        tables[corner, seed] = (ROOT / "trim" / "tables" / f"{corner}_{seed}.csv", digest)
-        write_table(tables[corner, seed][0], corner, seed, rows)
+    tables, unjudged = search_tables(found, ROOT / "trim" / "tables")
+    if not tables:
+        raise SystemExit("trim: no die has a whole search table: " + "; ".join(unjudged))
 
     # The check bench reads each die's code from the table just written.
     signoff("trim", args.corner, args.samples, args.j, out / "check")
@@ -182,6 +198,8 @@ def main():
         record(tables, collect_checks(out / "check"), ROOT / "trim" / "codes.csv", ROOT / "trim" / "checks")
     except trim_search.TrimError as error:
         raise SystemExit(f"trim: {error}")
+    if unjudged:
+        raise SystemExit("trim: no code for " + "; ".join(unjudged))
 
 
 if __name__ == "__main__":

@@ -42,6 +42,7 @@ rate.
                                         |
                                        VSS
  sequencer (SystemVerilog, own supply): req, we, ret_req -> CEN, WEN, FOOT_EN, REG_EN, ready, retained
+ word-line clamps (VDDARRAY) <-- REG_EN; VDD may be off in retention
 ```
 
 ## Results
