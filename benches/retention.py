@@ -6,6 +6,7 @@ both patterns written in one run, at the search table's highest passing code."""
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -318,9 +319,12 @@ def main():
     if checking:
         found = simulate(folder, stimulus.retention_program(HOLD), code, header, netlist, vdd, "retention")
     else:
-        # one run a pattern, each placed by initial conditions, to keep the bench inside its time
-        runs = [simulate(folder, stimulus.placed_program(HOLD, inverse, STANDBY), code, header, netlist, vdd, name)
-                for name, inverse in (("checkerboard", False), ("inverse", True))]
+        # One run a pattern, each placed by initial conditions, side by side. A stall at a VDD edge costs a
+        # rerun at the tighter reltol, which fits the bench's time only beside the other pattern.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = list(pool.map(lambda pattern: simulate(folder, stimulus.placed_program(HOLD, pattern[1], STANDBY),
+                                                           code, header, netlist, vdd, pattern[0]),
+                                 (("checkerboard", False), ("inverse", True))))
         found = {name: (sum if name == "errors" else max)(run[name] for run in runs) for name in runs[0]}
     print(f"code = {code}")
     for name, value in found.items():

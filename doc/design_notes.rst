@@ -898,7 +898,9 @@ slow_high_supply   3.74 mV      0.277 uA       13.8 nA       1.26 us     3.71 mV
 =================  ===========  =============  ============  ==========  ===========
 
 Every judged figure is met except at fast_wcs_cold (R28 of the design review), where the follower's bias
-falls to 9.6 nA and VVSS misses by 25.68 mV. The worst point is the unloaded step to code 1, where VVSS
+falls to 9.6 nA and VVSS misses by 25.68 mV (25.89 mV with the ladder's feed switch, regulator at
+fast_wcs_cold through crossings/baril_crossings.toml, core extracted, seventh pass, which also reads ladder_idle
+-1.5e-6 uA there). The worst point is the unloaded step to code 1, where VVSS
 still reads 14.3 mV against 40 mV at the end of the step, and every other code is within 11.5 mV. The
 review's 17.06 mV at that point was taken on an earlier follower. A follower bias that does not fall with
 T/R is meant to mend it, and the row stands on signoff/pending until then. The sense amplifier, unchanged

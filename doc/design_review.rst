@@ -342,9 +342,11 @@ listed here.
      - The periphery may be switched off in retention. Word-line clamps on VDDARRAY hold every word line at
        VSS while REG_EN is high, the retention pins are driven from the always-on domain at VDDARRAY's
        level, and Q is undefined while VDD is off.
-     - Open. The retention bench prints each supply's current in retention and in standby, but the
-       word-line clamps, and the retention bench that takes VDD to 0 V once retention is reported and
-       brings it back before the wake, are not built yet.
+     - spice/baril_wl_clamp.spice holds every word line at VSS from REG_EN on VDDARRAY. The retention bench
+       takes VDD to 0 V over 0.2 us once the start-up bound has passed and brings it back 1 us before the
+       wake, holds and reads back both patterns, and prints VDD, VDDARRAY and VLADDER apart and the highest
+       word line (wl_peak_mv). WEN and A now drive gates only, and the datasheet gives the pins received on
+       VDDARRAY and Q undefined while VDD is off.
    * - R28
      - At fast MOS with slow resistors and capacitors (ff, res and cap at wcs), -40 C and 1.08 V, the
        regulator bench reads VVSS 17.06 mV from its code (13.6 mV at 1.2 V, 10.8 mV at 1.32 V), with the
@@ -370,8 +372,9 @@ listed here.
        from VLADDER with FOOT_EN high and 0.401 uA in retention.
      - medium
      - Open the ladder outside retention, and hold VREF at VSS with no DC path from the tap.
-     - Open. The ladder that is opened outside retention and its project row ladder_idle (the ladder's draw
-       with FOOT_EN high, at most 0.02 uA at every corner) are not built yet.
+     - A PMOS feed switch on FOOT_EN in its own well on VLADDER opens the ladder outside retention, so every
+       tap, the selector and VREF rest at 0 V. The regulator bench ends with a standby phase and prints
+       ladder_idle_ua, held by the project row ladder_idle (at most 0.02 uA) at every corner.
    * - R31
      - The planted fault meant to move a figure of the model is a slip in the model bench (swapped rails in
        benches/model.py), not in a circuit. model_leakage compares 256 single cells with an array built from

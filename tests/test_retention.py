@@ -524,3 +524,29 @@ def test_word_line_peak_needs_every_word_line(program):
     del vectors["v(wl15)"]
     with pytest.raises(retention.measure.MeasureError):
         retention.word_line_peak(vectors, program)
+
+
+@pytest.mark.parametrize("draws", [(1.5, 1.25), (1.25, 1.5)])
+def test_main_runs_both_placed_patterns_and_merges_their_figures(tmp_path, monkeypatch, capsys, draws):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models tt\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    for name, value in (("DIR", tmp_path), ("HEADER", header), ("NETLIST", tmp_path / "cells.spice"),
+                        ("VDD", "1.2"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr(retention, "die_code", lambda *args: 13)
+    monkeypatch.setattr(retention.sys, "argv", ["retention.py"])
+    figures = {"checkerboard": {"errors": 1, "i_retention_ua": draws[0]},
+               "inverse": {"errors": 2, "i_retention_ua": draws[1]}}
+    seen = []
+
+    def fake_simulate(folder, program, code, header, netlist, vdd, name):
+        seen.append((name, program.marks["placed"][0] == stimulus.checkerboard(0, name == "inverse")))
+        return figures[name]
+
+    monkeypatch.setattr(retention, "simulate", fake_simulate)
+    retention.main()
+    assert sorted(seen) == [("checkerboard", True), ("inverse", True)]
+    printed = capsys.readouterr().out
+    assert "errors = 3" in printed and "i_retention_ua = 1.5" in printed

@@ -22,6 +22,12 @@ BRANCHES = [("i_array_ua", "array"), ("i_regulator_ua", "follower and bias"), ("
             ("i_footer_ua", "footer"), ("i_bitline_ua", "bitline path"), ("i_selector_ua", "ladder selector")]
 ACCESS_RUN = ROOT / "build" / "sim" / "main" / "access_typical" / "spec" / "access" / "typical" / "access.raw"
 MODEL_RUN = ROOT / "build" / "sim" / "main" / "model_fast" / "spec" / "model" / "fast_sample_1" / "leakage.raw"
+RETENTION_RUN = ROOT / "build" / "sim" / "main" / "retention_fast" / "spec" / "retention" / "fast" / "command.log"
+# (label, retention figure, standby figure) of the retention bench
+STANDBY_BARS = [("array", "i_array_ua", "i_standby_array_ua"), ("bitline path", "i_bitline_ua", "i_standby_bitline_ua"),
+                ("follower and bias", "i_regulator_ua", "i_standby_regulator_ua"),
+                ("ladder", "i_ladder_ua", "i_standby_ladder_ua"), ("VDD", "i_vdd_ua", "i_standby_vdd_ua"),
+                ("every supply", "i_every_supply_ua", "i_standby_ua")]
 
 
 def figure(width=6.0, height=3.6):
@@ -123,7 +129,41 @@ def model_leakage(raw=MODEL_RUN):
     save(fig, "model_leakage.png")
 
 
-PLOTS = {"model": model_leakage, "retention": retention_against_code, "vvss": vvss_error_against_code, "access": access_waveforms}
+def printed(path, names):
+    """{name: value} of the "name = value" lines that a bench printed into its log; every name must be there."""
+    if not Path(path).is_file():
+        raise measure.MeasureError(f"no bench log at {path}")
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split(" = ")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise measure.MeasureError(f"{path}: {line!r} holds no number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def standby_against_retention(log=RETENTION_RUN):
+    """The retention bench's standby and retention draws at fast, branch by branch, from one named run."""
+    import numpy as np
+    values = printed(log, [name for _, *pair in STANDBY_BARS for name in pair])
+    fig, axis = figure(7.0, 3.6)
+    places = np.arange(len(STANDBY_BARS))
+    axis.bar(places - 0.2, [values[standby] for _, _, standby in STANDBY_BARS], 0.4, label="standby")
+    axis.bar(places + 0.2, [values[held] for _, held, _ in STANDBY_BARS], 0.4, label="retention, code 13")
+    axis.set_xticks(places, [label for label, _, _ in STANDBY_BARS], fontsize=8)
+    axis.set_ylabel("current (uA)")
+    axis.set_title("fast (ff, 1.32 V, 125 C), retention bench", fontsize=9)
+    axis.legend(fontsize=8)
+    save(fig, "standby_retention.png")
+
+
+PLOTS = {"model": model_leakage, "retention": retention_against_code, "vvss": vvss_error_against_code,
+         "access": access_waveforms, "standby": standby_against_retention}
 
 
 def main():
