@@ -7,10 +7,13 @@ bitcell pull-down, which meet on a virtual ground rail (VVSS), are lifted to 40 
 and held there by a complementary-input class-AB follower. The code is applied on the TRIM pins.
 
 A production search raises the code until the die loses data and keeps three codes below the first failure,
-or 13 when nothing fails. On the dies simulated no code up to 15 fails. Every search table passes codes 0 to
-15 (make trim, fifth and sixth pass), and one cell's hold margin at code 15 and 125 C is about 180 mV (make
-hold_margin, typical, schematic), so the search gives every die the default code 13 and acts as a screen.
-It would find a failure point only on a die far weaker than the five mismatch seeds.
+or 13 when nothing fails. On the dies simulated no code up to 15 fails (make trim, seventh pass), and one
+cell's hold margin at code 15 and 125 C is about 180 mV (make hold_margin, typical, schematic), so the search
+gives every die the default code 13 and acts as a screen. On typical seed 4 the follower did not bring the
+rail to code 1 within its band, so that die has no code.
+
+VDD may be switched off in retention, because word-line clamps on VDDARRAY hold every word line low. At fast,
+code 13, the macro draws 2.22 uA in retention against 4.96 uA in standby, every supply counted.
 
 Every figure below names the run that made it and says whether it comes from the schematic, from an
 extracted layout or from the model. "CI" means the run of ``signoff run signoff/baril.toml`` inside
@@ -303,16 +306,16 @@ every supply and temperature. The rule is:
 
 * the first failing code F gives F minus 3;
 * no failure gives 13;
-* a die whose kept code would fall below c_min = 2 is rejected, because below code 2 the fast corner draws
-  more than the 3 uA limit in retention (3.36 uA at code 0 and 3.01 uA at code 1, drawn cells extracted,
-  make retention_sweep CORNER=fast).
+* a die whose kept code would fall below c_min is rejected, c_min being the lowest code from which the fast
+  corner meets the 3 uA retention limit. Every code meets it now (2.94 uA at code 0, drawn cells extracted,
+  make retention_sweep CORNER=fast, seventh pass), so c_min is 0 and only a kept code below 0 is rejected.
 
 ``make trim CORNER=NAME`` runs the same search on the retention path alone (benches/retention_search.py, 32
 runs of about 55 s with the follower, ladder and footer extracted), then one whole-macro run at 1.08 V and
 125 C at the highest passing code, and records the code in trim/codes.csv only when the two agree. Each die's
 table is in trim/tables/ and its check in trim/checks/.
 
-.. list-table:: Recorded codes (make trim, drawn cells extracted; nominal dies fifth pass, seeds sixth pass)
+.. list-table:: Recorded codes (make trim, drawn cells extracted, seventh pass)
    :header-rows: 1
 
    * - Die
@@ -323,13 +326,19 @@ table is in trim/tables/ and its check in trim/checks/.
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 1 to 5
+   * - typical seeds 1, 2, 3 and 5
      - none
      - code 15, 0 errors, agrees
      - 13
+   * - typical seed 4
+     - not judged at code 1
+     - not run
+     - none
 
-No cell fails at any code on any die. The whole-macro checks of seeds 4 and 5 finish only with reltol 1e-4,
-which the check takes after every supply ramp has stalled (design notes, sixth pass).
+No cell fails at any code on any die that the search could judge. On typical seed 4 the follower left VVSS
+at 24.8 mV instead of 40 mV at code 1, so the search could not judge that code and the die has no code
+(design notes, Follower short of code 1 on typical seed 4). The whole-macro check of seed 2 finished only with
+reltol 1e-4, which the check takes after every supply ramp has stalled.
 
 Failure point against the ladder's range
 ----------------------------------------
@@ -348,12 +357,12 @@ Retention current
 
 Retention current against code on the search's retention path at the corner's own supply and temperature
 (``signoff sim signoff/baril.toml retention_sweep`` and tools/retention_table.py, the two commands of make
-retention_sweep, with the follower, ladder and footer extracted; tools/plots.py). At fast and code 13,
-tables/retention_code_fast.csv gives 2.25 uA: array 0.62, follower and bias 0.87, ladder 0.67, footer 0.087,
-bitline path 0.045 and ladder selector 0.020 uA. The total is 3.36 uA at code 0 and 3.01 uA at code 1, so
-c_min is 2. The array branch is 1.43 uA at code 0, so the lifted rail cuts the array's leakage 2.3 times at
-fast. At typical the total is 0.63 uA at code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and
-follower (0.37 uA).
+retention_sweep, with the follower, ladder and footer extracted, seventh pass; tools/plots.py). That path
+keeps VDD on, and i_retention_ua counts VDDARRAY and VLADDER only. At fast and code 13,
+tables/retention_code_fast.csv gives 2.05 uA: array 0.36, follower and bias 0.90, ladder 0.67, footer 0.087,
+bitline path 0.045 and ladder selector 0.020 uA. The total is 2.94 uA at code 0, so c_min is 0. The array
+branch is 0.98 uA at code 0, so the lifted rail cuts the array's leakage 2.7 times at fast. At typical the total is 0.63 uA at code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and
+follower (0.37 uA), while the array draws 1.8 nA.
 
 .. image:: plots/vvss_error_code.png
 
@@ -362,9 +371,12 @@ The largest distance of VVSS from 40 mV times the code during the hold, from the
 Standby against retention
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each retention run of the CI first holds the die in standby for 1.5 us (clock stopped, footer on, regulator
-off, every supply on) and then in retention, and prints both draws branch by branch. At fast and code 13
-(CI retention run at fast, core extracted):
+.. image:: plots/standby_retention.png
+
+Each retention run first holds the die in standby for 1.5 us (clock stopped, footer on, regulator off, every
+supply on) and then in retention with VDD switched off, and prints both draws branch by branch. At fast and
+code 13 (``signoff sim signoff/baril.toml retention --corner fast``, core extracted, seventh pass, and the
+same figures in CI):
 
 .. list-table::
    :header-rows: 1
@@ -373,36 +385,36 @@ off, every supply on) and then in retention, and prints both draws branch by bra
      - Standby (uA)
      - Retention (uA)
    * - array into VVSS
-     - 1.43
-     - 0.62
+     - 0.985
+     - 0.362
    * - bitline path (precharge)
-     - 0.52
-     - 0.045
+     - 0.521
+     - 0.214
    * - follower and bias
      - 0.083
-     - 0.87
+     - 0.899
    * - ladder, from VLADDER
-     - 1.30
-     - 0.67
+     - 0.0007
+     - 0.675
    * - ladder selector
-     - 0.020
+     - 0.021
      - 0.020
    * - VDD periphery
-     - 3.25
-     - 3.21
+     - 3.297
+     - 0 (-0.166 measured)
    * - VDDARRAY and VLADDER
-     - 3.38
-     - 2.25
+     - 1.666
+     - 2.222
    * - every supply
-     - 6.62
-     - 5.47
+     - 4.963
+     - 2.222
 
-The footer's own branch is a path to VSS and not a supply term. In standby it carries the array and bitline
-current (1.92 uA), and in retention only its off current (0.087 uA). The lifted rail cuts the array and
-bitlines from 1.95 to 0.66 uA, but the retention mode still costs nearly what it saves. The periphery stays on
-VDD, and the ladder draws 1.30 uA in standby because FOOT_EN holds VREF at VSS through a resistor from the
-selected tap. Retention over standby, every supply, is 0.83 at fast and fs, 0.93 at sf, 1.00 at typical and
-1.05 at slow (CI), against 0.5 for the project row standby_ratio at fast, which is not met.
+Retention over standby, every supply, is 0.448 against the project row's 0.5. The footer's own branch is a
+path to VSS and not a supply term. In standby it carries the array and bitline current (1.48 uA), and in
+retention only its off current (0.087 uA). The ladder's feed switch is open in standby, so the ladder draws
+nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.17 uA), which
+VDDARRAY pays for. VDD's negative draw counts as zero in the every-supply figure. The follower and its bias
+(0.90 uA) and the ladder (0.67 uA) are now most of the retention draw.
 
 Model
 -----

@@ -32,8 +32,7 @@ strip length only, so the longer pull-ups keep the figures of the minimum-length
 
 With minimum-length pull-ups one cell leaked 7.45 nA into VVSS at 0 V and 2.40 nA at 0.52 V at fast,
 nearly all of it in the off pull-up (column scratch deck, fast, schematic, first circuit). The lifted rail
-relieves the pull-up only through DIBL. The array branch at fast was 1.43 uA at code 0 and 0.62 uA at
-code 13 (make retention_sweep CORNER=fast, extracted, fifth pass, tables/retention_code_fast.csv).
+relieves the pull-up only through DIBL.
 
 Pull-up length
    R16 kept the pull-up at minimum length, because on its own it could not bring retention under the
@@ -46,10 +45,9 @@ Pull-up length
    In the cell the lifted rail has already taken part of that. One cell draws 1.60 nA from VDDARRAY at
    0.52 V on VVSS against 2.54 nA with the minimum pull-ups, and 3.55 against 5.39 nA at 0 V (one-cell
    scratch deck, fast, 1.32 V, 125 C, bitlines at VDDARRAY, schematic). Over 256 cells that is about
-   0.24 uA off the array branch at code 13 and 0.47 uA at code 0. The retention figures in these notes and
-   in tables/retention_code_*.csv were made with the minimum pull-ups and have not been run again. The
-   codes in trim/codes.csv were also found on that cell, so the model bench stops on their digests until
-   make trim runs on the new cell, and make array_fault must follow it.
+   0.24 uA off the array branch at code 13 and 0.47 uA at code 0. The sweep on the new cell agrees: the
+   array branch at fast is 0.36 uA at code 13 and 0.98 uA at code 0, against 0.62 and 1.43 uA before (make
+   retention_sweep CORNER=fast, core extracted, seventh pass).
 
    The longer pull-up halves the drive that a write must overcome (pull-up to access ratio 0.29 against
    0.58) and costs some read and hold margin, most at fast. The table gives, at each corner's own supply
@@ -406,31 +404,40 @@ netlist and the run's model and option lines with the seed, taken in order of fi
 bench fails on a code made on other sources. An extracted layout adds capacitance only, so a cell keeps
 the code found on its schematic.
 
-Recorded codes (make trim, extracted; seeds 1 to 5 from ``make trim CORNER=typical SAMPLES=5 JOBS=5`` in the
-sixth pass, the nominal dies from the fifth):
+Recorded codes (make trim, core extracted, seventh pass; ``make trim CORNER=NAME JOBS=1`` for each nominal
+corner and ``make trim CORNER=typical SAMPLES=5 JOBS=5``, side by side):
 
-===============================  ==============  ===============================  ======
-Die                              failing codes   whole-macro check                code
-===============================  ==============  ===============================  ======
-typical, slow, fast, sf, fs      none            code 15, 0 errors, agrees        13
-typical seeds 1 to 5             none            code 15, 0 errors, agrees        13
-===============================  ==============  ===============================  ======
+===============================  =====================  ===============================  ======
+Die                              failing codes          whole-macro check                code
+===============================  =====================  ===============================  ======
+typical, slow, fast, sf, fs      none                   code 15, 0 errors, agrees        13
+typical seeds 1, 2, 3 and 5      none                   code 15, 0 errors, agrees        13
+typical seed 4                   code 1 not judged      not run                          none
+===============================  =====================  ===============================  ======
 
-No die fails at any code up to 15, so the search acts as a screen and every recorded die keeps the default
-13. It would find a failure point only on a die far weaker than the five seeds. In CI the retention bench
-runs each die at its own corner on its recorded code. It places each pattern by ``.ic`` and runs one
-ngspice run a pattern (``.tran 0.2n`` with a 5 ns step cap, every supply up from t = 0). The last word is
-placed inverted and written at the retention request, so the write in flight at entry must still flip it.
+No die fails at any code that its search could judge, so the search acts as a screen and every recorded die
+keeps the default 13. On seed 4 the follower missed code 1 (see Follower short of code 1 on typical seed 4).
+make trim then writes no table and no code for that die, checks and records the others, and exits with the
+reason. In CI the retention bench runs each die at its own corner on its recorded code. It places each
+pattern by ``.ic`` and runs the two patterns side by side (``.tran 0.2n`` with a 5 ns step cap, every supply
+up from t = 0). The last word is placed inverted and written at the retention request, so the write in
+flight at entry must still flip it.
 
-Before entry each run stands by for 1.5 us with the clock stopped, the footer on and the regulator off, and
-the bench averages every supply and branch over the last microsecond of that standby, as it does over the
-last microsecond of the hold. standby_ratio is the draw of every supply in retention over the same in
-standby, so that the retention mode is judged against what a system gets without it. At fast, code 13,
-retention drew 5.47 uA (VDDARRAY and VLADDER 2.25, VDD 3.21) against 6.62 uA in standby (array 1.43,
-bitline path 0.52, ladder 1.30, VDD 3.25), a ratio of 0.83 (retention bench at fast with the code forced to
-13 in a scratch folder, core extracted, sixth pass, 20 min 39 s, and the same figures in CI). The ladder draws 1.30 uA in standby
-because FOOT_EN holds VREF at VSS through XHOLD and XRRAMP loads the selected tap (R30). A run at typical
-seed 5 drew 0.69 uA in retention against 0.79 uA in standby, 0.76 uA of it the idle ladder.
+Every hold of the retention bench and of the check takes VDD to 0 V over 0.2 us once the start-up bound has
+passed, and brings it back over 0.2 us at the hold's end, 1 us before the wake edge. VVSS is judged through
+both edges up to the wake edge, and the bench prints the highest word line over the same span (wl_peak_mv).
+The check of seed 2 stalled at reltol 1e-3 with every supply ramp, the last time 16.05 us in while VDD came
+back for the second hold ("trouble with node clk"), and it finished with reltol 1e-4.
+
+Before entry each run stands by for 1.5 us with the clock stopped, the footer on, the regulator off and
+VDD on, and the bench averages every supply and branch over the last microsecond of that standby, as it
+does over the last microsecond of the hold. standby_ratio is the draw of every supply in retention over the
+same in standby, so that the retention mode is judged against what a system gets without it. At fast, code
+13, retention drew 2.22 uA from VDDARRAY and VLADDER with VDD off against 4.96 uA in standby (array 0.99,
+bitline path 0.52, ladder 0.0007, VDD 3.30), a ratio of 0.448 (``signoff sim signoff/baril.toml retention
+--corner fast -j 1``, core extracted, seventh pass, 22 minutes with the patterns one after the other). In
+the sixth pass, with VDD on in retention, the ladder fed in standby and the minimum pull-ups, the ratio was
+0.83.
 
 Model
 ~~~~~
@@ -806,7 +813,9 @@ Forced weak cell (R5)
    1.08 V and 125 C. In the fourth pass the search on that copy lost whole columns in one step with the
    20 ns cap. ``python3 tools/forced_seed.py -j 2`` (make forced_seed,
    extracted, final search deck, fifth pass) passed: only XC6_9 failed, on the inverse pattern, from code 9
-   to 15, and the search kept code 6 against 13.
+   to 15, and the search kept code 6 against 13. With the 0.26 um pull-ups, the clamps and the ladder's
+   feed switch the same run gave the same result (``python3 tools/forced_seed.py -j 3``, 639 s, seventh
+   pass).
 
 Slow drift near the fold (R5, R34)
    R5's first half is a cell that passes the 2 us hold and fails a long one. The fourth pass measured how
@@ -884,28 +893,32 @@ sim``. ``--corner`` moves every row of a bench to that corner, so ladder_current
 printed there but not judged, and only vvss_error_corners, startup and startup_overshoot decide. The
 configuration keeps the weakest-bias point as its own row, vvss_error_fast_wcs_cold.
 
-``make crossings JOBS=2`` (extracted core, sixth pass, 7 min 38 s on two cores):
+``make crossings JOBS=3`` (core extracted, seventh pass, with the ladder's feed switch, about 8 minutes on
+three cores):
 
 =================  ===========  =============  ============  ==========  ===========
 Corner             VVSS error   ladder (info)  bias          settling    overshoot
 =================  ===========  =============  ============  ==========  ===========
-fast_wcs_cold      25.68 mV     0.277 uA       9.59 nA       2.54 us     9.84 mV
-fast_wcs_hot       5.51 mV      0.406 uA       26.6 nA       1.06 us     1.51 mV
-slow_bcs_hot       3.21 mV      0.674 uA       57.0 nA       0.62 us     4.43 mV
-slow_bcs_cold      4.01 mV      0.461 uA       23.1 nA       2.26 us     2.98 mV
-fast_low_supply    4.79 mV      0.675 uA       45.7 nA       0.69 us     4.13 mV
-slow_high_supply   3.74 mV      0.277 uA       13.8 nA       1.26 us     3.71 mV
+fast_wcs_cold      25.89 mV     0.277 uA       9.58 nA       2.55 us     10.12 mV
+fast_wcs_hot       5.37 mV      0.406 uA       26.6 nA       1.19 us     1.02 mV
+slow_bcs_hot       3.20 mV      0.673 uA       57.0 nA       0.67 us     3.66 mV
+slow_bcs_cold      4.01 mV      0.460 uA       23.1 nA       2.37 us     3.08 mV
+fast_low_supply    4.67 mV      0.675 uA       45.7 nA       0.74 us     3.61 mV
+slow_high_supply   3.73 mV      0.277 uA       13.8 nA       1.26 us     3.07 mV
 =================  ===========  =============  ============  ==========  ===========
 
+At fast_wcs_hot signoff first read the 1.02 mV overshoot as a figure printed without its unit prefix and
+left startup_overshoot unmeasured. The startup bench now names overshoot_mv in ``as_printed``, and the
+rerun of that point met the row.
+
 Every judged figure is met except at fast_wcs_cold (R28 of the design review), where the follower's bias
-falls to 9.6 nA and VVSS misses by 25.68 mV (25.89 mV with the ladder's feed switch, regulator at
-fast_wcs_cold through crossings/baril_crossings.toml, core extracted, seventh pass, which also reads ladder_idle
--1.5e-6 uA there). The worst point is the unloaded step to code 1, where VVSS
-still reads 14.3 mV against 40 mV at the end of the step, and every other code is within 11.5 mV. The
+falls to 9.6 nA and VVSS misses by 25.89 mV (25.68 mV in the sixth pass, before the ladder's feed switch).
+ladder_idle reads -1.5e-6 uA there. In the sixth pass the worst point was the unloaded step to code 1, where
+VVSS still read 14.3 mV against 40 mV at the end of the step, and every other code was within 11.5 mV. The
 review's 17.06 mV at that point was taken on an earlier follower. A follower bias that does not fall with
-T/R is meant to mend it, and the row stands on signoff/pending until then. The sense amplifier, unchanged
-since, gave 9.26 mV over 30 seeds at ff, 1.08 V, 125 C and 7.34 mV at ss, 1.32 V, -40 C (sense_offset,
-schematic, third pass).
+T/R is meant to mend it, and the row stands on signoff/pending until then. The sense amplifier gave
+9.26 mV over 30 seeds at ff, 1.08 V, 125 C and 7.34 mV at ss, 1.32 V, -40 C (sense_offset, schematic, third
+pass), and its latch has changed since only in XSBP2.
 
 
 Run times

@@ -327,12 +327,12 @@ listed here.
        enough to cut the array term, and later a sampled reference that keeps the ladder off between
        refreshes.
      - Partly covered. The retention bench holds each die in standby (clock stopped, footer on, regulator
-       off, every supply) for 1.5 us before entry and prints that draw, branch by branch, beside the
-       retention draw, and the project row standby_ratio holds retention over standby at fast to 0.5. It
-       reads 0.83 and stands on signoff/pending. The pull-ups are now 0.26 um long, chosen from
-       tables/ioff_*.csv with the margins at every corner, and every access row is met again (design
-       notes, Bitcell). The retention figures above are of the minimum pull-ups and are not run again
-       yet. The low-power follower is not built, and retention_current_stretch stays missed at 2.25 uA.
+       off, VDD on) for 1.5 us before entry and prints that draw, branch by branch, beside the retention
+       draw with VDD off, and the project row standby_ratio holds retention over standby at fast to 0.5.
+       With the word-line clamps, the ladder's feed switch and 0.26 um pull-ups (chosen from
+       tables/ioff_*.csv with the margins at every corner, every access row met again) it reads 0.448:
+       2.22 uA against 4.96 uA (retention bench at fast, core extracted, seventh pass). The low-power
+       follower is not built, and retention_current_stretch stays missed at 2.22 uA.
    * - R27
      - VDD draws 3.21 uA at fast in retention (whole-macro retention run, i_vdd_ua, and 2.67 uA on the
        search's retention path at every code), more than the whole retention figure, and the datasheet

@@ -7,11 +7,15 @@ sources of every bitcell pull-down, which meet on a virtual ground rail (VVSS), 
 with 0.60 V. In active mode an sg13_lv footer ties VVSS to ground.
 
 The trim code comes from a production search that raises the code until the die loses data and keeps three
-codes below the first failure, or 13 when nothing fails. On the dies we simulated nothing fails at any code
-up to 15. Every search table passes codes 0 to 15 (make trim, fifth and sixth pass), and one cell still has about
-180 mV of hold margin at code 15 and 125 C (make hold_margin, typical, schematic). The search therefore
-gives every die the default code 13 and acts as a screen. It would find a failure point only on a die far
-weaker than the five mismatch seeds.
+codes below the first failure, or 13 when nothing fails. On the dies we simulated no cell fails at any code
+up to 15 (make trim, seventh pass), and one cell still has about 180 mV of hold margin at code 15 and 125 C
+(make hold_margin, typical, schematic). The search therefore gives every die the default code 13 and acts as
+a screen. On typical seed 4 the follower could not bring the rail to code 1 within its band, so that die has
+no code (see Open items).
+
+In retention the system may switch VDD off. Word-line clamps on VDDARRAY hold every word line low, the ladder
+is fed only while the footer is off, and the bitcell pull-ups are 0.26 um long. At fast, code 13, the macro
+then draws 2.22 uA in retention against 4.96 uA in standby (clock stopped, footer on), every supply counted.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, sized from gm/ID and delay
 tables that scripts in tools/ make in ngspice. The access and retention sequencer is SystemVerilog,
@@ -185,19 +189,15 @@ Other targets, whose results are committed and which CI does not run:
 
 Each stands on signoff/pending, so CI prints it:
 
-- Retention does not pay for itself yet. At fast and code 13 the macro draws 5.47 uA from every supply in
-  retention against 6.62 uA in standby (clock stopped, footer on), a ratio of 0.83 against the project row's
-  0.5. The lifted rail cuts the array and bitlines from 1.95 to 0.66 uA, but the periphery stays on VDD
-  (3.21 uA) and the follower with its bias (0.87 uA) and the ladder (0.67 uA) are added.
-- The parts that cut that overhead are not built: word-line clamps on VDDARRAY so that VDD can be switched
-  off in retention, the ladder opened outside retention (it draws 1.30 uA in standby at fast), a low-power
-  follower and a compact core. The sampled reference and the model's footer term are not built either.
-  The bitcell pull-ups are now 0.26 um long, and the retention figures above are of the minimum-length
-  cell until the retention benches and the trim search are run again.
+- retention_mismatch at typical seed 4. Its search could not judge code 1, because the follower left VVSS at
+  24.8 mV instead of 40 mV, so the die has no code and its retention run stops. Seeds 1, 2, 3 and 5 and the
+  nominal dies keep code 13. The follower's offset at low codes is to be mended with the low-power follower.
 - The crossing of fast MOS with resistors and capacitors at wcs, -40 C and 1.08 V (design review R28). make
-  crossings reads a VVSS error of 25.7 mV there against the 15 mV of vvss_error_corners, the only judged
-  figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA), and at the
-  end of the unloaded code 1 step VVSS is still at 14.3 mV instead of 40 mV.
+  crossings reads a VVSS error of 25.9 mV there against the 15 mV of vvss_error_corners, the only judged
+  figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA).
+- Parts not built: a low-power follower (the follower and its bias draw 0.90 uA of the 2.22 uA at fast), a
+  compact core, the sampled reference and the model's footer term. retention_current_stretch (1.5 uA) stays
+  missed until the follower is cut.
 
 The specification also asks for two of the kit's rules (LU.b, and the spacing beside wide metal) to be
 measured by a script of our own. signoff's DRC runs the kit's KLayout deck, which measures both, and the
