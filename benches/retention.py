@@ -24,6 +24,7 @@ HOLD = STARTUP_BOUND + 2e-6
 QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each hold and standby
 STANDBY = 1.5e-6
 VDD_EDGE = 0.2e-6  # VDD falls after the start-up bound and rises at the hold's end over this long
+VDD_STEP = 0.5e-9  # a PWL point this often along each VDD edge, which bounds the time step there
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -139,10 +140,14 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
 def vdd_points(program, ramp):
     """The periphery supply: up from the start (or ramped over ramp), off in every hold once the start-up bound
     has passed, and back from the hold's end, ahead of the wake."""
+    def edge(begin, rising):
+        steps = round(VDD_EDGE / VDD_STEP)
+        return [(begin + index * VDD_STEP, f"{{vdd*{index / steps if rising else 1 - index / steps:.4f}}}")
+                for index in range(steps + 1)]
+
     points = [(0, 0), (ramp, "{vdd}")] if ramp else [(0, "{vdd}")]
     for start, stop in program.marks.get("holds", []):
-        points += [(start + STARTUP_BOUND, "{vdd}"), (start + STARTUP_BOUND + VDD_EDGE, 0),
-                   (stop, 0), (stop + VDD_EDGE, "{vdd}")]
+        points += edge(start + STARTUP_BOUND, False) + edge(stop, True)
     return points
 
 

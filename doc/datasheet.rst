@@ -10,7 +10,8 @@ A production search raises the code until the die loses data and keeps three cod
 or 13 when nothing fails. On the dies simulated no code up to 15 fails (make trim, seventh pass), and one
 cell's hold margin at code 15 and 125 C is about 180 mV (make hold_margin, typical, schematic), so the search
 gives every die the default code 13 and acts as a screen. On typical seed 4 the follower did not bring the
-rail to code 1 within its band, so that die has no code.
+rail to code 1 within its band, and the whole-macro check of seed 2 did not finish, so those two dies have
+no code.
 
 VDD may be switched off in retention, because word-line clamps on VDDARRAY hold every word line low. At fast,
 code 13, the macro draws 2.22 uA in retention against 4.96 uA in standby, every supply counted.
@@ -326,10 +327,14 @@ table is in trim/tables/ and its check in trim/checks/.
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 1, 2, 3 and 5
+   * - typical seeds 1, 3 and 5
      - none
      - code 15, 0 errors, agrees
      - 13
+   * - typical seed 2
+     - none
+     - did not finish
+     - none
    * - typical seed 4
      - not judged at code 1
      - not run
@@ -337,8 +342,9 @@ table is in trim/tables/ and its check in trim/checks/.
 
 No cell fails at any code on any die that the search could judge. On typical seed 4 the follower left VVSS
 at 24.8 mV instead of 40 mV at code 1, so the search could not judge that code and the die has no code
-(design notes, Follower short of code 1 on typical seed 4). The whole-macro check of seed 2 finished only with
-reltol 1e-4, which the check takes after every supply ramp has stalled.
+(design notes, Follower short of code 1 on typical seed 4). The whole-macro check of seed 2 stalled where VDD
+came back and ran out of time, so that die has no code either (design notes, Cells flipped at the VDD
+return).
 
 Failure point against the ladder's range
 ----------------------------------------

@@ -69,30 +69,11 @@ Pull-up length
 
    Figures in parentheses are of the 0.13 um pull-ups.
 
-   Every access row is met again with the 0.26 um pull-ups. Each line of the table is one run of
-   ``signoff sim signoff/baril.toml access --corner NAME --at temp=T`` at the corner's own supply and
-   temperature, and slow also at 125 C for read_access. The typical line is from ``--corner typical``
-   alone, which also ran -40 C (1.275 ns) and 125 C (1.330 ns, 313.5 mV). These are macro runs with the cells as schematics
-   and the retention core from its extracted layout (extracted, 0.26 um pull-ups), which signoff prints as
-   met on the schematic. With the minimum pull-ups the same rows read 2.10 ns of read access at slow
-   (2.08 ns at 125 C), 247.8 mV of bitline differential at sf and 169.8 uA of active current at typical (CI
-   of d68850e).
-
-   =======================  ======  ==============  =================  ==================
-   Corner                   errors  read access     bitline            active current
-                                    (ns)            differential (mV)  (uA)
-   =======================  ======  ==============  =================  ==================
-   typical, 1.2 V, 25 C     0       1.281           326.1              169.5
-   slow, 1.08 V, -40 C      0       2.096           299.0              145.2
-   slow, 1.08 V, 125 C      0       2.081           269.4              149.8
-   fast, 1.32 V, 125 C      0       0.933           330.5              207.8
-   sf, 1.08 V, -40 C        0       1.661           251.7              148.2
-   fs, 1.08 V, 125 C        0       1.655           335.3              157.6
-   =======================  ======  ==============  =================  ==================
-
-   The rows judge read access at slow only and active current at typical only. ``--corner`` moves every
-   row of the bench to the named corner, so the run at fast prints active_current as missed (207.8 uA
-   against 180 uA) although that row holds at typical alone.
+   Every access row is met again with the 0.26 um pull-ups (``signoff sim signoff/baril.toml access
+   --corner NAME --at temp=T`` at each corner's own supply and temperature, core extracted, seventh pass).
+   Read access at slow is 2.096 ns at -40 C and 2.081 ns at 125 C, the smallest bitline differential
+   251.7 mV at sf, and the active current 169.5 uA at typical, against 2.10 ns, 247.8 mV and 169.8 uA with
+   the minimum pull-ups (CI of d68850e). Every corner read back without error.
 
 One cell keeps 181.4 mV of hold margin at code 15 and 125 C (194.2 mV at -40 C), and 168.6 to 179.6 mV
 over mismatch seeds 1 to 5 of that cell at 125 C (make hold_margin, typical, 1.08 V, schematic, 0.26 um
@@ -232,22 +213,10 @@ at slow (2.98 us against 2.88 us in CI) and 0.05 us longer at fast (0.713 us aga
 
 The regulator bench ends with a standby phase (REG_EN low, FOOT_EN high) and prints ladder_idle_ua, the
 VLADDER draw over the last microsecond of it. A negative value is current into VLADDER, the switch's gate
-leakage from FOOT_EN, which outweighs its off current below 125 C. The runs below are regulator and
-startup at each corner with the bench of commit dfc4bee (extracted). The regulator figures are at the
-corner's own supply and temperature.
-
-=======  ==============  =========  =============  =========  ============
-Corner   ladder_idle_ua  ladder_ua  vvss_error_mv  settle_us  overshoot_mv
-=======  ==============  =========  =============  =========  ============
-typical  -3.4e-8         0.400      5.20           not run    not run
-slow     7.2e-7          0.277      5.63           2.98       3.46
-fast     6.9e-4          0.675      4.58           0.713      2.29
-=======  ==============  =========  =============  =========  ============
-
-Over the supply and temperature sweep the standby draw stays within -4.2e-6 and 6.9e-4 uA at fast and
-within -3.4e-8 and 6.4e-4 uA at typical, always largest at 125 C, and the VVSS error is at most 6.89 mV at
-fast and 5.62 mV at typical (vvss_accuracy, against 5.62 mV in CI). The ladder_idle row allows 0.02 uA
-either way.
+leakage from FOOT_EN, which outweighs its off current below 125 C. Over the supply and temperature sweep
+the standby draw stays within -4.2e-6 and 6.9e-4 uA at fast and within -3.4e-8 and 6.4e-4 uA at typical,
+always largest at 125 C, and the VVSS error is at most 6.89 mV at fast and 5.62 mV at typical (regulator,
+core extracted, seventh pass). The ladder_idle row allows 0.02 uA either way.
 
 Follower (baril_vreg)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -405,13 +374,15 @@ bench fails on a code made on other sources. An extracted layout adds capacitanc
 the code found on its schematic.
 
 Recorded codes (make trim, core extracted, seventh pass; ``make trim CORNER=NAME JOBS=1`` for each nominal
-corner and ``make trim CORNER=typical SAMPLES=5 JOBS=5``, side by side):
+corner and ``make trim CORNER=typical SAMPLES=5 JOBS=5``, side by side, the seeds' check and record step
+run again from the finished search once make trim recorded whole tables only):
 
 ===============================  =====================  ===============================  ======
 Die                              failing codes          whole-macro check                code
 ===============================  =====================  ===============================  ======
 typical, slow, fast, sf, fs      none                   code 15, 0 errors, agrees        13
-typical seeds 1, 2, 3 and 5      none                   code 15, 0 errors, agrees        13
+typical seeds 1, 3 and 5         none                   code 15, 0 errors, agrees        13
+typical seed 2                   none                   did not finish                   none
 typical seed 4                   code 1 not judged      not run                          none
 ===============================  =====================  ===============================  ======
 
@@ -426,8 +397,8 @@ flight at entry must still flip it.
 Every hold of the retention bench and of the check takes VDD to 0 V over 0.2 us once the start-up bound has
 passed, and brings it back over 0.2 us at the hold's end, 1 us before the wake edge. VVSS is judged through
 both edges up to the wake edge, and the bench prints the highest word line over the same span (wl_peak_mv).
-The check of seed 2 stalled at reltol 1e-3 with every supply ramp, the last time 16.05 us in while VDD came
-back for the second hold ("trouble with node clk"), and it finished with reltol 1e-4.
+Each VDD edge carries a PWL point every 0.5 ns, which bounds the time step there (see Cells flipped at the
+VDD return).
 
 Before entry each run stands by for 1.5 us with the clock stopped, the footer on, the regulator off and
 VDD on, and the bench averages every supply and branch over the last microsecond of that standby, as it
@@ -653,6 +624,18 @@ Late settling on the extracted wiring
    next Metal3 track at 0.5 um pitch. A 1.2 um pitch and the high-impedance nets on the lowest tracks
    brought GP and GN to 19.6 and 23.5 fF and the error to 9.7 mV at the same point (extracted, third pass).
 
+Cells flipped at the VDD return
+   The first retention run of typical seed 2 with VDD switched off read three bits of column 12 wrong
+   (checkerboard, code forced to 13, 1.2 V, 25 C, core extracted, seventh pass). Cells 7_12, 9_12 and 15_12
+   changed state within one step 70 ns into the VDD return, with their word lines at 0 V, both bitlines at
+   1.20 V and VVSS at 0.513 V, and the same deck with VDD held on kept every cell. Nothing connected to
+   those cells moved, so we take it as a wrong Newton solution in a long step. The whole-macro check of the
+   same seed stalled at reltol 1e-3 with every supply ramp, the last two times 16.05 us in, also while VDD
+   came back ("trouble with node clk" and "d2"), and its reltol 1e-4 run reached the trim bench's 90-minute
+   limit, so seed 2 has no code. The retention deck now puts a PWL point every 0.5 ns along each VDD edge,
+   and the seed 2 run then held both patterns (0 errors, 11.5 minutes with the patterns side by side). The
+   check of seed 2 has not been run again on that deck.
+
 Follower short of code 1 on typical seed 4
    With the seventh-pass netlist (0.26 um pull-ups, word-line clamps, ladder feed switch) the search of
    typical seed 4 could not judge code 1 with either pattern. VVSS rose to 19.2 mV at the start-up bound and
@@ -662,7 +645,7 @@ Follower short of code 1 on typical seed 4
    VVSS rose at the array's leakage rate from the start, so we read it as an input offset of the PMOS pair,
    which works alone below code 5, large enough that the follower only sinks. The longer pull-ups cut the
    leakage that used to lift the rail anyway. The search keeps its band, so seed 4 has no code and
-   retention_mismatch misses at that seed. The low-power follower of the next part is to mend it, with an
+   retention_mismatch misses at that seed. The low-power follower (signoff/pending) is to mend it, with an
    offset budget at low codes under mismatch. No fix has been tried yet.
 
 Benches of the core
@@ -769,38 +752,14 @@ Sweep currents rang on trap (R25)
    The sweep now integrates with gear, and a test checks the method.
 
 Whole-macro checks at seeds 4 and 5
-   Both searches passed every code with VVSS within 12.1 mV of its level, but both checks stalled, so for
-   three passes the two seeds had no code. The attempts, all on the check deck at typical, 1.08 V and 125 C:
-
-   1. Fourth pass, schematic. Ramps of 2, 3 and 2.5 ns stalled on the clock net 1.2 to 2.4 ns in, while the
-      nominal die on the same deck does not. Scratch runs of seed 1's deck stalled with ramps of 1, 1.5, 4,
-      6, 20 and 60 ns, with trap, gmin=1e-10, KLU, a 0.02 ns step cap and rshunt=1e8, and got through with a
-      0.1 ns ramp, which became a retry. Seeds 1, 2 and 3 then passed, and seeds 4 and 5 stalled with the
-      0.1 ns ramp too (0.52 and 0.51 ns in). In scratch runs seed 4 stalled with 0.05, 0.2, 0.5 and 10 ns
-      ramps and got through 40 ns with 0.3 ns, which became the fifth ramp.
-   2. Fifth pass, extracted. The 2, 3 and 2.5 ns ramps stalled 1.25 to 1.54 ns in and the 0.1 and 0.3 ns
-      ramps 0.86 to 1.03 ns in, on the clock net or the clock buffer's inner node. The record step wrote
-      trim/checks/typical_4.csv and typical_5.csv as disagreeing and refused both.
-   3. Fifth pass, scratch copies of both decks with the 2 ns ramp, stopped at 30 ns. They stalled at the same
-      instants with trap, with itl4=100, with gmin and abstol at 1e-11, and with the clock buffer on a
-      steady supply of its own with its nodes at their DC levels (1.07 and 1.36 ns in). With reltol=1e-4 in
-      place of 1e-3, or with trtol=1, both ran the 30 ns through. On the nominal typical deck those settings
-      ran 1.7 and 1.5 times slower over the first 60 ns, so a whole check would take about 40 minutes of
-      one core.
-
-   4. Sixth pass, extracted. benches/retention.py now runs a stalled program last with reltol 1e-4 after
-      its supply ramps, and the trim bench's limit is 90 minutes. ``make trim CORNER=typical SAMPLES=5
-      JOBS=5`` searched all five seeds again (every code passed, VVSS within 8.4 mV of its level, about 26
-      minutes on five cores) and checked them side by side. Seeds 4 and 5 stalled with all five ramps 0.86
-      to 1.54 ns in and then ran through at 1e-4: code 15, 0 errors, VVSS within 0.66 and 2.08 mV of its
-      level, 49 minutes of wall each. Seed 2 stalled with three ramps and passed with the 0.1 ns ramp, and
-      seeds 1 and 3 passed with the first ramp. All five agree with their searches and keep code 13. The
-      whole target took 81 minutes.
-
-   The retention bench places its patterns with every supply up from the start and never ramps, and at
-   seeds 4 and 5 it held both patterns at code 13 with no stall at 1e-3 (0 errors, VVSS within 0.26 and
-   1.96 mV, 20 min 30 s and 18 min 41 s, retention bench at typical with the code forced to 13 in a
-   scratch folder before the codes were recorded, sixth pass).
+   For three passes the checks of seeds 4 and 5 stalled on the clock net 0.5 to 2.4 ns in with every
+   supply ramp, while their searches passed. Scratch copies stalled alike with trap, itl4=100, lower gmin
+   and abstol, KLU, rshunt=1e8 and the clock buffer on a supply of its own, and ran through only with
+   reltol 1e-4 or trtol=1, 1.5 to 1.7 times slower (check deck, typical, 1.08 V, 125 C, fourth and fifth
+   pass). benches/retention.py now runs a stalled program last with reltol 1e-4, and the trim bench's limit
+   is 90 minutes. Seeds 4 and 5 then ran through in 49 minutes each and kept code 13 (make trim
+   CORNER=typical SAMPLES=5 JOBS=5, extracted, sixth pass). Placed retention runs start with every supply
+   up and never stalled there.
 
 Forced weak cell (R5)
    R5 asks for a die whose search records a lower code because a cell fails in the hot hold. No one-cell
@@ -941,17 +900,24 @@ make offset300                     19 min 29 s                 ``-j 2``, second 
 retention, one corner or seed      17 min 27 s to 20 min 39 s  fast, slow, sf and typical seeds 4 and 5 with the
                                                                code forced, 1.5 us standby, three or four jobs
                                                                on 8 cores, sixth pass
+retention, fast                    about 22 minutes            patterns one after the other, VDD off in the
+                                                               hold, about 10 jobs on 8 cores, seventh pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
 trim_search, one die (32 runs)     about 29 core-minutes       from the 55 s run, fifth pass
 trim, whole-macro check            about 25 minutes            inside make trim at a nominal corner, fifth pass
 trim, whole-macro check, seed      40 to 49 minutes            five side by side, seeds 4 and 5 on the reltol
                                                                1e-4 retry, sixth pass
 make trim, typical seeds 1 to 5    81 min 12 s                 ``JOBS=5``, sixth pass
+make trim, every die               about 48 minutes of search  five nominal corners at ``-j 1`` and the seeds
+                                   and 30 of checks            at ``JOBS=5`` side by side, seventh pass; the
+                                                               check of seed 2 needed the reltol 1e-4 run
+make crossings                     about 8 minutes             ``JOBS=3``, seventh pass
 make crossings                     7 min 38 s                  ``JOBS=2``, twelve runs of 68 to 82 s, sixth pass
 model, one corner                  41 to 60 s                  two samples, sixth pass
 make trim, one nominal corner      4,829 to 4,949 s            ``-j 1``, 10 to 16 jobs on 8 cores, fifth pass
 make retention_sweep               975 s (fast), 1,000 s       ``-j 2``, fifth pass
                                    (typical)
+make retention_sweep               about 8 minutes each        ``-j 2`` beside other jobs, seventh pass
 regulator, one corner (ten runs)   12 min 38 s                 typical, ``-j 1``, extracted, third pass
 stability, one corner              720 s                       slow, schematic, third pass
 startup, one corner                58 s                        typical, extracted, third pass
@@ -959,6 +925,7 @@ sequencer                          about 1 s                   third pass
 flow                               1 min 20 s                  third pass
 make hold_margin                   5.6 s                       second circuit
 make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
+make forced_seed                   639 s                       ``-j 3``, seventh pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
 CI, ``.ci/run``                    3,885 s                     spec 3,007 s, faults 858 s, commit d68850e
 CI, ``.ci/run``                    3,794 s                     spec 2,946 s, faults 828 s, commit 3ec768b

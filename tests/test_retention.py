@@ -471,21 +471,34 @@ def test_simulate_fails_when_every_variant_stalls(tmp_path, monkeypatch, placed,
     assert len(tried) == runs
 
 
+def supply_fraction(level):
+    """A VDD PWL level as a fraction of the supply."""
+    if level == 0:
+        return 0.0
+    match = re.fullmatch(r"\{vdd(?:\*([0-9.]+))?\}", level)
+    assert match, level
+    return float(match[1] or 1)
+
+
 @pytest.mark.parametrize("placed", [True, False])
 def test_vdd_is_off_through_the_quiet_window_and_back_before_the_wake(placed):
     program = stimulus.placed_program(retention.HOLD, False) if placed else stimulus.retention_program(retention.HOLD)
     points = retention.vdd_points(program, None if placed else "2n")
     assert points[0] == ((0, "{vdd}") if placed else (0, 0))
-    points = points[1 if placed else 2:]
+    points = [(time, supply_fraction(level)) for time, level in points[1 if placed else 2:]]
     times = [time for time, _ in points]
     assert times == sorted(times)
+    assert max(later - earlier for earlier, later in zip(times, times[1:]) if earlier > 4e-6 and later - earlier < 1e-6) \
+        == pytest.approx(retention.VDD_STEP)
     for start, stop in program.marks["holds"]:
         off = [time for time, level in points if level == 0 and start < time <= stop]
         assert min(off) == pytest.approx(start + retention.STARTUP_BOUND + retention.VDD_EDGE)
         assert max(off) == pytest.approx(stop)
         assert min(off) < stop - retention.QUIET_WINDOW
-        back = next(time for time, level in points if level == "{vdd}" and time > stop)
+        back = next(time for time, level in points if level == 1 and time > stop)
         assert back == pytest.approx(stop + retention.VDD_EDGE)
+        halfway = [level for time, level in points if time == pytest.approx(stop + retention.VDD_EDGE / 2)]
+        assert halfway == [pytest.approx(0.5)]
         assert retention.wake_edge(program, stop) - back > 0.5e-6
 
 
@@ -494,7 +507,8 @@ def test_deck_writes_the_vdd_edges_of_every_hold(tmp_path):
     text = retention.deck(program, 13, tmp_path / "h", tmp_path / "c")
     line = re.search(r"(?m)^vvdd vdd 0 pwl\((.*)\)$", text)[1].split()
     assert line[:4] == ["0", "0", "2n", "{vdd}"]
-    assert line[4:].count("0") == 2 * len(program.marks["holds"])
+    assert line[5::2].count("{vdd*0.0000}") == 2 * len(program.marks["holds"])
+    assert line[5::2].count("{vdd*1.0000}") == 2 * len(program.marks["holds"])
 
 
 def test_vvss_error_runs_to_the_wake_edge(program):

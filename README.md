@@ -10,8 +10,8 @@ The trim code comes from a production search that raises the code until the die 
 codes below the first failure, or 13 when nothing fails. On the dies we simulated no cell fails at any code
 up to 15 (make trim, seventh pass), and one cell still has about 180 mV of hold margin at code 15 and 125 C
 (make hold_margin, typical, schematic). The search therefore gives every die the default code 13 and acts as
-a screen. On typical seed 4 the follower could not bring the rail to code 1 within its band, so that die has
-no code (see Open items).
+a screen. On typical seed 4 the follower could not bring the rail to code 1 within its band, and the
+whole-macro check of seed 2 did not finish, so those two dies have no code (see Open items).
 
 In retention the system may switch VDD off. Word-line clamps on VDDARRAY hold every word line low, the ladder
 is fed only while the footer is off, and the bitcell pull-ups are 0.26 um long. At fast, code 13, the macro
@@ -189,9 +189,11 @@ Other targets, whose results are committed and which CI does not run:
 
 Each stands on signoff/pending, so CI prints it:
 
-- retention_mismatch at typical seed 4. Its search could not judge code 1, because the follower left VVSS at
-  24.8 mV instead of 40 mV, so the die has no code and its retention run stops. Seeds 1, 2, 3 and 5 and the
-  nominal dies keep code 13. The follower's offset at low codes is to be mended with the low-power follower.
+- retention_mismatch at typical seeds 2 and 4, which have no code. The search of seed 4 could not judge
+  code 1, because the follower left VVSS at 24.8 mV instead of 40 mV. The follower's offset at low codes is
+  to be mended with the low-power follower. The whole-macro check of seed 2 stalled where VDD came back and
+  ran out of time. The retention deck now bounds its step along the VDD edges, and the check has not been
+  run again. Seeds 1, 3 and 5 and the nominal dies keep code 13.
 - The crossing of fast MOS with resistors and capacitors at wcs, -40 C and 1.08 V (design review R28). make
   crossings reads a VVSS error of 25.9 mV there against the 15 mV of vvss_error_corners, the only judged
   figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA).
