@@ -131,7 +131,7 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from the CI run named in the README (commit d68850e), with its margin. The
+Every row of the specification, from the CI run named in the README (commit 5628292), with its margin. The
 macro benches simulate the retention core's three drawn cells (ladder, footer and follower) from their
 extracted layout ("core extracted"). core_vvss_error comes from signoff/baril_retention_core.toml with the
 drawn cells alone.
@@ -160,32 +160,32 @@ drawn cells alone.
      - core extracted
    * - read_access
      - at most 4 ns
-     - 2.10 ns
-     - 1.90 ns
+     - 2.12 ns
+     - 1.88 ns
      - slow, 1.08 V, -40 C
      - core extracted
    * - read_access_stretch
      - at most 3 ns
-     - 2.10 ns
-     - 0.90 ns
+     - 2.12 ns
+     - 0.88 ns
      - slow, 1.08 V, -40 C
      - core extracted
    * - bitline_differential
      - at least 90 mV
-     - 247.8 mV
-     - 157.8 mV
+     - 245.7 mV
+     - 155.7 mV
      - sf
      - core extracted
    * - sense_offset
      - sigma at most 12 mV
-     - 7.82 mV
-     - 4.18 mV
+     - 7.77 mV
+     - 4.23 mV
      - typical, 30 seeds
      - schematic
    * - active_current
      - at most 180 uA
-     - 169.8 uA
-     - 10.2 uA
+     - 170.4 uA
+     - 9.6 uA
      - typical
      - core extracted
    * - vvss_accuracy
@@ -196,33 +196,39 @@ drawn cells alone.
      - core extracted
    * - vvss_error_corners
      - at most 15 mV
-     - 5.63 mV
-     - 9.37 mV
+     - 5.62 mV
+     - 9.38 mV
      - slow
      - core extracted
    * - ladder_current
      - 0.36 to 0.44 uA
-     - 0.4006 uA
-     - 0.0394 uA
+     - 0.4003 uA
+     - 0.0397 uA
      - typical
+     - core extracted
+   * - ladder_idle (project row)
+     - at most 0.02 uA either way
+     - 0.00069 uA
+     - 0.019 uA
+     - fast
      - core extracted
    * - phase_margin
      - at least 50 degrees
-     - 52.1 degrees
-     - 2.1 degrees
+     - 51.0 degrees
+     - 1.0 degrees
      - sf
      - core extracted
    * - startup
      - at most 5 us
-     - 2.88 us
-     - 2.12 us
+     - 2.97 us
+     - 2.03 us
      - slow
      - core extracted
    * - startup_overshoot
      - at most 40 mV
-     - 3.94 mV
-     - 36.1 mV
-     - slow
+     - 3.99 mV
+     - 36.0 mV
+     - sf
      - core extracted
    * - retention
      - 0 errors
@@ -232,33 +238,33 @@ drawn cells alone.
      - core extracted
    * - retention_mismatch
      - 0 errors
-     - 0
-     - 0
+     - 0 at seeds 1, 3 and 5
+     - open: seeds 2 and 4 have no code
      - typical seeds 1 to 5, code 13
      - core extracted
    * - retention_current
      - at most 3 uA
-     - 2.25 uA
-     - 0.75 uA
+     - 2.22 uA
+     - 0.78 uA
      - fast, 1.32 V, 125 C
      - core extracted
    * - retention_current_stretch
      - at most 1.5 uA
-     - 2.25 uA
-     - missed by 0.75 uA
+     - 2.22 uA
+     - missed by 0.72 uA
      - fast
      - core extracted
    * - standby_ratio (project row)
      - at most 0.5
-     - 0.83
-     - missed by 0.33
+     - 0.448
+     - 0.052
      - fast, code 13
      - core extracted
    * - model_leakage
      - at most 25 %
-     - 5.25 %
-     - 19.75 %
-     - fast, seed 1
+     - 2.91 %
+     - 22.09 %
+     - sf, seed 1
      - model against core extracted
    * - sequencer_bench
      - 0 failures
@@ -292,8 +298,8 @@ drawn cells alone.
      - routed gates
    * - core_vvss_error
      - at most 15 mV
-     - 4.20 mV
-     - 10.80 mV
+     - 4.49 mV
+     - 10.51 mV
      - fast
      - extracted
 
@@ -420,7 +426,9 @@ path to VSS and not a supply term. In standby it carries the array and bitline c
 retention only its off current (0.087 uA). The ladder's feed switch is open in standby, so the ladder draws
 nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.17 uA), which
 VDDARRAY pays for. VDD's negative draw counts as zero in the every-supply figure. The follower and its bias
-(0.90 uA) and the ladder (0.67 uA) are now most of the retention draw.
+(0.90 uA) and the ladder (0.67 uA) are now most of the retention draw. At 25 C and below the array leaks
+almost nothing on its footer, so there retention costs more than standby (0.79 against 0.03 uA at
+typical, same bench at typical, core extracted, seventh pass). The mode pays where leakage is largest.
 
 Model
 -----

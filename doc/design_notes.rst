@@ -278,9 +278,10 @@ Off state
 Figures
    The rows from CI (extracted): vvss_accuracy 5.62 mV (typical, -40 C, 1.08 V), vvss_error_corners
    5.63 mV (slow), phase_margin 52.1 degrees (sf), startup 2.88 us and startup_overshoot 3.94 mV (slow).
-   Follower and bias draw 0.87 uA at fast and 0.374 uA at typical at code 13 (make retention_sweep,
-   extracted, fifth pass). Under mismatch the five typical seeds held VVSS within 8.4 mV of every code
-   (make trim, typical, five seeds, extracted, sixth pass).
+   Follower and bias draw 0.90 uA at fast and 0.374 uA at typical at code 13 (make retention_sweep,
+   core extracted, seventh pass). Under mismatch the five typical seeds held VVSS within 8.4 mV of every
+   code in the sixth pass. On the seventh-pass netlist seed 4 missed code 1 (see Follower short of code 1
+   on typical seed 4).
 
 Single-bench runs on a copy of signoff/baril.toml with the follower's layout key, eight jobs side by side
 (fifth pass), against the schematic's CI figures of the fourth pass:
@@ -408,7 +409,10 @@ same in standby, so that the retention mode is judged against what a system gets
 bitline path 0.52, ladder 0.0007, VDD 3.30), a ratio of 0.448 (``signoff sim signoff/baril.toml retention
 --corner fast -j 1``, core extracted, seventh pass, 22 minutes with the patterns one after the other). In
 the sixth pass, with VDD on in retention, the ladder fed in standby and the minimum pull-ups, the ratio was
-0.83.
+0.83. At the other corners retention costs more than standby: 1.26 at fs, 26 at typical, 59 at sf and 70 at
+slow (``signoff sim signoff/baril.toml retention --corner NAME -j 1``, core extracted, seventh pass), because
+at 25 C and below the array leaks almost nothing on its footer while the follower and the ladder draw
+0.5 to 0.8 uA. The row is judged at fast, where leakage is largest.
 
 Model
 ~~~~~
@@ -902,6 +906,8 @@ retention, one corner or seed      17 min 27 s to 20 min 39 s  fast, slow, sf an
                                                                on 8 cores, sixth pass
 retention, fast                    about 22 minutes            patterns one after the other, VDD off in the
                                                                hold, about 10 jobs on 8 cores, seventh pass
+retention, typical seed 2          11 min 30 s                 patterns side by side, 0.5 ns points on the VDD
+                                                               edges, seventh pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
 trim_search, one die (32 runs)     about 29 core-minutes       from the 55 s run, fifth pass
 trim, whole-macro check            about 25 minutes            inside make trim at a nominal corner, fifth pass
@@ -927,6 +933,7 @@ make hold_margin                   5.6 s                       second circuit
 make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
 make forced_seed                   639 s                       ``-j 3``, seventh pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
+CI, ``.ci/run``                    4529 s                      spec 3,566 s, faults 936 s, commit 5628292
 CI, ``.ci/run``                    3,885 s                     spec 3,007 s, faults 858 s, commit d68850e
 CI, ``.ci/run``                    3,794 s                     spec 2,946 s, faults 828 s, commit 3ec768b
 =================================  ==========================  ================================================

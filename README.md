@@ -52,11 +52,9 @@ rate.
 ## Results
 
 Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
-signoff/baril_retention_core.toml) on a clean clone of commit d68850e on the 8-core machine. Its spec step
-took 3,007 s and passed 21 of 22 rows; the one open row, standby_ratio, is on signoff/pending. The whole run
-exited 0 after 3,885 s (65 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's
-configuration. An earlier run on commit 3ec768b, which lacked only make array_fault and its test, gave the
-same figures in 3,794 s. "Core
+signoff/baril_retention_core.toml) on a clean clone of commit 5628292 on the 8-core machine. Its spec step took 3,566 s and passed 22 of 23 rows; the open row, retention_mismatch
+(typical seeds 2 and 4 have no code), is on signoff/pending. The whole run exited 0 after 4529 s (75
+minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's configuration. "Core
 extracted" means the netlists as written with the retention core's three drawn cells (ladder, footer and
 follower) simulated from their extracted layout (capacitance only) in every macro bench; signoff's own
 table calls such a run "on the schematic", because the other cells have no layout. "Extracted" means the
@@ -67,37 +65,39 @@ single-bench runs behind each figure. A row whose status is open stands on signo
 |---|---|---|---|---|---|
 | function_typical | 0 errors | 0 | typical (access bench) | core extracted | met |
 | function | 0 errors | 0 | typical, slow, fast, sf, fs | core extracted | met |
-| read_access | at most 4 ns | 2.10 ns | slow, 1.08 V, -40 C and 125 C (2.08 ns at 125 C) | core extracted | met |
-| read_access_stretch | at most 3 ns | 2.10 ns | slow | core extracted | stretch, met |
-| bitline_differential | at least 90 mV | 247.8 mV | sf | core extracted | met |
-| sense_offset | sigma at most 12 mV | 7.82 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300) | schematic | met |
-| active_current | at most 180 uA | 169.8 uA | typical | core extracted | met |
+| read_access | at most 4 ns | 2.12 ns | slow, 1.08 V, -40 C and 125 C (2.09 ns at 125 C) | core extracted | met |
+| read_access_stretch | at most 3 ns | 2.12 ns | slow | core extracted | stretch, met |
+| bitline_differential | at least 90 mV | 245.7 mV | sf | core extracted | met |
+| sense_offset | sigma at most 12 mV | 7.77 mV | typical, 30 seeds (9.73 mV over 300 seeds, make offset300, before the latch change) | schematic | met |
+| active_current | at most 180 uA | 170.4 uA | typical | core extracted | met |
 | vvss_accuracy | at most 15 mV | 5.62 mV | typical, -40 C, 1.08 V (nine supply and temperature points) | core extracted | met |
-| vvss_error_corners (project row) | at most 15 mV | 5.63 mV | slow (4.58 to 5.63 mV over the five corners) | core extracted | met |
-| ladder_current (project row) | 0.36 to 0.44 uA | 0.4006 uA | typical | core extracted | met |
-| phase_margin | at least 50 degrees | 52.1 degrees | sf (54.3 typical, 55.9 slow, 52.9 fast, 55.4 fs) | core extracted | met |
-| startup | at most 5 us | 2.88 us | slow (0.66 us fast) | core extracted | met |
-| startup_overshoot (project row) | at most 40 mV | 3.94 mV | slow | core extracted | met |
-| retention | 0 errors | 0 | typical, slow, fast, sf, fs at code 13 (VVSS within 3.9 mV of its code) | core extracted | met |
-| retention_mismatch | 0 errors | 0 | typical seeds 1 to 5 at code 13 (VVSS within 5.5 mV of its code) | core extracted | met |
-| retention_current | at most 3 uA | 2.25 uA | fast, 1.32 V, 125 C, code 13 (array 0.62, follower and bias 0.87, ladder 0.67 uA) | core extracted | met |
-| retention_current_stretch | at most 1.5 uA | 2.25 uA | fast | core extracted | stretch, missed |
-| standby_ratio (project row) | at most 0.5 | 0.83 | fast, code 13 (5.47 uA from every supply in retention against 6.62 uA in standby) | core extracted | open |
-| model_leakage | at most 25 % | 5.25 % | fast, seed 1 (0.0002 to 5.25 % over five corners and two seeds) | model against core extracted | met |
+| vvss_error_corners (project row) | at most 15 mV | 5.62 mV | slow (4.43 to 5.62 mV over the five corners) | core extracted | met |
+| ladder_current (project row) | 0.36 to 0.44 uA | 0.4003 uA | typical | core extracted | met |
+| ladder_idle (project row) | at most 0.02 uA either way | 0.00069 uA | fast (every corner and the nine typical points) | core extracted | met |
+| phase_margin | at least 50 degrees | 51.0 degrees | sf (53.5 typical, 54.9 slow, 51.4 fast, 54.6 fs) | core extracted | met |
+| startup | at most 5 us | 2.97 us | slow (0.73 us fast) | core extracted | met |
+| startup_overshoot (project row) | at most 40 mV | 3.99 mV | sf | core extracted | met |
+| retention | 0 errors | 0 | typical, slow, fast, sf, fs at code 13, VDD off in the hold (VVSS within 3.7 mV of its code) | core extracted | met |
+| retention_mismatch | 0 errors | 0 at seeds 1, 3 and 5 | typical; seeds 2 and 4 have no code and are not measured | core extracted | open |
+| retention_current | at most 3 uA | 2.22 uA | fast, 1.32 V, 125 C, code 13 (array 0.36, bitline path 0.21, follower and bias 0.90, ladder 0.67 uA) | core extracted | met |
+| retention_current_stretch | at most 1.5 uA | 2.22 uA | fast | core extracted | stretch, missed |
+| standby_ratio (project row) | at most 0.5 | 0.448 | fast, code 13 (2.22 uA from every supply in retention against 4.96 uA in standby) | core extracted | met |
+| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate | routed gates | met |
 | flow_routing | 0 violations | 0 | stock flow | routed gates | met |
-| core_vvss_error (retention core configuration) | at most 15 mV | 4.20 mV (0.72 typical, 0.60 slow) | fast, code 13 with the array's leakage | extracted | met |
+| core_vvss_error (retention core configuration) | at most 15 mV | 4.49 mV | fast, code 13 with the array's leakage (0.31 typical, 0.40 slow) | extracted | met |
 
 The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
 The five planted faults (two in circuits, one in the model bench, one in the logic and one in the layout)
 are each caught.
 
-No cell fails at any code on any die, so every die keeps code 13 (make trim, fifth and sixth pass). One
-cell's hold margin at 1.08 V and 125 C is still 180 mV at code 15 (make hold_margin, tools/hold_margin.csv),
-so the failure point lies above the ladder's range. The stretch goal for retention current (1.5 uA) is
-missed at 2.25 uA, of which the follower and the ladder take 1.54 uA.
+No cell fails at any code on a die that the search could judge, so every recorded die keeps code 13 (make
+trim, seventh pass). One cell's hold margin at 1.08 V and 125 C is still 181 mV at code 15 (make
+hold_margin, tools/hold_margin.csv), so the failure point lies above the ladder's range. Retention now
+draws less than half of standby at fast, but the stretch goal for retention current (1.5 uA) is missed at
+2.22 uA, of which the follower and the ladder take 1.57 uA.
 
 ## Datasheet
 
