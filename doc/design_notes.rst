@@ -933,7 +933,7 @@ make hold_margin                   5.6 s                       second circuit
 make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
 make forced_seed                   639 s                       ``-j 3``, seventh pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
-CI, ``.ci/run``                    4529 s                      spec 3,566 s, faults 936 s, commit 5628292
+CI, ``.ci/run``                    4,529 s                     spec 3,566 s, faults 936 s, commit 5628292
 CI, ``.ci/run``                    3,885 s                     spec 3,007 s, faults 858 s, commit d68850e
 CI, ``.ci/run``                    3,794 s                     spec 2,946 s, faults 828 s, commit 3ec768b
 =================================  ==========================  ================================================

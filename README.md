@@ -53,7 +53,7 @@ rate.
 
 Figures come from one run of `.ci/run` (`signoff run` on signoff/baril.toml and
 signoff/baril_retention_core.toml) on a clean clone of commit 5628292 on the 8-core machine. Its spec step took 3,566 s and passed 22 of 23 rows; the open row, retention_mismatch
-(typical seeds 2 and 4 have no code), is on signoff/pending. The whole run exited 0 after 4529 s (75
+(typical seeds 2 and 4 have no code), is on signoff/pending. The whole run exited 0 after 4,529 s (75
 minutes), with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's configuration. "Core
 extracted" means the netlists as written with the retention core's three drawn cells (ladder, footer and
 follower) simulated from their extracted layout (capacitance only) in every macro bench; signoff's own
@@ -87,7 +87,7 @@ single-bench runs behind each figure. A row whose status is open stands on signo
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate | routed gates | met |
 | flow_routing | 0 violations | 0 | stock flow | routed gates | met |
-| core_vvss_error (retention core configuration) | at most 15 mV | 4.49 mV | fast, code 13 with the array's leakage (0.31 typical, 0.40 slow) | extracted | met |
+| core_vvss_error (retention core configuration) | at most 15 mV | 4.49 mV | fast, code 13 with the array's leakage | extracted | met |
 
 The retention core configuration also passes the kit's KLayout DRC and netgen LVS on all three drawn cells.
 The five planted faults (two in circuits, one in the model bench, one in the logic and one in the layout)
