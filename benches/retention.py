@@ -105,8 +105,7 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     placed = program.marks.get("placed")
     lines += [f"v{name} {name} 0 {{{level}}}" if placed else f"v{name} {name} 0 pwl(0 0 {ramp} {{{level}}})"
               for name, level in (("vddarray", "vdd"), ("vladder", "vladder"), ("vseq", "vdd"), ("vio", "vdd"))]
-    lines.append("vvdd vdd 0 pwl(" + " ".join(f"{time if isinstance(time, str) else f'{time:.10g}'} {level}"
-                                               for time, level in vdd_points(program, None if placed else ramp)) + ")")
+    lines.append(vdd_source(vdd_points(program, None if placed else ramp)))
     if placed:
         for word, data in placed.items():
             for bit in bits:
@@ -137,17 +136,24 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     return "\n".join(lines) + "\n"
 
 
+def vdd_edge(begin, rising):
+    """PWL points of one VDD edge from begin, one every VDD_STEP."""
+    steps = round(VDD_EDGE / VDD_STEP)
+    return [(begin + index * VDD_STEP, f"{{vdd*{index / steps if rising else 1 - index / steps:.4f}}}")
+            for index in range(steps + 1)]
+
+
+def vdd_source(points):
+    return "vvdd vdd 0 pwl(" + " ".join(f"{time if isinstance(time, str) else f'{time:.10g}'} {level}"
+                                        for time, level in points) + ")"
+
+
 def vdd_points(program, ramp):
     """The periphery supply: up from the start (or ramped over ramp), off in every hold once the start-up bound
     has passed, and back from the hold's end, ahead of the wake."""
-    def edge(begin, rising):
-        steps = round(VDD_EDGE / VDD_STEP)
-        return [(begin + index * VDD_STEP, f"{{vdd*{index / steps if rising else 1 - index / steps:.4f}}}")
-                for index in range(steps + 1)]
-
     points = [(0, 0), (ramp, "{vdd}")] if ramp else [(0, "{vdd}")]
     for start, stop in program.marks.get("holds", []):
-        points += edge(start + STARTUP_BOUND, False) + edge(stop, True)
+        points += vdd_edge(start + STARTUP_BOUND, False) + vdd_edge(stop, True)
     return points
 
 

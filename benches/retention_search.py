@@ -3,6 +3,7 @@
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,20 @@ POINT_HEADER = "corner,seed,code,pattern,errors,netlist_sha256"
 METHODS = ("trap", "gear")
 PATTERNS = {"checkerboard": False, "inverse": True}
 
+# The search holds with VDD on. The retention sweep holds with VDD off, as the datasheet allows once retention is
+# reported: VDD falls at the start-up bound and comes back at the hold's end, and the wake waits a microsecond
+# for it, as in the retention bench.
+Timing = namedtuple("Timing", "wake stop vdd_fall vdd_return")
+VDD_SETTLE = 1e-6
+
+
+def vdd_on():
+    return Timing(WAKE, STOP, None, None)
+
+
+def vdd_off():
+    return Timing(WAKE + VDD_SETTLE, STOP + VDD_SETTLE, VVSS_FROM, WAKE)
+
 
 class BenchError(RuntimeError):
     """The bench, not the cells, failed: the run says nothing about the die."""
@@ -45,7 +60,8 @@ def node(row, column, side):
     return f"v(xarray.xc{row}_{column}.{side})"
 
 
-def deck(code, inverse, header, netlist, method=METHODS[0]):
+def deck(code, inverse, header, netlist, method=METHODS[0], timing=None):
+    timing = timing or vdd_on()
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
             + [f"q{bit}" for bit in range(BITS)]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
@@ -59,13 +75,19 @@ def deck(code, inverse, header, netlist, method=METHODS[0]):
              f".include {header}", f".include {netlist}", f".include {retention.STDCELLS}"]
     lines += [f".include {ROOT / level}" for level in retention.LEVELS]
     lines += [f"v{name} {name} 0 {{{level}}}" for name, level in
-              (("vdd", "vdd"), ("vddarray", "vdd"), ("vladder", "vladder"), ("vio", "vdd"))]
+              (("vddarray", "vdd"), ("vladder", "vladder"), ("vio", "vdd"))]
+    if timing.vdd_fall is None:
+        lines.append("vvdd vdd 0 {vdd}")
+    else:
+        lines.append(retention.vdd_source([(0, "{vdd}")] + retention.vdd_edge(timing.vdd_fall, False)
+                                          + retention.vdd_edge(timing.vdd_return, True)))
 
     # entry and wake in the sequencer's order
+    wake = timing.wake
     lines += [f"vreg_src reg_src 0 pwl(0 0 {REG_RISE:.10g} 0 {REG_RISE + edge:.10g} {{vdd}} "
-              f"{WAKE:.10g} {{vdd}} {WAKE + edge:.10g} 0)",
+              f"{wake:.10g} {{vdd}} {wake + edge:.10g} 0)",
               f"vfoot_src foot_src 0 pwl(0 {{vdd}} {FOOT_FALL:.10g} {{vdd}} {FOOT_FALL + edge:.10g} 0 "
-              f"{WAKE:.10g} 0 {WAKE + edge:.10g} {{vdd}})",
+              f"{wake:.10g} 0 {wake + edge:.10g} {{vdd}})",
               "xreg_buffer reg_en reg_src vio 0 sg13g2_buf_1",
               "xfoot_buffer foot_en foot_src vio 0 sg13g2_buf_1"]
     for bit in range(4):
@@ -97,27 +119,29 @@ def deck(code, inverse, header, netlist, method=METHODS[0]):
     # and 14 and jumped every cell of the inverse pattern over in one step at codes 6 and 12, and trap did the
     # same to the fs checkerboard at code 15, while nothing in the circuit switches there. With an 8 ns cap
     # those six decks hold every cell with either method, at 55 s a run (5 ns: 82 s, the same result).
-    lines += [f".options reltol=1e-3 rshunt=1e12 method={method}", f".tran 1n {STOP:.10g} 0 8n uic",
+    lines += [f".options reltol=1e-3 rshunt=1e12 method={method}", f".tran 1n {timing.stop:.10g} 0 8n uic",
               ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write search.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def vvss_error(vectors, code):
+def vvss_error(vectors, code, wake=None):
     """Largest |VVSS - 40 mV x code| from the start-up bound to the wake."""
+    wake = wake or WAKE
     time, vvss = measure.need(vectors, "time"), measure.need(vectors, "v(vvss)")
-    if time[0] > VVSS_FROM or time[-1] < WAKE:
-        raise measure.MeasureError(f"the run covers {time[0]:g} to {time[-1]:g} s, not the hold to {WAKE:g} s")
-    window = (time >= VVSS_FROM) & (time <= WAKE)
+    if time[0] > VVSS_FROM or time[-1] < wake:
+        raise measure.MeasureError(f"the run covers {time[0]:g} to {time[-1]:g} s, not the hold to {wake:g} s")
+    window = (time >= VVSS_FROM) & (time <= wake)
     samples = np.concatenate(([measure.value_at(time, vvss, VVSS_FROM)], vvss[window],
-                              [measure.value_at(time, vvss, WAKE)]))
+                              [measure.value_at(time, vvss, wake)]))
     return float(np.max(np.abs(samples - CODE_STEP * code)))
 
 
-def cell_errors(vectors, inverse, vdd):
+def cell_errors(vectors, inverse, vdd, timing=None):
     """Cells that lost their bit: the wrong sign after the hold, or less than half the supply after the wake."""
+    timing = timing or vdd_on()
     time = measure.need(vectors, "time")
-    held, woken = WAKE - 1e-9, STOP - 1e-9
+    held, woken = timing.wake - 1e-9, timing.stop - 1e-9
     wrong = 0
     for (row, column), bit in stored(inverse).items():
         sign = 1 if bit else -1
@@ -128,12 +152,13 @@ def cell_errors(vectors, inverse, vdd):
     return wrong
 
 
-def judge(vectors, code, inverse, vdd):
-    error = vvss_error(vectors, code)
+def judge(vectors, code, inverse, vdd, timing=None):
+    timing = timing or vdd_on()
+    error = vvss_error(vectors, code, timing.wake)
     if error > VVSS_BAND:
         raise BenchError(f"VVSS strayed {error * 1e3:.1f} mV from code {code} in the hold, over the "
                          f"{VVSS_BAND * 1e3:.0f} mV band, so this run cannot judge the cells")
-    return {"errors": cell_errors(vectors, inverse, vdd), "vvss_error_mv": error * 1e3}
+    return {"errors": cell_errors(vectors, inverse, vdd, timing), "vvss_error_mv": error * 1e3}
 
 
 def simulate(folder, code, inverse, header, netlist):

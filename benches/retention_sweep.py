@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Retention current against trim code: the trim search's retention path at the corner's own supply and
-temperature, with the branch currents of the retention bench."""
+temperature with VDD switched off in the hold, and the branch currents of the retention bench."""
 
 import os
 import re
@@ -16,8 +16,9 @@ import retention  # noqa: E402
 import retention_search  # noqa: E402
 import trim_search  # noqa: E402
 
-# same window as the retention bench: the last microsecond of the hold
-WINDOW = (retention_search.WAKE - retention.QUIET_WINDOW, retention_search.WAKE)
+# VDD off in the hold, and the same window as the retention bench: the last microsecond before VDD comes back
+TIMING = retention_search.vdd_off()
+WINDOW = (TIMING.vdd_return - retention.QUIET_WINDOW, TIMING.vdd_return)
 
 
 def with_probes(text, nets):
@@ -59,14 +60,14 @@ def main():
     nets = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(16)]
             + [f"q{bit}" for bit in range(16)]
             + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
-    text = with_probes(retention_search.deck(code, False, header, netlist), nets)
+    text = with_probes(retention_search.deck(code, False, header, netlist, timing=TIMING), nets)
     (folder / "sweep.sp").write_text(re.sub(r"write search\.raw", "write sweep.raw", text))
     done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sweep.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small", done.stdout + done.stderr):
         raise measure.MeasureError(f"ngspice failed; see {folder / 'sweep.log'}")
     vectors = measure.read_raw(folder / "sweep.raw")
-    found = retention_search.judge(vectors, code, False, vdd)
+    found = retention_search.judge(vectors, code, False, vdd, TIMING)
     found.update(currents(vectors))
     print(f"code = {code}")
     for name, value in found.items():

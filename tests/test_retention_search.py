@@ -127,6 +127,49 @@ def test_deck_places_the_pattern_and_orders_entry_and_wake(tmp_path):
     assert search.WAKE - search.FOOT_FALL == pytest.approx(search.retention.STARTUP_BOUND + 2e-6)
 
 
+def vdd_wave(text):
+    """(times, levels) of the VDD source, levels as shares of the supply."""
+    line = re.search(r"(?m)^vvdd vdd 0 (.*)$", text)[1]
+    if not line.startswith("pwl("):
+        return [0.0], [1.0 if line == "{vdd}" else None]
+    words = line[4:-1].replace("{vdd}", "{vdd*1}").split()
+    return ([float(word) for word in words[0::2]],
+            [float(re.fullmatch(r"\{vdd\*([0-9.]+)\}", word)[1]) for word in words[1::2]])
+
+
+def test_the_search_holds_with_vdd_on(tmp_path):
+    text = search.deck(1, False, tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert vdd_wave(text) == ([0.0], [1.0])
+
+
+def test_vdd_off_falls_at_the_startup_bound_and_returns_before_the_wake(tmp_path):
+    timing = search.vdd_off()
+    text = search.deck(1, False, tmp_path / "header.spice", tmp_path / "cells.spice", timing=timing)
+    times, levels = vdd_wave(text)
+    assert times == sorted(times) and levels[0] == 1.0 and levels[-1] == 1.0
+    off = [time for time, level in zip(times, levels) if level == 0.0]
+    assert min(off) == pytest.approx(search.VVSS_FROM + search.retention.VDD_EDGE)
+    assert max(off) == pytest.approx(timing.vdd_return)
+    # back and settled a microsecond ahead of the wake, which moves with it
+    assert timing.wake - (timing.vdd_return + search.retention.VDD_EDGE) == pytest.approx(0.8e-6)
+    reg = [float(word) for word in re.search(r"vreg_src reg_src 0 pwl\((.*)\)", text)[1].replace("{vdd}", "1").split()]
+    assert reg[0::2][3] == pytest.approx(timing.wake)
+    assert re.search(r"\.tran 1n (\S+) ", text)[1] == f"{timing.stop:.10g}"
+
+
+def test_a_vdd_off_run_is_judged_up_to_its_own_wake():
+    timing = search.vdd_off()
+    shift = timing.wake - search.WAKE
+    vectors = waves()
+    stretched = {name: values for name, values in vectors.items()}
+    stretched["time"] = np.where(vectors["time"] > search.WAKE - 1e-6, vectors["time"] + shift, vectors["time"])
+    assert search.judge(stretched, 13, False, VDD, timing)["errors"] == 0
+    # the same run read on the search's timing ends its hold where the stretched one is still holding
+    early = {name: values[stretched["time"] < timing.wake - 0.5e-6] for name, values in stretched.items()}
+    with pytest.raises(measure.MeasureError):
+        search.judge(early, 13, False, VDD, timing)
+
+
 class FakeNgspice:
     """ngspice stand-in: the log it returns for each method, in the order the bench asks."""
 

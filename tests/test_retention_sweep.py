@@ -131,3 +131,11 @@ def test_header_names_the_extracted_cells(tmp_path):
     assert ", schematic, " in path.read_text().splitlines()[0]
     with pytest.raises(FileNotFoundError):
         retention_table.drawn_cells(tmp_path / "none.toml")
+
+
+def test_window_lies_where_vdd_is_off():
+    timing = retention_sweep.TIMING
+    assert timing.vdd_fall is not None
+    assert START >= timing.vdd_fall + retention_sweep.retention.VDD_EDGE
+    assert STOP == pytest.approx(timing.vdd_return)
+    assert STOP - START == pytest.approx(1e-6)
