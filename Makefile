@@ -69,8 +69,8 @@ offset300: all
 	{ echo '# written by make offset300 from signoff sim, sense_offset over 300 seeds at typical'; \
 	  cat build/sim/offset300/spec/values.csv; } > tables/sense_offset_300.csv
 
-# Retention current and its branches against trim code at one corner's own supply and temperature, into
-# tables/retention_code_CORNER.csv; at fast it sets c_min, below which make trim rejects a die
+# Retention current and its branches against trim code at one corner's own supply and temperature, VDD off in
+# the hold, into tables/retention_code_CORNER.csv; at fast it sets c_min, below which make trim rejects a die
 retention_sweep: all
 	$(SIGNOFF) sim signoff/baril.toml retention_sweep --corner $(CORNER) --at trim_code=$(shell seq -s, 0 15) \
 	  -j $(JOBS) --out build/sim/sweep_$(CORNER)

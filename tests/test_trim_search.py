@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases" / "trim"
     ("no_failure", 13),
     ("fail_at_5", 2),
     ("fail_at_4", 1),
-    ("fail_at_3", 0),
+    ("fail_at_3", None),
     ("fail_at_2", None),
 ])
 def test_known_answers(name, expected, order):
@@ -25,9 +25,9 @@ def test_known_answers(name, expected, order):
 
 
 def test_c_min_is_the_recorded_sweeps():
-    # fail_at_3 keeps code c_min and fail_at_2 would keep one below it, which is rejected
+    # fail_at_4 keeps code c_min and fail_at_3 would keep one below it, which is rejected
     table = retention_table.read(Path(__file__).parent.parent / "tables" / "retention_code_fast.csv")
-    assert retention_table.c_min(table) == trim_search.C_MIN == 0
+    assert retention_table.c_min(table) == trim_search.C_MIN == 1
 
 
 @pytest.mark.parametrize("name", ["garbled_result", "duplicated_code", "garbled_header"])

@@ -62,7 +62,8 @@ def drawn_cells(config=CONFIG):
 def write(path, corner, rows, run, drawn):
     netlist = f"{', '.join(drawn)} extracted, the other cells schematic" if drawn else "schematic"
     with open(path, "w", newline="") as handle:
-        handle.write(f"# written by tools/retention_table.py from {run}, {netlist}, retention path at {corner}\n")
+        handle.write(f"# written by tools/retention_table.py from {run}, {netlist}, retention path at {corner}, "
+                     "VDD off in the hold\n")
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for row in rows:

@@ -12,10 +12,10 @@ from pathlib import Path
 CODES = range(16)
 NO_FAILURE_CODE = 13
 MARGIN = 3  # highest passing code minus two, so first failing code minus three
-# Below C_MIN the fast corner's retention current misses its 3 uA limit, so such a die is rejected. It is
-# c_min of the recorded sweep in tables/retention_code_fast.csv (make retention_sweep CORNER=fast), and a test
-# holds the two equal.
-C_MIN = 0
+# Below C_MIN the fast corner's retention current misses its 3 uA limit with VDD switched off, the worst
+# retention condition the datasheet allows, so such a die is rejected. It is c_min of the recorded sweep in
+# tables/retention_code_fast.csv (make retention_sweep CORNER=fast), and a test holds the two equal.
+C_MIN = 1
 RESULTS = {"pass": True, "fail": False}
 TABLE_HEADER = ["code", "result", "checkerboard_errors", "inverse_errors"]
 CODES_HEADER = ["corner", "seed", "code", "netlist_sha256"]
