@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 GATES := build/sequencer/baril_sequencer_gates.spice
 
-.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed crossings array_fault clean FORCE
+.PHONY: all generated sequencer flow layout test pytest signoff tables trim hold_margin offset300 retention_sweep forced_seed crossings phase_margin_extremes array_fault clean FORCE
 
 all: generated sequencer layout
 
@@ -110,6 +110,16 @@ build/crossings/regulator_%.log: FORCE
 
 build/crossings/startup_%.log: FORCE
 	$(call crossing_run,startup,$*,startup startup_overshoot)
+
+# Stability at typical, slow and fast devices, each at both supply ends and both temperature ends. Twelve
+# runs of 12 to 20 minutes each. --corner and --at put phase_margin on the same twelve points, so both rows
+# are printed there.
+phase_margin_extremes: all
+	@rm -rf build/crossings/stability; mkdir -p build/crossings; \
+	$(SIGNOFF) sim crossings/baril_crossings.toml stability --corner typical,slow,fast --at vdd=1.08,1.32 \
+	  --at temp=-40,125 -j $(JOBS) --out build/crossings/stability > build/crossings/stability.log 2>&1; \
+	status=$$?; grep -h "^row phase_margin" build/crossings/stability.log; \
+	grep -q "^row phase_margin_extremes, met" build/crossings/stability.log || status=1; exit $$status
 
 FORCE:
 
