@@ -395,8 +395,8 @@ def vreg():
         ("vfp", "vfp", "m2", 0.3, 0.13),
         ("vfp", "en", "VDDARRAY", 0.15, 0.26),
         ("b1", "vfp", "a1", 0.3, 0.13),
-        ("a1", "bd", "VDDARRAY", 4.0, 2.0),
-        ("gp", "bd", "VDDARRAY", 4.0, 2.0),
+        ("a1", "bd", "VDDARRAY", 8.0, 4.0),
+        ("gp", "bd", "VDDARRAY", 8.0, 4.0),
         ("gn", "vfp", "gp", 0.15, 0.13),
         ("gp", "en", "VDDARRAY", 0.3, 0.13),
         ("VVSS", "gp", "VDDARRAY", 1.2, 0.13),
@@ -404,8 +404,8 @@ def vreg():
         ("hc", "holdb", "VDDARRAY", 0.3, 0.5),
         ("gp", "gp", "hc", 4.8, 0.13),
     ])
-    sheet.mim("VVSS", "gp", 8.2)
-    sheet.mim("VVSS", "gn", 8.2)
+    sheet.mim("VVSS", "gp", 8.8)
+    sheet.mim("VVSS", "gn", 8.8)
 
     # input pairs and tail switch, 1/4 um halves, the PMOS ones in their own well in S A B B A S order
     tail = ("nt", "vsw", "tp", 1.0, 4.0)
@@ -429,7 +429,8 @@ def vreg():
         ("m1", "m1", "VSS", 0.15, 0.13),
         ("vcn", "vcn", "VSS", 0.15, 8.0),
         ("vsw", "vsw", "VSS", 0.15, 0.13),
-        ("tn", "nt", "VSS", 0.33, 4.0),
+        ("nt", "nt", "VSS", 0.5, 4.0),
+        ("tn", "nt", "VSS", 0.5, 4.0),
         ("nt", "nt", "VSS", 0.5, 4.0),
         ("vfp", "bn", "VSS", 0.5, 16.0),
         ("bn", "enb", "VSS", 0.15, 0.13),

@@ -41,8 +41,10 @@ XDA bn enb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=
 
 * bias mirrors
 XPT tp bd VDDARRAY VDDARRAY sg13_lv_pmos w=4.5u l=2u ad=1.53p as=1.53p pd=9.68u ps=9.68u  $ 45 nA tail, the PMOS pair alone below code 5
-XPC1 a1 bd VDDARRAY VDDARRAY sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 40 nA summing source
-XPC2 gp bd VDDARRAY VDDARRAY sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 40 nA summing source
+* XPC1 and XPC2 carry 40 nA against 11 nA in each NMOS input, so their mismatch reaches the input
+* multiplied by that ratio at the high codes. 32 um2 each keeps it near the 4/2 um pair's old figure.
+XPC1 a1 bd VDDARRAY VDDARRAY sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 40 nA summing source
+XPC2 gp bd VDDARRAY VDDARRAY sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 40 nA summing source
 XPFN vfn bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA class-AB stack
 XPSW vsw bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA switch reference
 XPCN vcn bd VDDARRAY VDDARRAY sg13_lv_pmos w=1.25u l=2u ad=0.425p as=0.425p pd=3.18u ps=3.18u  $ 12.5 nA cascode reference
@@ -55,11 +57,14 @@ XN1 gp VREF tn VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $
 XN2 a1 FB tn VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * tail-current switch
-* XNT1 is narrow and long so that NT stays above 4 kT/q at 125 C. At W/L = 1 it sat at 53 mV at fast,
-* the tail ran at 1.8 times XPS, and the NMOS pair starved the a1 branch.
+* The NMOS tail mirror is made of equal 0.5/4 um units, narrow and long so that NT stays above 4 kT/q at
+* 125 C (at W/L = 1 it sat at 53 mV at fast). A 0.33 um copy of a 0.5 um diode ran at 1.0 of it at ff and
+* -40 C, where the NMOS pair then took nearly all of XPC1 and XPC2 and their branches' poles fell onto the
+* crossover. Two diode units and one output unit halve the tail at every corner.
 XPS nt vsw tp tp sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ matches the PMOS pair
-XNT1 nt nt VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNT2 tn nt VSS VSS sg13_lv_nmos w=0.33u l=4u ad=0.112p as=0.112p pd=1.34u ps=1.34u  $ two thirds, so the NMOS pair runs at 30 nA and leaves XPC1 and XPC2 room at fast
+XNT1A nt nt VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNT1B nt nt VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNT2 tn nt VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ one unit of three, so the NMOS pair runs at half the tail
 
 * references
 XCN vcn vcn VSS VSS sg13_lv_nmos w=0.15u l=8u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long and narrow, one Vdsat above a cascode Vgs
@@ -116,8 +121,10 @@ XAN gp vfn gn VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0
 XOP VVSS gp VDDARRAY VDDARRAY sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 8 x XDP1
 XON1 VVSS gn VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u  $ 8 x XDN1A, two of them for the code-0 sink at fast
 XON2 VVSS gn VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XCMP VVSS gp cap_cmim w=8.2u l=8.2u  $ 0.1 pF Miller
-XCMN VVSS gn cap_cmim w=8.2u l=8.2u  $ 0.1 pF Miller
+* 0.115 pF each sets the crossover below the fold's poles at ff and -40 C. More slows the start-up: 0.135 pF
+* took the slow corner to 5.9 us on the schematic.
+XCMP VVSS gp cap_cmim w=8.8u l=8.8u  $ 0.115 pF Miller
+XCMN VVSS gn cap_cmim w=8.8u l=8.8u  $ 0.115 pF Miller
 
 * outputs off
 * VFP and VFN are parked too. Left to drift, VFP kept XAP on between XGP and XGN, and 2 to 6 uA flowed

@@ -80,3 +80,31 @@ def test_net_with_one_terminal_fails():
     sheet.nmos_group([("A", "dangling", "A", 0.3, 0.13)])
     with pytest.raises(ValueError, match="dangling"):
         sheet.finish()
+
+
+def schematic_mims(name, root=ROOT):
+    sizes = []
+    for line in (root / "spice" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[3] == "cap_cmim":
+            size = {key: float(value.rstrip("u")) for key, value in (word.split("=") for word in words[4:6])}
+            sizes.append((size["w"], size["l"]))
+    return sorted(sizes)
+
+
+def test_follower_mims_as_in_netlist(written):
+    cell = gdstk.read_gds(written / "baril_vreg.gds").top_level()[0]
+    drawn = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == CORE.MIM:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            drawn.append((round(x1 - x0, 3), round(y1 - y0, 3)))
+    assert sorted(drawn) == schematic_mims("baril_vreg")
+    assert len(drawn) == 3
+
+
+def test_mim_reader_sees_each_size(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "lone.spice").write_text(".subckt lone A B\nXC1 A B cap_cmim w=8.8u l=9.2u\n"
+                                                    "XC2 A B cap_cmim w=8.2u l=8.2u\n.ends lone\n")
+    assert schematic_mims("lone", tmp_path) == [(8.2, 8.2), (8.8, 9.2)]
