@@ -154,6 +154,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   * loads: 0 none, 1 the zero net load (set from the first point), 2 the full load
   foreach load 0 1 2
+    set unsettled = 0
     * The zero net load keeps the unloaded point's guesses and needs no reset.
     if $load = 1
       set il = $follower0
@@ -173,6 +174,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran guess_vref find v(vref) at=$&t_sample
       meas tran guess_low find v(xarray.xc0_0.q) at=$&t_sample
       meas tran guess_high find v(xarray.xc0_0.qb) at=$&t_sample
+      * A follower still recovering from the last load step when the unloaded sample is taken gives guesses
+      * that Newton cannot use, and the failed point costs minutes of gmin stepping (slow, code 13, VVSS
+      * 16 mV short of VREF 2 us after the step). Such a point is found from the loaded sample below.
+      if $load = 0
+        let lag = abs(guess_vvss - guess_vref)
+        if lag > 0.01
+          set unsettled = 1
+        end
+      end
       foreach node vvss vref low high
         let here = guess_$node
         if here = -99
@@ -204,14 +214,67 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
 
     * operating point, with every cell checked (split_min is the array's smallest split)
-    op
-    let split_least = v(split_min)
-    let cell_supply = v(vddarray) - v(vvss)
-    let split_ratio = split_least / cell_supply
-    set split_ratio = "$&split_ratio"
-    * At code 0 at slow, Newton failed from the loaded transient's guesses and gmin stepping left every
-    * cell split at zero. Such a point is found again from the unloaded point, with the load raised in steps.
+    if $unsettled = 1
+      let split_ratio = 0
+      set split_ratio = 0
+    else
+      op
+      let split_least = v(split_min)
+      let cell_supply = v(vddarray) - v(vvss)
+      let split_ratio = split_least / cell_supply
+      set split_ratio = "$&split_ratio"
+    end
     if split_ratio < 0.5
+      * unloaded point from the loaded sample, with the load lowered in steps
+      if $load = 0
+        echo code $code load 0: VVSS not settled or cells lost at the unloaded sample, so the load is lowered in steps
+        setplot $settled
+        let t_sample = tlead + ($code + 1) * tstep - 10e-9
+        let guess_vvss = -99
+        let guess_vref = -99
+        let guess_low = -99
+        let guess_high = -99
+        meas tran guess_vvss find v(vvss) at=$&t_sample
+        meas tran guess_vref find v(vref) at=$&t_sample
+        meas tran guess_low find v(xarray.xc0_0.q) at=$&t_sample
+        meas tran guess_high find v(xarray.xc0_0.qb) at=$&t_sample
+        foreach node vvss vref low high
+          let here = guess_$node
+          if here = -99
+            echo code $code: no transient sample of $node
+            set bad = 1
+          end
+          alterparam ns_$node = $&here
+        end
+        foreach node $nodes
+          let here = -99
+          meas tran here find v(xvreg.$node) at=$&t_sample
+          if here = -99
+            echo code $code: no transient sample of $node
+            set bad = 1
+          end
+          alterparam ns_$node = $&here
+        end
+        alterparam iextra = $full_now
+        reset
+        op
+        destroy
+        foreach step 0.75 0.5 0.25 0
+          let il_step = $step * $full_now
+          set il_step = "$&il_step"
+          alter iextra dc = $il_step
+          op
+          if $step > 0
+            destroy
+          end
+        end
+        let split_least = v(split_min)
+        let cell_supply = v(vddarray) - v(vvss)
+        let split_ratio = split_least / cell_supply
+        set split_ratio = "$&split_ratio"
+      end
+      * At code 0 at slow, Newton failed from the loaded transient's guesses and gmin stepping left every
+      * cell split at zero. Such a point is found again from the unloaded point, with the load raised in steps.
       if $load = 2
         echo code $code load 2: cells lost from the transient's guesses, so the load is raised in steps
         setplot $settled
