@@ -3,7 +3,9 @@ BARIL stability: follower loop broken at FB, every code, array load from none to
 .include array_checkerboard_op.inc
 
 * settling transient: code steps with and without the full load, as in the regulator bench
-.param tlead=12u tcode=2u tload=2u tedge=1n
+* The unloaded part lasts 4 us. At slow the follower was still 16 to 22 mV short of VREF 2 us after the full
+* load came off, and Newton could not start from there.
+.param tlead=12u tcode=4u tload=2u tedge=1n
 .param tstep={tcode+tload}
 .csparam tlead={tlead} tcode={tcode} tload={tload} tstep={tstep}
 .func full(code) {1.91e-6*exp(-code/13*ln(1.91/0.61))}
