@@ -49,19 +49,19 @@ VSAE sae_in 0 PULSE(0 {vdd} 1.0n 40p 40p 10n 20n)
 XBPCB pcb pcb_in vdd 0 sg13g2_buf_2
 XBSAE sae sae_in vdd 0 sg13g2_buf_2
 
-* Discharge test currents, 3 uA common (about 70 mV of drop, as in a read) and a split
-* set by the bisection below. They stop before SAE rises, so that BL and BLB stand still
-* at the decision. The pulse vectors are rewritten with alter between runs, which keeps
-* the mismatch draw of the sample.
-IBL bl 0 PULSE(0 3u 0.4n 20p 20p 0.4n 20n)
-IBLB blb 0 PULSE(0 3u 0.4n 20p 20p 0.4n 20n)
+* Read-like input. Precharge holds both bitlines at VDDARRAY until PCB rises, then one of them
+* is discharged by a test current while the other floats at its precharge level, as the cell's
+* high side does in a read. The current stops before SAE rises, so that BL and BLB stand still at
+* the decision. Its size and side are set by the bisection below and rewritten with alter between
+* runs, which keeps the mismatch draw of the sample.
+IBL bl 0 PULSE(0 0 0.4n 20p 20p 0.4n 20n)
+IBLB blb 0 PULSE(0 0 0.4n 20p 20p 0.4n 20n)
 
 .csparam supply={vdd}
 
 .control
 save v(bl) v(blb) v(sae) v(q)
-let common = 3e-6
-let span = 1.5e-6
+let span = 5e-6
 let low = -span
 let high = span
 let pulse_bl = vector(7)
@@ -74,13 +74,14 @@ let pulse_bl[6] = 20e-9
 let pulse_blb = pulse_bl
 let failures = 0
 let step = 0
-let steps = 11
+let steps = 13
 let split = low
 let v_low = 0
 let v_high = 0
 
-* Steps 0 and 1 check the two ends of the span, then each step halves it. The offset is
-* BL minus BLB measured at the SAE edge, averaged over the last runs that decided 1 and 0.
+* Steps 0 and 1 check the two ends of the span, then each step halves it. A positive split
+* discharges BLB and leaves BL high, a negative one the other way round. The offset is BL minus
+* BLB measured at the SAE edge, averaged over the last runs that decided 1 and 0.
 while step lt steps
   if step = 1
     let split = high
@@ -88,8 +89,13 @@ while step lt steps
   if step gt 1
     let split = (low + high) / 2
   end
-  let pulse_bl[1] = common - split
-  let pulse_blb[1] = common + split
+  if split gt 0
+    let pulse_bl[1] = 0
+    let pulse_blb[1] = split
+  else
+    let pulse_bl[1] = -split
+    let pulse_blb[1] = 0
+  end
   alter @ibl[pulse] = pulse_bl
   alter @iblb[pulse] = pulse_blb
   tran 10p 3n
@@ -131,8 +137,8 @@ while step lt steps
 end
 
 let resolution_mv = (v_high - v_low) * 1e3
-if resolution_mv gt 0.5
-  echo bisection did not reach 0.5 mV
+if resolution_mv gt 0.3
+  echo bisection did not reach 0.3 mV
   let failures = failures + 1
 end
 if failures = 0
