@@ -2,29 +2,32 @@
 
 .subckt baril_sense_amp BL BLB SAE Q VDD VSS
 
-* The tail is kept narrow so that the tail node stays up and the input pair, whose gates
-* sit near VDDARRAY, runs at a lower gate drive. gm/ID is 1.7 /V at VGS = 1.2 V and 5.3 /V
-* at 0.7 V (tables/gmid_nmos_typical.csv, L = 0.26 um), and the latch offset referred to the
-* input falls with it. With the other sizes fixed, a 0.6 um tail gave 0.7 to 0.9 mV less
-* sigma than 1.0 um, for a slower decision that the access time can spare.
-XTAIL tail SAE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The tail is kept weak so that the tail node stays up and the input pair, whose gates sit
+* at VDDARRAY in a read, runs at a low gate drive and a high gm/ID. The latch NMOS pair's offset
+* reaches the input divided by the gain that the pair builds before the latch conducts, and that
+* gain follows gm/ID. The weak tail costs about 0.2 ns of decision time at slow, which the
+* access time can spare.
+XTAIL tail SAE VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* Input pair, four repeated 1.0 um x 0.26 um devices a side (1.04 um2). The kit draws its
-* width and length errors once per instance, so splitting the device averages them. Each read
-* discharges both drain nodes, so the pair is kept at the smallest area that holds the 8 mV
-* budget together with the latch.
-XINA1 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINA2 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINA3 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINA4 sidea BL tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINB1 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINB2 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINB3 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
-XINB4 sideb BLB tail VSS sg13_lv_nmos w=1.0u l=0.26u ng=1 ad=0.19p as=0.19p pd=1.38u ps=1.38u
+* Input pair, four repeated 1.5 um x 0.26 um devices a side (1.56 um2). The kit draws its
+* width and length errors once per instance, so splitting the device averages them. The width
+* lowers the gate drive at a given tail current and so raises the gain ahead of the latch. It is
+* held here by the bitline load that a write swings, the charge of each read and the gate
+* leakage from the held bitlines while VDD is off in retention.
+XINA1 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINA2 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINA3 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINA4 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINB1 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINB2 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINB3 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+XINB4 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
 
-* Cross-coupled pairs. The NMOS pair refers its offset to the input with a gain near one,
-* so it gets two 1.2 um x 0.3 um instances a side (0.72 um2). The PMOS pair refers at about
-* a third and stays single at 0.26 um2.
+* Cross-coupled pairs. The NMOS pair's threshold mismatch is the largest share of the offset,
+* so it gets two 1.2 um x 0.3 um instances a side (0.72 um2). That length gave the least offset:
+* at 0.2 um the length error weighs more, and at 0.5 um the lower threshold lets the pair conduct
+* earlier, with less gain ahead of it. The PMOS pair's share is less than half the NMOS pair's,
+* and it stays single at 0.26 um2.
 XLNA1 outa outb sidea VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
 XLNA2 outa outb sidea VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
 XLNB1 outb outa sideb VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
