@@ -9,19 +9,20 @@
 * access time can spare.
 XTAIL tail SAE VSS VSS sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* Input pair, four repeated 1.5 um x 0.26 um devices a side (1.56 um2). The kit draws its
-* width and length errors once per instance, so splitting the device averages them. The width
-* lowers the gate drive at a given tail current and so raises the gain ahead of the latch. It is
-* held here by the bitline load that a write swings, the charge of each read and the gate
-* leakage from the held bitlines while VDD is off in retention.
-XINA1 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINA2 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINA3 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINA4 sidea BL tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB1 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB2 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB3 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
-XINB4 sideb BLB tail VSS sg13_lv_nmos w=1.5u l=0.26u ng=1 ad=0.285p as=0.285p pd=1.88u ps=1.88u
+* Input pair, four repeated 1.3 um x 0.2 um devices a side (1.04 um2). The kit draws its
+* width and length errors once per instance, so splitting the device averages them. The short
+* length raises W/L at the same area, which lowers the gate drive at the tail current and
+* raises the gain ahead of the latch. The area stays put because the tail node swings in every
+* read and charges the pair's gate-channel capacitance from VDD. A 1.5/0.26 um pair cost 12 uA
+* of active current.
+XINA1 sidea BL tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINA2 sidea BL tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINA3 sidea BL tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINA4 sidea BL tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINB1 sideb BLB tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINB2 sideb BLB tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINB3 sideb BLB tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
+XINB4 sideb BLB tail VSS sg13_lv_nmos w=1.3u l=0.2u ng=1 ad=0.247p as=0.247p pd=1.68u ps=1.68u
 
 * Cross-coupled pairs. The NMOS pair's threshold mismatch is the largest share of the offset,
 * so it gets two 1.2 um x 0.3 um instances a side (0.72 um2). That length gave the least offset:
