@@ -38,22 +38,32 @@ CBLB blb 0 7.76f
 XPRE bl blb pcb vdda baril_precharge
 XWD bl blb 0 0 0 vdd 0 baril_write_driver
 XSA bl blb sae q vdd 0 baril_sense_amp
+* The set-reset latch holds the last read, here a 0, the state in which it also wakes. Left to the
+* operating point it sat at its metastable point and skewed the decision by 3 mV at typical.
+.ic v(xsa.hold)=0 v(xsa.holdb)={vdd}
 
 * Q load, one standard-cell input and wire
 XQL qload q vdd 0 sg13g2_inv_1
 CQ q 0 10f
 
-* precharge release and sense enable through standard cells
-VPCB pcb_in 0 PULSE(0 {vdd} 0.3n 40p 40p 10n 20n)
-VSAE sae_in 0 PULSE(0 {vdd} 1.0n 40p 40p 10n 20n)
+* Precharge stays off and both bitlines start at VDDARRAY, the level at which a read leaves the
+* cell's high side. Releasing precharge inside the deck left both bitlines up to 56 mV above
+* VDDARRAY at fast when SAE fired.
+VPCB pcb_in 0 {vdd}
 XBPCB pcb pcb_in vdd 0 sg13g2_buf_2
-XBSAE sae sae_in vdd 0 sg13g2_buf_2
+.ic v(bl)={vdd} v(blb)={vdd}
 
-* Read-like input. Precharge holds both bitlines at VDDARRAY until PCB rises, then one of them
-* is discharged by a test current while the other floats at its precharge level, as the cell's
-* high side does in a read. The current stops before SAE rises, so that BL and BLB stand still at
-* the decision. Its size and side are set by the bisection below and rewritten with alter between
-* runs, which keeps the mismatch draw of the sample.
+* Sense enable through a kit buffer loaded like the macro's SAE net: the other 15 amplifiers' SAE
+* gates and the wire, about 40 fF
+VSAE sae_in 0 PULSE(0 {vdd} 1.0n 50p 50p 10n 20n)
+XBSAE sae sae_in vdd 0 sg13g2_buf_4
+CSAE sae 0 40f
+
+* Read-like input. One bitline is discharged by a test current while the other floats at
+* VDDARRAY, as the cell's high side does in a read. The current stops at 0.84 ns, before SAE
+* rises, so that BL and BLB stand still until the decision. Its size and side are set by the
+* bisection below and rewritten with alter between runs, which keeps the mismatch draw of the
+* sample.
 IBL bl 0 PULSE(0 0 0.4n 20p 20p 0.4n 20n)
 IBLB blb 0 PULSE(0 0 0.4n 20p 20p 0.4n 20n)
 
@@ -81,7 +91,9 @@ let v_high = 0
 
 * Steps 0 and 1 check the two ends of the span, then each step halves it. A positive split
 * discharges BLB and leaves BL high, a negative one the other way round. The offset is BL minus
-* BLB measured at the SAE edge, averaged over the last runs that decided 1 and 0.
+* BLB at 0.95 ns, after the test current has stopped and before SAE moves, averaged over the last
+* runs that decided 1 and 0. At the SAE edge the amplifier's kickback has already moved the
+* bitlines by a few mV, differently for each decision.
 while step lt steps
   if step = 1
     let split = high
@@ -105,8 +117,8 @@ while step lt steps
     echo sense enable edge not found
     let failures = failures + 1
   end
-  meas tran v_bl find v(bl) at=t_sae
-  meas tran v_blb find v(blb) at=t_sae
+  meas tran v_bl find v(bl) at=0.95n
+  meas tran v_blb find v(blb) at=0.95n
   meas tran v_q find v(q) at=2.95n
   let difference = v_bl - v_blb
   let decided_one = v_q gt 0.5*supply

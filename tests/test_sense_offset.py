@@ -13,21 +13,18 @@ BLOCKS = ["baril_bitcell", "baril_precharge", "baril_write_driver"]
 OFFSET = re.compile(r"^offset_mv = (\S+)$", re.M)
 BITLINES = re.compile(r"^v_bl\s+=\s+(\S+)\nv_blb\s+=\s+(\S+)$", re.M)
 
-# The amplifier under test, with a series source that moves its switching point by a known amount
-SHIFTED = """
-.subckt baril_sense_amp BL BLB SAE Q VDD VSS
-VSHIFT {side} shifted {shift}
-XCORE {inputs} SAE Q VDD VSS baril_sense_amp_core
-.ends baril_sense_amp
-"""
+# The amplifier under test, with a series source in one input's gate line that moves its switching
+# point by a known amount; the internal node names stay as in the product
 
 
 def amplifier(side=None, shift="0"):
-    core = (kit.ROOT / "spice" / "baril_sense_amp.spice").read_text()
-    core = core.replace(".subckt baril_sense_amp ", ".subckt baril_sense_amp_core ")
-    core = core.replace(".ends baril_sense_amp", ".ends baril_sense_amp_core")
-    inputs = {"BL": "shifted BLB", "BLB": "BL shifted"}[side or "BL"]
-    return core + SHIFTED.format(side=side or "BL", shift=shift, inputs=inputs)
+    text = (kit.ROOT / "spice" / "baril_sense_amp.spice").read_text()
+    if side is None:
+        return text
+    gates = {"BL": "sidea BL tail ", "BLB": "sideb BLB tail "}[side]
+    assert text.count(gates) == 4
+    text = text.replace(gates, gates.replace(f" {side} ", " shifted "))
+    return text.replace(".ends baril_sense_amp", f"VSHIFT {side} shifted {shift}\n.ends baril_sense_amp")
 
 
 def run_bench(folder, amplifier_text, edit=None):
@@ -62,7 +59,7 @@ def shifted_runs(tmp_path_factory):
         "bl": (amplifier("BL", "20m"), None),
         "blb": (amplifier("BLB", "20m"), None),
         "beyond": (amplifier("BL", "150m"), None),
-        "no_sae": (amplifier(), ("VSAE sae_in 0 PULSE(0 {vdd} 1.0n 40p 40p 10n 20n)", "VSAE sae_in 0 0")),
+        "no_sae": (amplifier(), ("VSAE sae_in 0 PULSE(0 {vdd} 1.0n 50p 50p 10n 20n)", "VSAE sae_in 0 0")),
         "few_steps": (amplifier(), ("let steps = 13", "let steps = 6")),
     }
     with ThreadPoolExecutor(2) as pool:
@@ -72,11 +69,12 @@ def shifted_runs(tmp_path_factory):
 
 # read-like input and known answer, both signs
 
-def test_higher_bitline_stays_at_its_precharge_level(shifted_runs):
+def test_higher_bitline_stays_at_vddarray(shifted_runs):
     pairs = [(float(bl), float(blb)) for bl, blb in BITLINES.findall(shifted_runs["none"])]
     assert len(pairs) == 13
     highs = [max(pair) for pair in pairs]
-    assert min(highs) > 1.2 and max(highs) - min(highs) < 0.01
+    # typical runs at 1.2 V
+    assert all(abs(high - 1.2) < 0.01 for high in highs)
     # BL is the low one at the low end of the span and BLB at the high end
     assert pairs[0][1] - pairs[0][0] > 0.08 and pairs[1][0] - pairs[1][1] > 0.08
 
@@ -84,7 +82,7 @@ def test_higher_bitline_stays_at_its_precharge_level(shifted_runs):
 def test_nominal_amplifier_is_near_zero(shifted_runs):
     found = offsets(shifted_runs["none"])
     assert len(found) == 1, shifted_runs["none"][-2000:]
-    assert abs(found[0]) < 3
+    assert abs(found[0]) < 1.5
 
 
 def test_shift_on_bl_reads_positive(shifted_runs):
