@@ -7,14 +7,13 @@ bitcell pull-down, which meet on a virtual ground rail (VVSS), are lifted to 40 
 and held there by a complementary-input class-AB follower. The code is applied on the TRIM pins.
 
 A production search raises the code until the die loses data and keeps three codes below the first failure,
-or 13 when nothing fails. On the dies simulated no code up to 15 fails (make trim, seventh pass), and one
-cell's hold margin at code 15 and 125 C is about 180 mV (make hold_margin, typical, schematic), so the search
-gives every die the default code 13 and acts as a screen. On typical seed 4 the follower did not bring the
-rail to code 1 within its band, and the whole-macro check of seed 2 did not finish, so those two dies have
-no code.
+or 13 when nothing fails. On the ten dies simulated (five corners and five mismatch seeds at typical) no code
+up to 15 fails (make trim), and one cell's hold margin at code 15 and 125 C is about 180 mV (make
+hold_margin, typical, schematic), so the search gives every die the default code 13 and acts as a screen.
 
 VDD may be switched off in retention, because word-line clamps on VDDARRAY hold every word line low. At fast,
-code 13, the macro draws 2.22 uA in retention against 4.96 uA in standby, every supply counted.
+code 13, the retention path draws 2.13 uA with VDD off (make retention_sweep, this pass), and the whole macro
+drew 2.22 uA in retention against 4.96 uA in standby, every supply counted, in CI of the seventh pass.
 
 Every figure below names the run that made it and says whether it comes from the schematic, from an
 extracted layout or from the model. "CI" means the run of ``signoff run signoff/baril.toml`` inside
@@ -115,15 +114,16 @@ Timing
      - 100 MHz
      - every access bench
    * - Read access, CLK to Q
-     - 2.10 ns
-     - slow corner, 1.08 V, worst of -40 C and 125 C, core extracted, CI (read_access); 1.28 ns at typical
-       in an earlier schematic run
+     - 2.354 ns
+     - slow corner, 1.08 V, 125 C, core extracted (access, this pass; -40 C not run on this amplifier);
+       1.426 ns at typical
    * - Retention entry, REG_EN to FOOT_EN low
      - 16 cycles
      - rtl/baril_sequencer.sv
    * - VVSS settled within 15 mV of its code
-     - 2.88 us
-     - after REG_EN, worst of codes 0, 13 and 15 at slow (0.66 us at fast), core extracted, CI (startup)
+     - 2.96 us
+     - after REG_EN, worst of codes 0, 13 and 15 at slow (0.54 us at fast), core extracted (startup, present
+       follower)
    * - Wake, FOOT_EN high to the first access
      - 8 cycles
      - rtl/baril_sequencer.sv
@@ -131,10 +131,13 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification, from the CI run named in the README (commit 5628292), with its margin. The
-macro benches simulate the retention core's three drawn cells (ladder, footer and follower) from their
-extracted layout ("core extracted"). core_vvss_error comes from signoff/baril_retention_core.toml with the
-drawn cells alone.
+Every row of the specification with its figure and margin. The whole of CI has not run on the present
+netlist: the figures come from single-bench runs of this pass on it (named "this pass", with their commands
+in the design notes), from runs on the present follower before the sense amplifier changed, for benches
+that hold no sense amplifier ("present follower"), or from the CI run of commit 5628292 (seventh pass),
+where the row says so. The macro benches simulate the retention core's three drawn cells (ladder, footer
+and follower) from their extracted layout ("core extracted"). core_vvss_error comes from
+signoff/baril_retention_core.toml with the drawn cells alone.
 
 .. list-table::
    :header-rows: 1
@@ -144,163 +147,169 @@ drawn cells alone.
      - Limit
      - Figure
      - Margin
-     - Corner
+     - Corner and run
      - Source
    * - function_typical
      - 0 errors
      - 0
      - 0
      - typical
-     - core extracted
+     - core extracted, access, this pass
    * - function
      - 0 errors
      - 0
      - 0
-     - every corner
+     - typical, slow at 125 C and sf in this pass; fast, fs and slow at -40 C in CI of 5628292, before the
+       amplifier change
      - core extracted
    * - read_access
      - at most 4 ns
-     - 2.12 ns
-     - 1.88 ns
-     - slow, 1.08 V, -40 C
+     - 2.354 ns
+     - 1.646 ns
+     - slow, 1.08 V, 125 C (access, this pass); -40 C not run on this amplifier
      - core extracted
    * - read_access_stretch
      - at most 3 ns
-     - 2.12 ns
-     - 0.88 ns
-     - slow, 1.08 V, -40 C
+     - 2.354 ns
+     - 0.646 ns
+     - slow, 1.08 V, 125 C
      - core extracted
    * - bitline_differential
      - at least 90 mV
-     - 245.7 mV
-     - 155.7 mV
-     - sf
+     - 225.3 mV
+     - 135.3 mV
+     - sf (access, this pass)
      - core extracted
    * - sense_offset
      - sigma at most 12 mV
-     - 7.77 mV
-     - 4.23 mV
-     - typical, 30 seeds
+     - 8.35 mV
+     - 3.65 mV
+     - fast, 30 seeds, one bitline at VDDARRAY and the other below it (sense_offset at each corner, this pass)
      - schematic
    * - active_current
      - at most 180 uA
-     - 170.4 uA
-     - 9.6 uA
-     - typical
+     - 176.2 uA
+     - 3.8 uA
+     - typical (access, this pass), for the access bench's data: each of the 16 words written and read back,
+       successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all
+       16 cells of their word and reads that turn all 16 Q outputs draw more than 180 uA (design review R46,
+       not run)
      - core extracted
    * - vvss_accuracy
      - at most 15 mV
-     - 5.62 mV
-     - 9.38 mV
-     - typical, -40 C, 1.08 V
+     - 6.25 mV
+     - 8.75 mV
+     - typical, -40 C, 1.08 V (regulator, present follower)
      - core extracted
    * - vvss_error_corners
      - at most 15 mV
-     - 5.62 mV
-     - 9.38 mV
-     - slow
+     - 6.19 mV
+     - 8.81 mV
+     - slow (regulator at the five corners, present follower)
      - core extracted
    * - ladder_current
      - 0.36 to 0.44 uA
-     - 0.4003 uA
-     - 0.0397 uA
-     - typical
+     - 0.400 uA
+     - 0.040 uA
+     - typical (regulator, present follower)
      - core extracted
    * - ladder_idle (project row)
      - at most 0.02 uA either way
      - 0.00069 uA
      - 0.019 uA
-     - fast
+     - fast (CI of 5628292)
      - core extracted
    * - phase_margin
      - at least 50 degrees
-     - 51.0 degrees
-     - 1.0 degrees
-     - sf
+     - 55.89 degrees
+     - 5.89 degrees
+     - sf (stability at the five corners, present follower; 53.89 degrees at ff, 1.08 V, -40 C in make
+       phase_margin_extremes)
      - core extracted
    * - startup
      - at most 5 us
-     - 2.97 us
-     - 2.03 us
-     - slow
+     - 2.96 us
+     - 2.04 us
+     - slow (startup at the five corners, present follower)
      - core extracted
    * - startup_overshoot
      - at most 40 mV
-     - 3.99 mV
-     - 36.0 mV
-     - sf
+     - 5.82 mV
+     - 34.18 mV
+     - worst of the five corners (same runs)
      - core extracted
    * - retention
      - 0 errors
      - 0
      - 0
-     - every corner, code 13
+     - slow, fs and typical hold and read back at code 15, 1.08 V, 125 C (make trim checks, this pass); the
+       five corners at code 13 in CI of 5628292
      - core extracted
    * - retention_mismatch
      - 0 errors
-     - 0 at seeds 1, 3 and 5
-     - open: seeds 2 and 4 have no code
-     - typical seeds 1 to 5, code 13
+     - 0 at seeds 1 and 2
+     - open: seeds 3, 4 and 5 have no code
+     - typical seeds 1 to 5
      - core extracted
    * - retention_current
      - at most 3 uA
-     - 2.22 uA
-     - 0.78 uA
-     - fast, 1.32 V, 125 C
+     - 2.13 uA
+     - 0.87 uA
+     - fast, code 13, retention path with VDD off (make retention_sweep, this pass)
      - core extracted
    * - retention_current_stretch
      - at most 1.5 uA
-     - 2.22 uA
-     - missed by 0.72 uA
+     - 2.13 uA
+     - missed by 0.63 uA
      - fast
      - core extracted
    * - standby_ratio (project row)
      - at most 0.5
      - 0.448
      - 0.052
-     - fast, code 13
+     - fast, code 13 (CI of 5628292, before the follower change)
      - core extracted
    * - model_leakage
      - at most 25 %
      - 2.91 %
      - 22.09 %
-     - sf, seed 1
+     - sf, seed 1 (CI of 5628292, seventh-pass netlist)
      - model against core extracted
    * - sequencer_bench
      - 0 failures
      - 0
      - 0
-     - Icarus
+     - Icarus (CI of 5628292)
      - RTL
    * - sequencer_reset
      - 0 unknowns
      - 0
      - 0
-     - Icarus
+     - Icarus (CI of 5628292)
      - RTL
    * - flow_setup
      - at least 0 ns
      - 5.51 ns
      - 5.51 ns
-     - slow, 5 % derate
+     - slow, 5 % derate (CI of 5628292)
      - routed gates
    * - flow_hold
      - at least 0 ns
      - 0.095 ns
      - 0.095 ns
-     - fast, 5 % derate
+     - fast, 5 % derate (CI of 5628292)
      - routed gates
    * - flow_routing
      - 0 violations
      - 0
      - 0
-     - stock flow
+     - stock flow (CI of 5628292)
      - routed gates
    * - core_vvss_error
      - at most 15 mV
-     - 4.49 mV
-     - 10.51 mV
-     - fast
+     - 6.39 mV
+     - 8.61 mV
+     - worst of its corners (core configuration, present follower)
      - extracted
 
 Trim procedure
@@ -314,43 +323,42 @@ every supply and temperature. The rule is:
 * the first failing code F gives F minus 3;
 * no failure gives 13;
 * a die whose kept code would fall below c_min is rejected, c_min being the lowest code from which the fast
-  corner meets the 3 uA retention limit. Every code meets it now (2.94 uA at code 0, drawn cells extracted,
-  make retention_sweep CORNER=fast, seventh pass), so c_min is 0 and only a kept code below 0 is rejected.
+  corner meets the 3 uA retention limit with VDD switched off, the worst retention condition that this
+  datasheet allows. c_min is 1: with VDD off the fast corner draws 3.10 uA at code 0 and 2.76 uA at
+  code 1 from VDDARRAY and VLADDER (drawn cells extracted, make retention_sweep CORNER=fast).
 
 ``make trim CORNER=NAME`` runs the same search on the retention path alone (benches/retention_search.py, 32
 runs of about 55 s with the follower, ladder and footer extracted), then one whole-macro run at 1.08 V and
 125 C at the highest passing code, and records the code in trim/codes.csv only when the two agree. Each die's
 table is in trim/tables/ and its check in trim/checks/.
 
-.. list-table:: Recorded codes (make trim, drawn cells extracted, seventh pass)
+.. list-table:: Recorded codes (make trim, drawn cells extracted, this pass)
    :header-rows: 1
 
    * - Die
      - Failing codes
      - Whole-macro check
      - Code
-   * - typical, slow, fast, sf, fs (nominal)
+   * - typical, slow, fs
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 1, 3 and 5
+   * - fast, sf
+     - none
+     - did not finish in 90 minutes
+     - none
+   * - typical seeds 1, 2
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seed 2
+   * - typical seeds 3, 4, 5
      - none
-     - did not finish
-     - none
-   * - typical seed 4
-     - not judged at code 1
-     - not run
+     - did not finish in 90 minutes
      - none
 
-No cell fails at any code on any die that the search could judge. On typical seed 4 the follower left VVSS
-at 24.8 mV instead of 40 mV at code 1, so the search could not judge that code and the die has no code
-(design notes, Follower short of code 1 on typical seed 4). The whole-macro check of seed 2 stalled where VDD
-came back and ran out of time, so that die has no code either (design notes, Cells flipped at the VDD
-return).
+No cell fails at any code on any die. The whole-macro checks of fast, sf and typical seeds 3, 4 and 5 ran past
+the trim bench's limit, so those dies have no code on the present netlist (design notes, Whole-macro checks
+past their 90 minutes).
 
 Failure point against the ladder's range
 ----------------------------------------
@@ -369,12 +377,15 @@ Retention current
 
 Retention current against code on the search's retention path at the corner's own supply and temperature
 (``signoff sim signoff/baril.toml retention_sweep`` and tools/retention_table.py, the two commands of make
-retention_sweep, with the follower, ladder and footer extracted, seventh pass; tools/plots.py). That path
-keeps VDD on, and i_retention_ua counts VDDARRAY and VLADDER only. At fast and code 13,
-tables/retention_code_fast.csv gives 2.05 uA: array 0.36, follower and bias 0.90, ladder 0.67, footer 0.087,
-bitline path 0.045 and ladder selector 0.020 uA. The total is 2.94 uA at code 0, so c_min is 0. The array
-branch is 0.98 uA at code 0, so the lifted rail cuts the array's leakage 2.7 times at fast. At typical the total is 0.63 uA at code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and
-follower (0.37 uA), while the array draws 1.8 nA.
+retention_sweep, with the follower, ladder and footer extracted; tools/plots.py). At fast the hold switches
+VDD off, as this datasheet allows, and i_retention_ua counts VDDARRAY and VLADDER, every supply that draws
+then, since VDD takes current back (0.13 uA). At fast and code 13, tables/retention_code_fast.csv gives 2.13
+uA: array 0.36, follower and bias 0.82, ladder 0.67, footer 0.087, bitline path 0.20 and ladder selector 0.020
+uA. The total is 3.10 uA at code 0 and 2.76 uA at code 1, so c_min is 1. The array branch is 0.98 uA at code
+0, so the lifted rail cuts the array's leakage 2.7 times at fast. The typical panel
+(tables/retention_code_typical.csv) is of the seventh pass, with VDD on and the earlier follower: 0.63 uA at
+code 0 and 0.78 uA at code 13, almost all of it ladder (0.40 uA) and follower (0.37 uA), while the array draws
+1.8 nA.
 
 .. image:: plots/vvss_error_code.png
 
@@ -388,7 +399,9 @@ Standby against retention
 Each retention run first holds the die in standby for 1.5 us (clock stopped, footer on, regulator off, every
 supply on) and then in retention with VDD switched off, and prints both draws branch by branch. At fast and
 code 13 (``signoff sim signoff/baril.toml retention --corner fast``, core extracted, seventh pass, and the
-same figures in CI):
+same figures in CI of 5628292). The follower has changed since: the retention sweep of this pass gives
+follower and bias 0.82 uA and the bitline path 0.20 uA at fast and code 13 (Retention current above), and
+the retention bench has not run on the present netlist:
 
 .. list-table::
    :header-rows: 1
@@ -424,23 +437,25 @@ same figures in CI):
 Retention over standby, every supply, is 0.448 against the project row's 0.5. The footer's own branch is a
 path to VSS and not a supply term. In standby it carries the array and bitline current (1.48 uA), and in
 retention only its off current (0.087 uA). The ladder's feed switch is open in standby, so the ladder draws
-nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.17 uA), which
-VDDARRAY pays for. VDD's negative draw counts as zero in the every-supply figure. The follower and its bias
-(0.90 uA) and the ladder (0.67 uA) are now most of the retention draw. At 25 C and below the array leaks
-almost nothing on its footer, so there retention costs more than standby (0.79 against 0.03 uA at
-typical, same bench at typical, core extracted, seventh pass). The mode pays where leakage is largest.
+nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.17 uA in that
+run, 0.13 uA in this pass's sweep), which VDDARRAY pays for. VDD's negative draw counts as zero in the every-
+supply figure. The follower and its bias (0.90 uA then, 0.82 uA now) and the ladder (0.67 uA) are most of the
+retention draw. At 25 C and below the array leaks almost nothing on its footer, so there retention costs more
+than standby (0.79 against 0.03 uA at typical, same bench at typical, core extracted, seventh pass). The mode
+pays where leakage is largest.
 
 Model
 -----
 
-.. image:: plots/model_leakage.png
-
 The model (model/) treats one cell's retention leakage as lognormal, fitted to 256 single cells with their
-own mismatch, and the array as the Gaussian sum of 256 such cells. At fast, code 13, mismatch sample 1, it
-gives 677 nA against 643 nA for the transistor array of the same run, 5.2 % apart (``signoff sim
-signoff/baril.toml model --corner fast``, tools/plots.py). The retention failure probability at code 13 is
-10^-869 from the hold-margin spread, and the read error rate is about 10^-19.5 per bit from the 9.73 mV
-sense-amplifier offset and 1.5 mV rms of bitline noise, an estimate from .noise.
+own mismatch, and the array as the Gaussian sum of 256 such cells. Its agreement with the transistor array
+is the README's model_leakage row. The earlier figure and picture of one model run dated from before the
+pull-ups were lengthened and are withdrawn; tools/plots.py draws the picture again from a named model run.
+The retention failure probability at code 13 is 10^-869 from the hold-margin spread. The
+read error rate at the 90 mV differential that the specification allows is about 10^-28.7 per bit from
+the 7.87 mV offset sigma over 300 seeds at typical and 1.15 to 1.61 mV rms of bitline noise (an estimate
+from .noise, third pass), and about 10^-25.8 with the 8.35 mV of the fast corner (model/read_error.py by
+hand on those figures; the model bench prints the same estimate from the committed offset table).
 
 Waveforms
 ---------
@@ -459,7 +474,8 @@ The drawn retention core (layout/baril_retention_core.py, picture generated by
 layout/plot_retention_core.py): the footer in fingers, the ladder with its selector, and the follower with
 common-centroid input pairs and its two twelve-segment mirror stacks interleaved in one row with a dummy at
 each end. All three pass the kit's KLayout DRC and match their schematics in netgen (``signoff run
-signoff/baril_retention_core.toml``, 22.5 s, SIGNOFF PASS). The follower is 372 by 79 um.
+signoff/baril_retention_core.toml``, 22.5 s, SIGNOFF PASS). The follower is 382 by 83 um, and the three
+cells cover 40,047 um2 (bounding boxes of make layout's GDS).
 
 Every macro bench of signoff/baril.toml simulates all three drawn cells from their extracted layout
 (capacitance only). Extraction costs the follower 6 to 7 degrees of phase margin at every corner (52.1

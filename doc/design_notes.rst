@@ -12,9 +12,11 @@ Every figure names its run. A tag such as (startup, slow, extracted, fifth pass)
 block from its netlist, "extracted" means the follower, ladder and footer simulated from their extracted
 layout (capacitance only) with the other blocks as schematics, and "model" is the Python model. signoff's
 own table calls an extracted macro run "on the schematic", because the other cells have no layout. "CI"
-is ``.ci/run`` on a clean clone of commit d68850e, whose figures the README gives. Every row's worst figure
-there equals that of the earlier CI run of cb0fa4a to the digits that the README prints. A scratch deck is an
-ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
+is ``.ci/run`` on a clean clone of the commit named beside it; the whole of CI has not run on the present
+netlist, whose figures come from single-bench runs tagged "this pass" (the eighth). "Present follower" marks
+runs on the present follower made before the last sense-amplifier change, of benches that hold no sense
+amplifier. A scratch deck is an ngspice deck run by hand and not kept. Wall times are of one core unless a
+note says otherwise.
 
 
 Blocks
@@ -42,12 +44,9 @@ Pull-up length
    against 2.26 nA at 0.13 um, so each cell's off pull-up costs 1.83 nA less at full drain voltage.
    Going on to 0.5 um would save only another 0.19 nA a cell and would cost read margin at fast.
 
-   In the cell the lifted rail has already taken part of that. One cell draws 1.60 nA from VDDARRAY at
-   0.52 V on VVSS against 2.54 nA with the minimum pull-ups, and 3.55 against 5.39 nA at 0 V (one-cell
-   scratch deck, fast, 1.32 V, 125 C, bitlines at VDDARRAY, schematic). Over 256 cells that is about
-   0.24 uA off the array branch at code 13 and 0.47 uA at code 0. The sweep on the new cell agrees: the
-   array branch at fast is 0.36 uA at code 13 and 0.98 uA at code 0, against 0.62 and 1.43 uA before (make
-   retention_sweep CORNER=fast, core extracted, seventh pass).
+      In the cell the lifted rail has already taken part of that: one cell draws 1.60 nA from VDDARRAY at
+   0.52 V on VVSS against 2.54 nA with the minimum pull-ups (one-cell scratch deck, fast, 1.32 V, 125 C,
+   schematic), about 0.24 uA over the array at code 13.
 
    The longer pull-up halves the drive that a write must overcome (pull-up to access ratio 0.29 against
    0.58) and costs some read and hold margin, most at fast. The table gives, at each corner's own supply
@@ -69,11 +68,8 @@ Pull-up length
 
    Figures in parentheses are of the 0.13 um pull-ups.
 
-   Every access row is met again with the 0.26 um pull-ups (``signoff sim signoff/baril.toml access
-   --corner NAME --at temp=T`` at each corner's own supply and temperature, core extracted, seventh pass).
-   Read access at slow is 2.096 ns at -40 C and 2.081 ns at 125 C, the smallest bitline differential
-   251.7 mV at sf, and the active current 169.5 uA at typical, against 2.10 ns, 247.8 mV and 169.8 uA with
-   the minimum pull-ups (CI of d68850e). Every corner read back without error.
+   Every access row is met with the 0.26 um pull-ups (access at each corner, core extracted; see the
+   sense amplifier for the present figures).
 
 One cell keeps 181.4 mV of hold margin at code 15 and 125 C (194.2 mV at -40 C), and 168.6 to 179.6 mV
 over mismatch seeds 1 to 5 of that cell at 125 C (make hold_margin, typical, 1.08 V, schematic, 0.26 um
@@ -114,26 +110,37 @@ CORNER=fast, extracted, fifth pass).
 Sense amplifier
 ~~~~~~~~~~~~~~~
 
-baril_sense_amp is a StrongARM latch into a NAND set-reset latch and a Q buffer. The input pair is four
-repeated 1.0/0.26 um devices a side (1.04 um2), because the kit draws its width and length errors once per
-instance. The NMOS cross pair is two 1.2/0.3 um instances a side (0.72 um2), since it reaches the input
-with a gain near one. The PMOS pair (1.0/0.26 um) reaches it at about a third. The tail is 0.5 um, which
-keeps the tail node up and the input pair at a lower gate drive. The set-reset latch outputs sit at the
-bottom of the NAND stacks, so their load does not follow the stored bit.
+baril_sense_amp is a StrongARM latch into a NAND set-reset latch and a Q buffer. In a read the bitline on the
+cell's high side stays at VDDARRAY, so the input pair's gates sit there, where its gate drive is highest and
+the gain it builds ahead of the latch lowest. The latch pairs then set most of the offset: with mismatch on
+one group alone the earlier amplifier gave 11.4 mV of sigma at fast for the NMOS cross pair, 4.8 mV for the
+PMOS pair and 4.3 mV for the input pair (offset deck with one device group's mismatch at a time, fast, seeds
+1 to 30, schematic). So the tail is weak (0.3/0.26 um) and the input pair is four repeated 1.3/0.2 um
+devices a side, which raise that gain at the 1.04 um2 of the earlier 1.0/0.26 um pair, because every read
+charges the pair's gate-channel capacitance from VDD. The kit draws width and length errors once per
+instance, so each pair is split. The NMOS cross pair is two 1.2/0.3 um instances a side (0.72 um2), the
+length with the least offset (0.2 um gave 13.3 mV and 0.5 um 14.3 mV at fast against 11.8 mV, same deck),
+and the PMOS pair two 1.0/0.26 um instances a side. The set-reset latch outputs sit at the bottom of the NAND
+stacks, so their load does not follow the stored bit.
 
-The offset sigma is 7.82 mV over 30 seeds (sense_offset, typical, schematic, second circuit, and CI) and
-9.73 mV over 300 seeds (make offset300, typical, schematic, second circuit, tables/sense_offset_300.csv). The
-row's 12 mV is met, and the design budget of 8 mV is missed at 300 seeds. Dropping the two largest and two
-smallest of the 300 still leaves 9.22 mV, so the 30-seed sample was simply low. The amplifiers draw 47.2 uA
-at typical (access, typical, schematic, second circuit, acc_typ2).
+The offset bench (benches/sense_offset.sp) applies its input as a read does. Precharge stays off, both
+bitlines start at VDDARRAY, one is discharged by a test current for 0.4 ns and the other stays at VDDARRAY.
+SAE comes from a kit buffer loaded with 40 fF, like the macro's SAE net, and the set-reset latch starts
+holding a 0. The difference where Q turns is found by bisection to about 0.1 mV. The sigma over seeds 1 to
+30 is 6.87 mV at typical, 6.03 mV at slow, 8.35 mV at fast, 6.15 mV at sf and 7.74 mV at
+fs, and 7.87 mV over 300 seeds at typical (``signoff sim signoff/baril.toml sense_offset --corner NAME``
+and make offset300, tables/sense_offset_300.csv, schematic). With nominal devices the latch's last state
+moves the threshold by 0.69 mV either way (typical).
 
 When VDD came back after a retention hold, every set-reset latch sat at its metastable point (0.63 V on hold
 and holdb) and the sense amplifiers drew 1.1 mA until the first read (retention deck at fast with the VDD
 edges and a probe on each block, schematic, seventh pass). A noiseless, matched latch has no reason to leave
-that point in simulation, and a real one would resolve within nanoseconds, but we made XSBP2 twice as wide so
-that the latch wakes with Q low. VDD then draws 3.39 uA after the return, as before the hold (same deck).
-XSBP2 loads neither outa nor outb, and the offset sigma reads 7.77 mV against 7.82 mV before (sense_offset,
-typical, 30 seeds, schematic, seventh pass).
+that point in simulation, so XSBP2 is twice as wide and the latch wakes with Q low. With VDD at 0 V each input
+gate leaks 4.78 nA from its held bitline at fast (one amplifier, operating point, ff, 1.32 V, 125 C,
+schematic). With this amplifier the access bench read every word back with 1.426 ns and 176.2 uA at typical,
+2.354 ns at slow and 125 C and 225.3 mV of bitline differential at sf, and the amplifiers draw 52.7 uA of
+the active current at typical, 3.7 uA more than with the single PMOS pair (access at each corner's own
+supply and temperature, core extracted; CI gives every corner).
 
 Row decoder
 ~~~~~~~~~~~
@@ -157,10 +164,9 @@ while VDD ramps, and the retention bench prints the highest word line from the c
 read access at slow moved from 2.096 to 2.085 ns (access, slow, schematic, seventh pass).
 
 With VDD at 0 V the bitlines stay at VDDARRAY through precharge, and each sense amplifier's input pair then
-has 1.32 V across its gate oxide onto an unpowered channel. The gates leak 5.3 nA a bitline into VDD at fast
-(one sense amplifier and one write driver, operating point, schematic), 0.17 uA for the macro, which the
-precharge branch of the retention bench shows (0.214 uA against 0.045 uA with VDD on). VDDARRAY pays for it,
-and the every-supply figure counts VDD's negative draw as zero.
+has the full VDDARRAY across its gate oxide onto an unpowered channel. That gate leakage (4.78 nA a bitline
+at fast, see the sense amplifier) is paid by VDDARRAY and appears in the precharge branch of the retention
+bench, and the every-supply figure counts VDD's negative draw as zero.
 
 Control
 ~~~~~~~
@@ -178,11 +184,12 @@ pulses only in write cycles, to save the clock power of the sixteen data flip-fl
 takes its pin through two inverters, so that WEN and A drive gates only. A pin held high by the always-on
 domain would otherwise feed the VDD n-well through the pass gate's diffusion while VDD is off.
 
-The access bench read every word back at typical, slow (-40 C and 125 C), sf, fast and fs, with an access
-time of 1.281 ns at typical, 2.096 ns at slow and -40 C and 0.934 ns at fast (access, schematic, second
-pass). CI gives 2.10 ns at slow, 247.8 mV at sf and 169.8 uA at typical (extracted). In acc_typ2 control
-draws 58.8 uA and the write drivers 23.2 uA. The 180 uA limit is met, but the design budget of 160 uA is not,
-because control and the write drivers were barely cut.
+The access bench writes each of the 16 words and reads it back, successive words complementary in pairs
+(0x0000, 0xFFFF, 0x1111, 0xEEEE and on), then a write and read back to back, then reads every word again
+(tools/stimulus.py). Its active current holds for that data only. A sequence in which every write flips all
+16 cells of its word and every read turns all 16 Q outputs draws more than the 180 uA limit at typical
+(design review R46); we have not run it. In acc_typ2 control drew 58.8 uA and the write drivers 23.2 uA, so
+the design budget of 160 uA is not met.
 
 Ladder and selector
 ~~~~~~~~~~~~~~~~~~~
@@ -197,19 +204,13 @@ not the MOS corner: 0.675 uA at fast and 0.277 uA at slow with R and C at the MO
 reference ramp (startup, slow, schematic, first circuit).
 
 Outside retention the chain is cut from its feed. XSW, a 10/0.13 um sg13_lv PMOS in four 2.5 um fingers,
-sits between VLADDER and the top of the chain (tap15, which the selector also picks for code 15), and its
-gate is FOOT_EN. With FOOT_EN high the gate is 0.5 to 0.7 V above the source and the switch is off. The
-chain then drains to VSS through its bottom segment, and every tap, the selector and VREF rest at 0 V, so
-XHOLD and XRRAMP carry nothing. Before the switch the ladder drew 0.77 uA at typical in standby (R30).
-The switch sits at the top so that the open chain rests at VSS rather than at 0.6 V, and a PMOS there
-conducts with FOOT_EN low without an inverter. Its well is its own on VLADDER, drawn 1.88 um from the
-selector's VDDARRAY well (NW.b1 asks for 1.8 um). With its bulk at
-VDDARRAY the body effect would raise its threshold so far that 0.6 V no longer turned it on. At 0.4 uA it
-has 2.23 kOhm at ss and -40 C, 0.91 kOhm at tt and 27 C and 0.50 kOhm at ff and 125 C, and with 1.32 V on
-the gate it passes 0.79 nA at ff and 125 C (scratch deck, schematic, one device with 0.6 V on source and
-bulk). The 2.23 kOhm moves code 13 by 0.76 mV, so the top segment keeps the common length. Because the tap
-now charges only once FOOT_EN falls, it charges together with the VREF ramp. Start-up took 0.1 us longer
-at slow (2.98 us against 2.88 us in CI) and 0.05 us longer at fast (0.713 us against 0.66 us).
+sits between VLADDER and the top of the chain (tap15) with FOOT_EN on its gate, so with FOOT_EN high the
+chain drains to VSS through its bottom segment and every tap, the selector and VREF rest at 0 V. Before the
+switch the ladder drew 0.77 uA at typical in standby (R30). A PMOS at the top conducts with FOOT_EN low
+without an inverter. Its well is its own on VLADDER, 1.88 um from the selector's VDDARRAY well (NW.b1 asks
+for 1.8 um), because with its bulk at VDDARRAY the body effect would keep 0.6 V from turning it on. At
+0.4 uA it has 2.23 kOhm at ss and -40 C, which moves code 13 by 0.76 mV, and with 1.32 V on the gate it
+passes 0.79 nA at ff and 125 C (scratch deck, schematic, one device with 0.6 V on source and bulk).
 
 The regulator bench ends with a standby phase (REG_EN low, FOOT_EN high) and prints ladder_idle_ua, the
 VLADDER draw over the last microsecond of it. A negative value is current into VLADDER, the switch's gate
@@ -228,11 +229,14 @@ Input stage
    Both pairs are 2/4 um devices in weak inversion (8 um2 each, drawn as 1/4 um halves), long for their low
    threshold and large for matching. The PMOS pair has its own well. A 45 nA tail (XPT) feeds the PMOS
    pair, and the tail switch XPS moves it to the NMOS pair once VREF passes VSW, so the total gm stays about
-   constant where both pairs conduct. The NMOS tail mirror (XNT1 0.5/4 um, XNT2
-   two thirds of it) is long and narrow so that NT stays above 4 kT/q at 125 C. The NMOS pair then runs at
-   30 nA and leaves the summing sources room at fast.
+   constant where both pairs conduct. The NMOS tail mirror is three equal 0.5/4 um units, two as the diode
+   and one as the output, long and narrow so that NT stays above 4 kT/q at 125 C. The NMOS pair then runs
+   at half the tail at every corner and leaves the summing sources room. A narrower copy of one diode does
+   not hold its ratio (see Phase margin at fast MOS, cold).
 
 Summing mirror
+   XPC1 and XPC2 (8/4 um) source 40 nA each. Their mismatch reaches the input multiplied by the ratio of
+   their current to an NMOS input device's, so they are four times the area of the first 4/2 um sources.
    XNC1 and XNC2 carry XPC1's 40 nA plus the PMOS pair's current, two to three times an input device's, so
    their threshold error reaches the input multiplied by that ratio. A follower-only scratch deck with the
    kit's mismatch switched on one group at a time showed it: for the third pass's follower at typical, 125 C
@@ -246,7 +250,9 @@ Class-AB control and output
    XAP and XAN form the floating class-AB source with its replicas (XDN1A, XDN1B, XDN2, XDP1, XDP2), and
    XFP1 alone carries the a1 branch into B1. The output devices XOP, XON1 and XON2 are 1.2/0.13 um, eight
    times the replicas, so the output pole stays well above the unity-gain frequency at light load. Two NMOS
-   outputs sink the array's code-0 leakage at fast. Each gate has 0.1 pF of Miller capacitance.
+   outputs sink the array's code-0 leakage at fast. Each gate has 0.115 pF of Miller capacitance, which sets
+   the crossover below the poles of the folded stage at fast MOS and -40 C. 0.135 pF took the start-up at
+   slow to 5.91 us on the schematic.
 
 Bias
    The bias is a weak-inversion beta multiplier. XBN1 (0.5/8 um) and XBN2 (eight times XBN1) are long so
@@ -276,29 +282,29 @@ Off state
    current crosses between the parked gates in active mode.
 
 Figures
-   The rows from CI (extracted): vvss_accuracy 5.62 mV (typical, -40 C, 1.08 V), vvss_error_corners
-   5.63 mV (slow), phase_margin 52.1 degrees (sf), startup 2.88 us and startup_overshoot 3.94 mV (slow).
-   Follower and bias draw 0.90 uA at fast and 0.374 uA at typical at code 13 (make retention_sweep,
-   core extracted, seventh pass). Under mismatch the five typical seeds held VVSS within 8.4 mV of every
-   code in the sixth pass. On the seventh-pass netlist seed 4 missed code 1 (see Follower short of code 1
-   on typical seed 4).
+   Follower and bias draw 0.822 uA at fast and code 13 (make retention_sweep CORNER=fast, core extracted,
+   this pass). The regulator bench reads 6.25 mV at worst over the nine typical points (-40 C, 1.08 V) and
+   5.19 to 6.19 mV at the five corners, the start-up settles within 2.96 us at slow, 1.11 us at typical and
+   0.54 us at fast with at most 5.82 mV of overshoot, and the phase margin is 60.81 degrees at typical,
+   56.30 at slow, 62.59 at fast, 55.89 at sf and 60.84 at fs (regulator, startup and stability at each
+   corner, core extracted, present follower).
 
-Single-bench runs on a copy of signoff/baril.toml with the follower's layout key, eight jobs side by side
-(fifth pass), against the schematic's CI figures of the fourth pass:
+The phase margin at both supply and temperature ends of each MOS corner, with its own resistors and
+capacitors (make phase_margin_extremes, core extracted), worst over codes and loads, in degrees:
 
-===========  ==========================================  =============================================
-Corner       stability, extracted (schematic, CI)        regulator, extracted
-===========  ==========================================  =============================================
-typical      54.3 deg at code 9 (60.7)                   5.21 mV, vvss_accuracy 5.64 mV (-40 C, 1.08 V)
-slow         55.9 deg at code 11 (62.1)                  5.65 mV (fourth pass)
-fast         52.9 deg at code 15, no load (59.6)         4.58 mV (fourth pass)
-sf           52.1 deg at code 10 (58.8)                  4.88 mV
-fs           55.4 deg at code 7 (60.6)                   5.23 mV
-===========  ==========================================  =============================================
+=======  ==============  ==============  ==============  ==============
+Devices  1.08 V, -40 C   1.32 V, -40 C   1.08 V, 125 C   1.32 V, 125 C
+=======  ==============  ==============  ==============  ==============
+typical  55.65           63.82           58.85           62.95
+slow     56.30           66.58           60.89           65.81
+fast     53.89 (code 8)  60.48           61.14           62.59
+=======  ==============  ==============  ==============  ==============
 
-Extraction costs 6 to 7 degrees at every corner, from the 15 to 50 fF that every follower net gains.
-The extracted follower settles faster than its schematic, and overshoots far less (startup at slow,
-2.88 us and 3.9 mV extracted against 3.88 us and 16.9 mV schematic, fourth pass). We did not find why.
+The table comes from make phase_margin_extremes on the present follower with 2 us of settling after each
+code step. That bench could not settle slow at 1.08 V and -40 C, which is the locked slow corner, and that
+figure comes from ``signoff sim signoff/baril.toml stability --corner slow -j 1`` with the present 4 us
+(17.6 minutes). The sense amplifiers, changed since, are not in the stability deck. Extraction costs the
+follower 6 to 7 degrees at every corner, from the 15 to 50 fF that every follower net gains.
 
 Footer
 ~~~~~~
@@ -350,10 +356,11 @@ Trim search and check
 The production search writes a checkerboard, holds it in retention and reads it back at codes 0 upwards,
 then does the same with the inverse. The first failing code F gives F minus 3, no failure gives 13, and
 the search sorts by code, so the order of a table never changes the answer (tools/trim_search.py). A die
-whose kept code would fall below C_MIN = 2 is rejected, because at fast the retention current is 3.36 uA at
-code 0, 3.01 uA at code 1 and 2.79 uA at code 2 against the 3 uA limit (make retention_sweep CORNER=fast,
-extracted, fifth pass). Every search runs at VDDARRAY = 1.08 V and 125 C, and that code serves the die at
-every supply and temperature.
+whose kept code would fall below C_MIN = 1 is rejected. C_MIN is the lowest code from which the fast corner
+meets the 3 uA retention limit with VDD switched off, the worst retention condition that the datasheet
+allows: there the retention path draws 3.10 uA at code 0 and 2.76 uA at code 1 from VDDARRAY and VLADDER
+(make retention_sweep CORNER=fast, core extracted), and a test holds C_MIN equal to that table. Every search
+runs at VDDARRAY = 1.08 V and 125 C, and that code serves the die at every supply and temperature.
 
 The search bench (benches/retention_search.py) simulates the retention path alone, which is the array, every
 column device that touches a bitline, the row decoder and the core, with control's outputs tied at their idle
@@ -374,26 +381,24 @@ netlist and the run's model and option lines with the seed, taken in order of fi
 bench fails on a code made on other sources. An extracted layout adds capacitance only, so a cell keeps
 the code found on its schematic.
 
-Recorded codes (make trim, core extracted, seventh pass; ``make trim CORNER=NAME JOBS=1`` for each nominal
-corner and ``make trim CORNER=typical SAMPLES=5 JOBS=5``, side by side, the seeds' check and record step
-run again from the finished search once make trim recorded whole tables only):
+Recorded codes (``make trim CORNER=NAME JOBS=1`` for each nominal corner and ``make trim CORNER=typical
+SAMPLES=5 JOBS=5``, side by side, core extracted, present netlist):
 
 ===============================  =====================  ===============================  ======
-Die                              failing codes          whole-macro check                code
+Die                              failing codes          whole-macro check                code  
 ===============================  =====================  ===============================  ======
-typical, slow, fast, sf, fs      none                   code 15, 0 errors, agrees        13
-typical seeds 1, 3 and 5         none                   code 15, 0 errors, agrees        13
-typical seed 2                   none                   did not finish                   none
-typical seed 4                   code 1 not judged      not run                          none
+typical, slow, fs                none                   code 15, 0 errors, agrees        13
+fast, sf                         none                   did not finish in 90 minutes     none
+typical seeds 1, 2               none                   code 15, 0 errors, agrees        13
+typical seeds 3, 4, 5            none                   did not finish in 90 minutes     none
 ===============================  =====================  ===============================  ======
 
-No die fails at any code that its search could judge, so the search acts as a screen and every recorded die
-keeps the default 13. On seed 4 the follower missed code 1 (see Follower short of code 1 on typical seed 4).
-make trim then writes no table and no code for that die, checks and records the others, and exits with the
-reason. In CI the retention bench runs each die at its own corner on its recorded code. It places each
-pattern by ``.ic`` and runs the two patterns side by side (``.tran 0.2n`` with a 5 ns step cap, every supply
-up from t = 0). The last word is placed inverted and written at the retention request, so the write in
-flight at entry must still flip it.
+No die fails at any code, and VVSS held within 5.74 mV of its code on the nominal dies and 8.56 mV on the
+seeds through every search run, so the search acts as a screen and every die keeps the default 13. In CI
+the retention bench runs each die at its own corner on its recorded code. It places each pattern by ``.ic``
+and runs the two patterns side by side (``.tran 0.2n`` with a 5 ns step cap, every supply up from t = 0).
+The last word is placed inverted and written at the retention request, so the write in flight at entry
+must still flip it.
 
 Every hold of the retention bench and of the check takes VDD to 0 V over 0.2 us once the start-up bound has
 passed, and brings it back over 0.2 us at the hold's end, 1 us before the wake edge. VVSS is judged through
@@ -425,11 +430,13 @@ mismatch and the fit never sees the array's own draws. It sets abstol 1e-16, vnt
 ladder, selector, footer driver) come from a run of the core and 16 idle columns on nominal devices,
 because under mismatch the follower could not hold VVSS in that deck (see the note on model block terms).
 
-model_leakage is 5.25 % at worst (fast, sample 1, CI). model/hold_failure.py takes the mean and sigma of
-one cell's hold margin over the five seeds from tools/hold_margin.csv and gives log10 of the array's
-failure probability, -869 at code 13 (212.6 mV mean, 3.4 mV sigma). model/read_error.py combines the
-9.73 mV offset with the bitline noise, 1.15 to 1.61 mV rms over the corners (an estimate from .noise), and
-gives a read error near 1e-19.5 a bit against a 90 mV differential (model, schematic, third pass).
+model_leakage is 2.91 % at worst (sf, sample 1, CI of 5628292, on the seventh-pass netlist; the model
+bench has not run on the present one). model/hold_failure.py takes the mean and sigma of one cell's hold
+margin over the five seeds from tools/hold_margin.csv and gives log10 of the array's failure probability,
+-869 at code 13 (212.6 mV mean, 3.4 mV sigma). model/read_error.py combines the offset sigma of
+tables/sense_offset_300.csv (7.87 mV) with the bitline noise, 1.15 to 1.61 mV rms over the corners (an
+estimate from .noise, third pass), and gives about 10^-28.7 a bit against a 90 mV differential
+(read_error_log10 by hand on those figures).
 
 Layout
 ~~~~~~
@@ -448,9 +455,9 @@ fifteen segments are in one row at 1.5 um pitch with a dummy at each end. The fo
 nets (GP, GN, A1, B1, the bias and cascode nets, VREF and FB) take the lowest tracks at a 1.2 um track pitch,
 so their risers are short (see the note on late settling). VREF lies between the supplies, away from FB and
 the tail. All three cells are DRC-clean in the kit's KLayout deck and match in netgen (signoff run of the
-core's configuration, CI). In the third pass the cells covered 126 um2 (footer), 7,539 um2 (ladder) and
-24,490 um2 (follower) (signoff run of the core's configuration, third pass). The follower was redrawn for
-the netlist of the fourth pass, and its new area is not recorded here (see R41 of the design review).
+core's configuration, CI). The cells' bounding boxes cover 126 um2 (footer, 17.3 by 7.3 um), 8,341 um2
+(ladder, 144.3 by 57.8 um) and 31,580 um2 (follower, 382.5 by 82.6 um), 40,047 um2 in all (build/layout
+from make layout, measured with gdstk).
 
 
 Design failures
@@ -466,37 +473,29 @@ Whole-macro operating point
    reset and the first writes set every state.
 
 Whole-macro run time
-   A 60 ns access slice from ``uic`` took 219 s at reltol 1e-4 with a 0.1 ns cap, 111 s at 1e-3 and 85 s at
-   1e-3 with a 0.5 ns cap (scratch deck, typical, schematic, first circuit). Almost all of it is PSP
-   evaluation of about 4,000 devices. The access and retention decks set reltol 1e-3, and the analog
-   benches keep the configuration's 1e-4.
+   A 60 ns access slice from ``uic`` took 219 s at reltol 1e-4 and 85 s at 1e-3 with a 0.5 ns cap, almost
+   all of it PSP evaluation of about 4,000 devices (scratch deck, typical, schematic, first circuit). The
+   access and retention decks set reltol 1e-3, and the analog benches keep the configuration's 1e-4.
 
 Clock-buffer stalls at start-up
-   The access run at typical and -40 C stopped at 5.39 ns, the first clock edge, inside the kit buffer that
-   drives CLK, and slow at -40 C stopped at 5.87 ns (access, schematic, first circuit). The supplies now ramp
-   over 2 ns and both macro benches set rshunt = 1e12, which passed where 1e15, reltol 1e-4, trap and
-   gmin 1e-10 did not. Later the stall moved with every change to the netlist (1.39 to 6.20 ns). The saved
-   currents showed the cause: the 256 cells, started at 0 V, were resolving together from their metastable
-   point. With the checkerboard placed by ``.ic`` the access deck ran past 12 ns in 32 s (access deck
-   stopped at 12 ns, schematic, second circuit), and the bench keeps that start. Every word is written before
-   it is read, so the start state reaches no figure.
+   The first access runs stopped at the first clock edges inside the kit buffer that drives CLK (access,
+   schematic, first circuit), and the stall moved with every netlist change. The saved currents showed the 256
+   cells, started at 0 V, resolving together from their metastable point. The supplies ramp over 2 ns, both
+   macro benches set rshunt = 1e12, and the checkerboard is placed by ``.ic``; every word is written before it
+   is read, so the start state reaches no figure.
 
 Access bench stalled late at slow
-   CI on commit c6ec29d failed function, read_access and bitline_differential at slow, where the access
-   bench stalled at 356 ns at -40 C. The extracted ladder and footer had changed the step history, and the
-   bench retried only stalls before 35 ns. The access bench now retries a stall wherever it falls, with the
-   next supply ramp (2, 3, 2.5, 0.1 and 0.3 ns), and its limit is 50 minutes (CI of the third pass passed
-   slow with the 3 ns ramp).
+   CI of c6ec29d stalled the access bench at 356 ns at slow and -40 C, where only stalls before 35 ns were
+   retried. The bench now retries a stall wherever it falls with the next supply ramp (2, 3, 2.5, 0.1 and
+   0.3 ns), and its limit is 50 minutes (CI, third pass).
 
 Probes do not reach into the macro
    ngspice 45 places ``.probe`` only on top-level instances. benches/access.py therefore places the macro's
    blocks at the top and probes every supply pin, and benches/access_post.py sums the probes into blocks.
 
 KLU
-   KLU stopped a placed retention slice at typical at 47.8 ns, where REG_EN rises, while the same slice ran
-   through in 64 s without it, and an access slice with KLU had not finished after 23 min 48 s against 3 min
-   01 s without (scratch decks, typical, schematic, second circuit). KLU is used in no macro deck, although it
-   was 1.2 times faster on one written retention program.
+   KLU stopped a placed retention slice at REG_EN and slowed an access slice from 3 to 24 minutes (scratch
+   decks, typical, schematic, second circuit), so no macro deck uses it.
 
 Checkerboard lost in the operating point
    With only ``.nodeset`` lines every cell came out metastable at about 0.56 V, because ngspice drops
@@ -513,11 +512,32 @@ Columns and control
 
 Sense-amplifier offset
    The first amplifier gave 15.3 mV over 30 seeds (sense_offset, typical, schematic, first circuit). Its
-   outputs sat on top of the set-reset latch's NAND stacks, whose load followed the stored bit (29.8 mV of
-   systematic offset, 0.68 mV once moved to the bottom). Q was read 0.75 ns after SAE, so slow decisions
-   counted as offset, and it is read 1.9 ns after SAE now. The NMOS latch pair reached the input with a gain
-   of 1.3 and was enlarged. The amplifier was later cut to about 0.65 times its area for active current,
-   which gave 9.38 mV, and the final sizes gave 7.82 mV (sense_offset, typical, schematic, second circuit).
+   outputs sat on top of the set-reset latch's NAND stacks, whose load followed the stored bit, and Q was read
+   0.75 ns after SAE, so slow decisions counted as offset. The outputs moved to the bottom of the stacks, Q is
+   read 1.9 ns after SAE and the NMOS latch pair was enlarged, which gave 7.82 mV (second circuit).
+
+Offset measured at the wrong bitline level
+   The offset bench discharged both bitlines by about 70 mV and split the difference about that level, and
+   read 7.77 mV at typical and 9.8 mV at fast over 30 seeds (seventh pass). A read leaves the high bitline at
+   VDDARRAY, where the input pair has less gain. Attempts, each over seeds 1 to 30, schematic:
+
+   1. A bench that released precharge and discharged one bitline read the old amplifier at 9.49 mV at typical,
+      11.81 mV at fast and 10.53 mV at fs. Four 1.5/0.26 um input devices a side with a 0.3/0.26 um tail gave
+      9.08 mV at fast but 184.4 uA of active current at typical (access, typical, core extracted), because each
+      read charges the wider pair's gate-channel capacitance from VDD.
+   2. Four 1.3/0.2 um devices a side at the old gate area gave 9.39 mV at fast and 172.99 uA. That bench left
+      both bitlines up to 56 mV above VDDARRAY when SAE fired. A scratch copy with the bitlines placed at
+      VDDARRAY on 20 fF and SAE from an sg13g2_buf_4 with 40 fF read this amplifier at 12.02 mV at fast (the
+      old one at 14.5 mV), a miss.
+   3. On that scratch copy at fast, a 0.3/0.5 um tail gave 11.0 mV, a doubled PMOS cross pair 9.87 mV and both
+      9.27 mV. The doubled PMOS pair was kept, because the longer tail slows every decision.
+
+   The bench now holds the bitlines at VDDARRAY and drives SAE as the scratch copy did. Its first runs left the
+   set-reset latch at its metastable operating point, which gave -3.1 mV with nominal devices and moved the
+   threshold by 21.2 and -13.0 mV for a known 20 mV shift on BL and on BLB (tests/test_sense_offset.py). With
+   the latch started at a 0 the same cases read -0.69, 19.38 and -20.76 mV, 20.07 mV either side.
+   Over seeds 1 to 30 the row then reads 8.35 mV at fast and 7.74 mV at fs, the worst corners (see the
+   sense amplifier).
 
 Precharge and write-pulse order
    WLEN rose before PCB, and WP fell only just before PCB (first circuit). PCB is now a NOR and one large
@@ -604,14 +624,10 @@ Overshoot at the hand-over (code 0)
    slow (CI, extracted).
 
 Follower under mismatch (R21, closed)
-   The search at typical, 1.08 V and 125 C read VVSS up to 855 mV from code 0 at seed 2 and 1,080 mV at seed
-   4 (trim_search, typical, five seeds, schematic, third pass). Thirteen sizings that kept the NMOS replica
-   XFN1 each broke a nominal row, because B1 had to track GN and a long mirror lowered B1 enough for XFN1 to
-   take the a1 branch. In the fourth pass the follower-only deck put nearly all the offset in the summing
-   mirror, XFN1 was removed, the mirror became twelve short segments, the tail rose to 45 nA, the input
-   devices were halved to 2/4 um because VREF overshot 21 mV through their gate capacitance (startup, slow,
-   code 13, schematic, fourth pass), and the clamp was added. The five seeds now hold within 12.1 mV (make
-   trim, extracted, fifth pass).
+   The search read VVSS up to 855 mV from code 0 at seed 2 and 1,080 mV at seed 4 (trim_search, typical,
+   schematic, third pass). A follower-only deck put nearly all the offset in the summing mirror, so in the
+   fourth pass the NMOS replica XFN1 was removed, the mirror became twelve short segments, the tail rose to
+   45 nA, the input devices went to 2/4 um and the hand-over clamp was added.
 
 Phase margin with the larger tail
    The 45 nA tail and the stacked mirror (variant k13) gave 47.5 degrees at code 2 and 46.1 at code 3
@@ -632,25 +648,43 @@ Cells flipped at the VDD return
    The first retention run of typical seed 2 with VDD switched off read three bits of column 12 wrong
    (checkerboard, code forced to 13, 1.2 V, 25 C, core extracted, seventh pass). Cells 7_12, 9_12 and 15_12
    changed state within one step 70 ns into the VDD return, with their word lines at 0 V, both bitlines at
-   1.20 V and VVSS at 0.513 V, and the same deck with VDD held on kept every cell. Nothing connected to
-   those cells moved, so we take it as a wrong Newton solution in a long step. The whole-macro check of the
-   same seed stalled at reltol 1e-3 with every supply ramp, the last two times 16.05 us in, also while VDD
-   came back ("trouble with node clk" and "d2"), and its reltol 1e-4 run reached the trim bench's 90-minute
-   limit, so seed 2 has no code. The retention deck now puts a PWL point every 0.5 ns along each VDD edge,
-   and the seed 2 run then held both patterns (0 errors, 11.5 minutes with the patterns side by side). The
-   check of seed 2 has not been run again on that deck.
+   1.20 V and VVSS at 0.513 V, and the same deck with VDD held on kept every cell. Nothing connected to those
+   cells moved, so we take it as a wrong Newton solution in a long step. The whole-macro check of the same
+   seed also stalled where VDD came back and ran out of its 90 minutes. The retention deck now puts a PWL point
+   every 0.5 ns along each VDD edge, and the seed 2 run then held both patterns (0 errors, 11.5 minutes).
+   Its whole-macro check then agreed with its search at code 15 (make trim, this pass).
 
 Follower short of code 1 on typical seed 4
-   With the seventh-pass netlist (0.26 um pull-ups, word-line clamps, ladder feed switch) the search of
-   typical seed 4 could not judge code 1 with either pattern. VVSS rose to 19.2 mV at the start-up bound and
-   24.8 mV at the wake instead of 40 mV, and each run stopped as a bench error (make trim CORNER=typical
-   SAMPLES=5, search runs at 1.08 V and 125 C, seventh pass). On the same netlist the nominal dies reach
-   38 to 40 mV at code 1 within 2 us, and seeds 1, 2, 3 and 5 settle between 35.9 and 49.1 mV. On seed 4
-   VVSS rose at the array's leakage rate from the start, so we read it as an input offset of the PMOS pair,
-   which works alone below code 5, large enough that the follower only sinks. The longer pull-ups cut the
-   leakage that used to lift the rail anyway. The search keeps its band, so seed 4 has no code and
-   retention_mismatch misses at that seed. The low-power follower (signoff/pending) is to mend it, with an
-   offset budget at low codes under mismatch. No fix has been tried yet.
+   With the seventh-pass netlist the search of typical seed 4 could not judge code 1. VVSS rose to 18.8 mV
+   at the start-up bound and settled near 24.8 mV instead of 40 mV, so each run stopped as a bench error
+   (trim_search, typical, seed 4, 1.08 V, 125 C, extracted). A probe of the same deck showed GP at 863 mV
+   with VDDARRAY at 1.08 V, so XOP was all but off, and GN winding down from about 0.87 V at 20 nA through
+   its Miller capacitor once the footer let go. The rail then rose only on the array's leakage. In a
+   follower-only deck (ideal VREF, 0.7 pF on VVSS, typical, 1.08 V, 125 C, 100 seeds) the summing mirror
+   XNC carries 6.8 of the 7.3 mV of offset sigma at code 1. Four variants that cut that offset (summing
+   sources at 25 nA, the mirror at 1.5 to 2 times its area, a clamp on GN at the hand-over, a 67.5 nA PMOS
+   tail) each broke the start-up bound or the phase margin (see the next note). The follower of the next
+   note has 6.66 mV of sigma at code 1, and on the present netlist every code of seeds 1 to 5 holds, within
+   8.56 mV at worst (code 1), though only seeds 1 and 2 have a recorded code (make trim CORNER=typical
+   SAMPLES=5, core extracted). The kit draws each instance's mismatch afresh when the netlist changes, so
+   seed 4 passes on another draw, not because the offset fell much: the 15 mV band is only about 2.3 sigma
+   of it at code 1.
+
+Phase margin at fast MOS, cold
+   make phase_margin_extremes read 39.5 degrees at ff, 1.08 V and -40 C (code 8), 45.9 degrees at 1.32 V and
+   -40 C and 49.4 degrees at 1.08 V and 125 C, while every ss and tt point met 50 (core extracted). The
+   0.33/4 um copy XNT2 of the 0.5/4 um tail diode ran at 1.0 of it at ff and -40 C, not two thirds, and a
+   0.25 um copy did the same. The NMOS pair then took nearly all of XPC1 and XPC2 (10.9 of 24.8 nA left in
+   each folded branch), and the branches' poles fell onto the crossover (follower scratch deck, schematic).
+   Attempts, each on the follower-only scratch deck unless named: the tail mirror of equal units alone gave
+   57.7 degrees at worst with 6.2 to 6.8 mV of offset sigma at code 1 (slow start-up 4.00 us, schematic); the
+   low-code variants above gave 59 to 64 degrees but missed the start-up bound or overshot 44 to 45 mV; a
+   67.5 nA PMOS tail gave 40 to 44 degrees. The tail mirror is now three equal units, XPC1 and XPC2 are
+   8/4 um and the Miller capacitors 0.115 pF, which gives 53.89 degrees at that point with the follower's
+   current at 0.822 uA at fast (0.899 uA before). The slower recovery after a load step then left the
+   stability bench's unloaded operating points at slow without a usable guess (next section). The same
+   follower misses the R28 crossing by more, 29.36 mV against 25.89 mV, and settles and overshoots later at
+   the crossings (make crossings, see Crossings).
 
 Benches of the core
 ~~~~~~~~~~~~~~~~~~~
@@ -670,6 +704,11 @@ Stability operating points (R12)
    point again from the unloaded one and raises the load in four steps (stability, slow, schematic, third
    pass). The stacks of the fourth-pass follower added inner nodes, which the deck now samples too. The
    VVSS capacitance is the load admittance's imaginary part over omega at 100 kHz.
+   With the follower of the phase margin note, VVSS at slow was still 16 to 22 mV from VREF 2 us after the full
+   load came off at codes 13 and 14, Newton failed from those guesses, and the run reached its 20-minute
+   limit at every try (stability, slow, core extracted). The unloaded part of each code step now lasts 4 us,
+   and an unloaded point more than 10 mV from its reference is found from the loaded sample with the load
+   lowered in steps. The slow run then took 17.6 minutes, and the bench has 30.
 
 Start-up bench (R19)
    The deck measured settling to its own final level and hit its 20-minute limit at slow and sf (startup,
@@ -685,9 +724,8 @@ Bias probe lost in extraction
    read the voltage across the bias resistor now.
 
 Regulator crossing stalled
-   The regulator at slow with R and C at bcs stalled at 4.93 us on REG_EN (the crossing script that make
-   crossings has replaced, schematic, fourth pass). The regulator deck now sets rshunt=1e12 like the startup deck, and the same
-   crossing gave 4.01 mV with the follower extracted (fifth pass).
+   The regulator at slow with R and C at bcs stalled at 4.93 us on REG_EN (crossing script, schematic, fourth
+   pass). The regulator deck now sets rshunt=1e12 like the startup deck.
 
 Trim, retention and search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -709,46 +747,35 @@ Branch names in the raw file
    spellings are accepted and tested.
 
 Retention deck stalled at its start
-   The written retention deck stopped at 0.77 ns at slow and -40 C on the kit clock buffer, and a placed deck
-   with only the logic supplies ramped stopped at 1.35 ns (typical) and 2.5 ns (slow) (60 ns scratch
-   slices, schematic, second circuit). The retention deck now prints at 0.2 ns, so its first steps are small,
-   the written program keeps its 2 ns ramp, and a placed run starts with every supply up.
+   The written retention deck stopped at 0.77 ns on the kit clock buffer (slow, -40 C, scratch slices,
+   schematic, second circuit). It now prints at 0.2 ns, so its first steps are small, the written program keeps
+   its 2 ns ramp, and a placed run starts with every supply up.
 
 Retention run time (R13)
-   One whole-macro retention run took 42 min 53 s for 220 clock edges, 128 of them in the two 64-cycle bias
-   waits (trim, typical, code 13, schematic, first circuit). The bias wait went to 16 cycles, the search
-   moved to the retention path alone, and the CI bench runs one placed pattern a run. A placed pair then
-   took 15 min 15 s at typical (ngspice by hand, schematic, second circuit).
+   One whole-macro retention run took 42 min 53 s, 128 of its 220 clock edges in two 64-cycle bias waits
+   (trim, typical, schematic, first circuit). The bias wait went to 16 cycles, the search moved to the
+   retention path alone, and the CI bench places its patterns.
 
 Whole-macro check stalled at slow (R23)
-   The first check at slow stopped at 1.53 ns at node clk, so make trim recorded nothing there (trim, slow,
-   schematic, third pass). benches/retention.py now retries a written program with the access bench's other
-   ramps, and the slow check passes with the 2.5 ns ramp.
+   The first check at slow stopped at 1.53 ns at node clk (trim, slow, schematic, third pass).
+   benches/retention.py now retries a written program with the access bench's other ramps.
 
 Retention runs stalled at the hand-over
-   In CI of the fourth pass the placed checkerboard runs at slow and sf stalled on FOOT_EN 0.85 and 0.67 us
-   in, with the retention deck's 20 ns step cap. Scratch copies ran past the hand-over with a 5 ns or 2 ns
-   cap. The cap is 5 ns, and retention then met at slow (0.471 uA) and sf (0.589 uA) (retention, slow and
-   sf, schematic, fourth pass).
+   In CI of the fourth pass the placed runs at slow and sf stalled on FOOT_EN under a 20 ns step cap. The
+   cap is 5 ns, and both then met (retention, slow and sf, schematic, fourth pass).
 
 Whole-array flips in the search (R24)
-   With the search deck's 20 ns step cap the slow search lost every cell within one 11 ns step at codes 6
-   and 12, and the fs die kept code 8 from all 256 cells of one table failing at code 11 (trim_search,
-   schematic, fourth pass). Nothing switches in the circuit there. Six of those decks run again by hand held
-   every cell with a 5 ns or 8 ns cap, with trap or gear, in 52 to 56 s a run at 8 ns (fifth pass). The
-   deck caps the step at 8 ns, and fs now keeps 13.
+   With a 20 ns step cap the slow search lost every cell within one 11 ns step at codes 6 and 12, where
+   nothing switches, and fs kept code 8 from one such table (trim_search, schematic, fourth pass). Six of
+   those decks held every cell with a 5 or 8 ns cap (fifth pass), so the search deck caps the step at 8 ns.
 
 Search deck start, seed 4
-   Seed 4 at code 9 (inverse) stalled 0.33 ns in on the REG_EN buffer's inner node, which started at 0 V
-   under ``uic`` although its DC level is the supply (trim_search, typical, seed 4, extracted, fifth pass).
-   With ``.ic`` lines on both enable buffers' inner nodes the deck ran through in 57 s. Every die was searched
-   again on that deck.
+   Seed 4 at code 9 stalled 0.33 ns in on the REG_EN buffer's inner node, which ``uic`` started at 0 V
+   (trim_search, typical, extracted, fifth pass). Both enable buffers' inner nodes now get ``.ic`` lines.
 
 Search stalls on trap
-   Three runs still stalled on trap: slow at codes 13 and 14 (inverse) at 7.21075 us, just after the wake,
-   and seed 4 at code 3 (checkerboard) 0.32 ns in (trim_search, extracted, fifth pass). These are the points
-   where gear had stalled under the 20 ns cap, so neither method is safe alone. The bench now runs a
-   stalled deck again with gear, and all three finished with every cell held.
+   Three runs still stalled on trap at points where gear had stalled under the 20 ns cap (trim_search,
+   extracted, fifth pass), so the bench runs a stalled deck again with gear, and all three then held.
 
 Sweep currents rang on trap (R25)
    Under trap the footer's VVSS pin current alternated between +10 and -10 uA from step to step, and the
@@ -756,39 +783,40 @@ Sweep currents rang on trap (R25)
    The sweep now integrates with gear, and a test checks the method.
 
 Whole-macro checks at seeds 4 and 5
-   For three passes the checks of seeds 4 and 5 stalled on the clock net 0.5 to 2.4 ns in with every
-   supply ramp, while their searches passed. Scratch copies stalled alike with trap, itl4=100, lower gmin
-   and abstol, KLU, rshunt=1e8 and the clock buffer on a supply of its own, and ran through only with
-   reltol 1e-4 or trtol=1, 1.5 to 1.7 times slower (check deck, typical, 1.08 V, 125 C, fourth and fifth
-   pass). benches/retention.py now runs a stalled program last with reltol 1e-4, and the trim bench's limit
-   is 90 minutes. Seeds 4 and 5 then ran through in 49 minutes each and kept code 13 (make trim
-   CORNER=typical SAMPLES=5 JOBS=5, extracted, sixth pass). Placed retention runs start with every supply
-   up and never stalled there.
+   The checks of seeds 4 and 5 stalled on the clock net 0.5 to 2.4 ns in with every supply ramp, and
+   scratch copies ran through only with reltol 1e-4 or trtol=1 (check deck, typical, 1.08 V, 125 C, fifth
+   pass). benches/retention.py runs a stalled program last with reltol 1e-4, and the trim bench's limit is
+   90 minutes (49 minutes each for seeds 4 and 5, sixth pass).
+
+Whole-macro checks past their 90 minutes
+   With the present follower and sense amplifier every whole-macro check of make trim ran far longer than
+   in the seventh pass, where the checks took about 30 minutes with ten jobs on 8 cores. Ten checks side by
+   side (with two sweeps and make crossings beside them for part of the time) took 89.9 minutes at slow and
+   88.7 at fs, and fast, sf and typical seeds 3 to 5 reached the trim bench's 90-minute limit, so make trim
+   recorded no code for them (make trim, core extracted). The retention bench at slow then took 25.7
+   minutes with nine jobs on 8 cores, against 17 to 19 minutes a run in the seventh pass's CI, held every
+   bit at code 13 and drew 0.576 uA (``signoff sim signoff/baril.toml retention --corner slow -j 1``, core
+   extracted). The cause of the slower runs is not found yet: the sense amplifier and the follower both
+   changed since the seventh pass, and neither change was timed alone. The trim bench now has 150 minutes
+   and the retention bench 45. The checks of fast, sf and typical seeds 3, 4 and 5 were run again alone
+   from their finished searches and had not finished when this was written, so those dies have no code on
+   the present netlist.
 
 Forced weak cell (R5)
    R5 asks for a die whose search records a lower code because a cell fails in the hot hold. No one-cell
-   sizing brought the failure point into the ladder's range. Even a 0.15/100 um pull-down moved the margin
-   at code 15 by no more than 33 mV (hold-margin deck, typical, 125 C, schematic, third pass), because a
-   latch keeps a gain above one down to about 0.12 V across it when hot. Six sigma on all four latch
-   devices in their worst directions still left 81.4 mV at code 15 (fourth pass).
-   tests/cases/forced_seed/weak_cell.patch therefore gives one cell, XC6_9, 0.30 V threshold shifts on its
-   four latch devices as series gate sources (17.5 to 19 sigma), which leaves no margin from code 9 at
-   1.08 V and 125 C. In the fourth pass the search on that copy lost whole columns in one step with the
-   20 ns cap. ``python3 tools/forced_seed.py -j 2`` (make forced_seed,
-   extracted, final search deck, fifth pass) passed: only XC6_9 failed, on the inverse pattern, from code 9
-   to 15, and the search kept code 6 against 13. With the 0.26 um pull-ups, the clamps and the ladder's
-   feed switch the same run gave the same result (``python3 tools/forced_seed.py -j 3``, 639 s, seventh
-   pass).
+   sizing brought the failure point into the ladder's range: a 0.15/100 um pull-down moved the margin at code
+   15 by at most 33 mV, and six sigma on all four latch devices left 81.4 mV (hold-margin deck, typical, 125 C,
+   schematic, third and fourth pass). tests/cases/forced_seed/weak_cell.patch therefore gives XC6_9 0.30 V
+   threshold shifts on its four latch devices as series gate sources (17.5 to 19 sigma). On that copy
+   ``python3 tools/forced_seed.py -j 3`` (make forced_seed, 639 s, seventh pass) failed only XC6_9, on the
+   inverse pattern from code 9 to 15, and the search kept code 6 against 13.
 
 Slow drift near the fold (R5, R34)
-   R5's first half is a cell that passes the 2 us hold and fails a long one. The fourth pass measured how
-   wide that window is. With the forced cell at 25 C, code 8 held for 2 us and for 100 us, and at codes 9
-   to 13 the cell flipped 25 to 40 ns after VVSS passed its failure point (trim_search at 25 C on the
-   patched copy, inverse pattern, schematic). A one-cell scratch deck showed that a cell survives 2 us only
-   within about 10 uV of shift from its fold: 0.27262 V flips after 2.76 us and 0.27261 V holds for 1 ms.
-   Near its fold the cell's devices carry near-threshold currents, so it flips fast. The slow drift of R5
-   (about 85 us at 25 C) belongs to a cell that fails with 0.12 to 0.16 V across it, outside the ladder's
-   range. Against a 40 mV code step and a margin of three codes, a 10 uV window is negligible.
+   R5's other half is a cell that passes the 2 us hold and fails a long one. With the forced cell at 25 C,
+   code 8 held for 2 us and 100 us, and at codes 9 to 13 the cell flipped 25 to 40 ns after VVSS passed its
+   failure point (trim_search at 25 C on the patched copy, schematic, fourth pass). A one-cell deck survives
+   2 us only within about 10 uV of its fold (0.27262 V flips after 2.76 us, 0.27261 V holds for 1 ms), which
+   is negligible against a 40 mV code step and a margin of three codes.
 
 Model, logic and layout
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -804,19 +832,13 @@ Model block terms under mismatch
 
 Planted fault in the array (R31)
    tests/faults/array_pulldowns_on_vss.patch ties the VVSS pin of every instance in tools/gen_array.py to
-   VSS and carries the netlist typed out from it, so only the transistor side of model_leakage moves. The
-   patch also gives the five nominal rows of trim/codes.csv the digests of the patched sources with their
-   codes kept, as a search on the patched array would, and has to be made again whenever trim/codes.csv or
-   a file under spice/ changes. ``make array_fault`` (tools/array_fault.py) does that. It runs the model
-   bench at the five corners for the nominal headers that the bench checks its codes with, requires them to
-   reproduce the committed digests, makes the slip on a copy of the tree, types out the array there, gives
-   each nominal row the digest of the patched sources with its code kept, and writes the diff. After make
-   trim in the sixth pass it wrote the same diff, byte for byte, as the patch that had been made by hand
-   (45 s on 8 cores), and tests/test_array_fault.py fails a patch that no longer applies to the tree.
-
-   On a patched copy the row missed at every corner and both samples, 66.3 to 90.5 % against 0.0002 to
-   5.25 % unpatched (model at each corner, sixth pass). One row on VSS reached only 6.6 to 12.8 % at fast
-   and 23.4 to 24.7 % at sf, so a 25 % row does not catch a one-row slip at every corner.
+   VSS and carries the netlist typed out from it, so only the transistor side of model_leakage moves. It also
+   gives the five nominal rows of trim/codes.csv the digests of the patched sources with their codes kept, as a
+   search on the patched array would, so it is made again after every make trim or change under spice/.
+   ``make array_fault`` (tools/array_fault.py) does that on a copy of the tree, after checking that the model
+   bench reproduces the committed digests, and tests/test_array_fault.py fails a patch that no longer applies.
+   On a patched copy the row missed at every corner and both samples, 66.3 to 90.5 % (model at each corner,
+   sixth pass). One row on VSS reached only 6.6 to 12.8 % at fast, so a 25 % row does not catch a one-row slip.
 
 Reset test saw unknown outputs
    Declaring rst_n as 0 gives no falling edge, so the flip-flops never reset and the test counted 4 unknown
@@ -856,33 +878,26 @@ sim``. ``--corner`` moves every row of a bench to that corner, so ladder_current
 printed there but not judged, and only vvss_error_corners, startup and startup_overshoot decide. The
 configuration keeps the weakest-bias point as its own row, vvss_error_fast_wcs_cold.
 
-``make crossings JOBS=3`` (core extracted, seventh pass, with the ladder's feed switch, about 8 minutes on
-three cores):
+``make crossings JOBS=2`` (core extracted, present follower, 12 runs of 183 to 256 s beside ten other
+jobs):
 
 =================  ===========  =============  ============  ==========  ===========
 Corner             VVSS error   ladder (info)  bias          settling    overshoot
 =================  ===========  =============  ============  ==========  ===========
-fast_wcs_cold      25.89 mV     0.277 uA       9.58 nA       2.55 us     10.12 mV
-fast_wcs_hot       5.37 mV      0.406 uA       26.6 nA       1.19 us     1.02 mV
-slow_bcs_hot       3.20 mV      0.673 uA       57.0 nA       0.67 us     3.66 mV
-slow_bcs_cold      4.01 mV      0.460 uA       23.1 nA       2.37 us     3.08 mV
-fast_low_supply    4.67 mV      0.675 uA       45.7 nA       0.74 us     3.61 mV
-slow_high_supply   3.73 mV      0.277 uA       13.8 nA       1.26 us     3.07 mV
+fast_wcs_cold      29.36 mV     0.277 uA       9.56 nA       4.08 us     3.43 mV
+fast_wcs_hot       6.73 mV      0.406 uA       26.6 nA       1.04 us     2.17 mV
+slow_bcs_hot       3.40 mV      0.673 uA       57.0 nA       0.59 us     18.64 mV
+slow_bcs_cold      4.32 mV      0.460 uA       23.1 nA       2.35 us     14.28 mV
+fast_low_supply    5.70 mV      0.675 uA       45.7 nA       0.60 us     8.63 mV
+slow_high_supply   4.27 mV      0.277 uA       13.8 nA       1.54 us     3.26 mV
 =================  ===========  =============  ============  ==========  ===========
 
-At fast_wcs_hot signoff first read the 1.02 mV overshoot as a figure printed without its unit prefix and
-left startup_overshoot unmeasured. The startup bench now names overshoot_mv in ``as_printed``, and the
-rerun of that point met the row.
-
 Every judged figure is met except at fast_wcs_cold (R28 of the design review), where the follower's bias
-falls to 9.6 nA and VVSS misses by 25.89 mV (25.68 mV in the sixth pass, before the ladder's feed switch).
-ladder_idle reads -1.5e-6 uA there. In the sixth pass the worst point was the unloaded step to code 1, where
-VVSS still read 14.3 mV against 40 mV at the end of the step, and every other code was within 11.5 mV. The
-review's 17.06 mV at that point was taken on an earlier follower. A follower bias that does not fall with
-T/R is meant to mend it, and the row stands on signoff/pending until then. The sense amplifier gave
-9.26 mV over 30 seeds at ff, 1.08 V, 125 C and 7.34 mV at ss, 1.32 V, -40 C (sense_offset, schematic, third
-pass), and its latch has changed since only in XSBP2.
-
+falls to 9.6 nA and VVSS misses by 29.36 mV. The follower of the seventh pass missed there by 25.89 mV,
+settled in 2.55 us and overshot by at most 10.12 mV at these corners. The present one, mended for phase
+margin at fast MOS and -40 C (see that note), misses by more, settles in 4.08 us at fast_wcs_cold and
+overshoots by 18.64 mV at slow_bcs_hot, all within their limits but the error. A follower bias that does
+not fall with T/R is meant to mend it, and the row stands on signoff/pending until then.
 
 Run times
 ---------
@@ -893,51 +908,31 @@ where a note says so, and those times are long.
 =================================  ==========================  ================================================
 Run                                wall time                   conditions
 =================================  ==========================  ================================================
-access, one corner                 12 min 39 s to 16 min 16 s  two or three at a time, second circuit
-access, one corner and one temp    800 to 1,127 s              ``--at temp=T``, four at a time on a loaded
-                                                               machine, 0.26 um pull-ups
-access, ``--corner`` alone         2,816 s                     typical, ``-j 1``: the corner's own run and
-                                                               read_access's -40 C and 125 C one after
-                                                               another, 0.26 um pull-ups
-sense_offset, 30 seeds             2 min 01 s                  ``-j 2``, second circuit
-make offset300                     19 min 29 s                 ``-j 2``, second circuit
-retention, one corner or seed      17 min 27 s to 20 min 39 s  fast, slow, sf and typical seeds 4 and 5 with the
-                                                               code forced, 1.5 us standby, three or four jobs
-                                                               on 8 cores, sixth pass
+access, one corner and one temp    about 39 minutes            ``--at temp=T``, three at a time beside make
+                                                               trim and other jobs, this pass
 retention, fast                    about 22 minutes            patterns one after the other, VDD off in the
                                                                hold, about 10 jobs on 8 cores, seventh pass
-retention, typical seed 2          11 min 30 s                 patterns side by side, 0.5 ns points on the VDD
-                                                               edges, seventh pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
-trim_search, one die (32 runs)     about 29 core-minutes       from the 55 s run, fifth pass
-trim, whole-macro check            about 25 minutes            inside make trim at a nominal corner, fifth pass
-trim, whole-macro check, seed      40 to 49 minutes            five side by side, seeds 4 and 5 on the reltol
-                                                               1e-4 retry, sixth pass
-make trim, typical seeds 1 to 5    81 min 12 s                 ``JOBS=5``, sixth pass
-make trim, every die               about 48 minutes of search  five nominal corners at ``-j 1`` and the seeds
-                                   and 30 of checks            at ``JOBS=5`` side by side, seventh pass; the
-                                                               check of seed 2 needed the reltol 1e-4 run
-make crossings                     about 8 minutes             ``JOBS=3``, seventh pass
-make crossings                     7 min 38 s                  ``JOBS=2``, twelve runs of 68 to 82 s, sixth pass
+make trim, search of every die     about 85 minutes            32 runs a die of 2.3 to 3 minutes, five nominal
+                                                               corners at ``-j 1`` and the seeds at ``JOBS=5``
+                                                               side by side with other jobs, this pass
+trim, whole-macro check            88.7 to 89.9 minutes        slow and fs, ten side by side with other jobs;
+                                                               the others reached the 90-minute limit
+make retention_sweep               about 83 minutes            fast, ``-j 2`` beside the ten checks, VDD off,
+                                                               this pass
+sense_offset, 30 seeds, one corner about 16 minutes            ``-j 1``, five corners side by side beside make
+                                                               trim, this pass
+make offset300                     40 minutes                  ``-j 3`` beside make trim, this pass
+make crossings                     about 20 minutes            ``JOBS=2`` beside make trim, 183 to 256 s a
+                                                               run, this pass
+stability, one corner              17.6 minutes                slow, ``-j 1``, 4 us settling, core extracted
 model, one corner                  41 to 60 s                  two samples, sixth pass
-make trim, one nominal corner      4,829 to 4,949 s            ``-j 1``, 10 to 16 jobs on 8 cores, fifth pass
-make retention_sweep               975 s (fast), 1,000 s       ``-j 2``, fifth pass
-                                   (typical)
-make retention_sweep               about 8 minutes each        ``-j 2`` beside other jobs, seventh pass
 regulator, one corner (ten runs)   12 min 38 s                 typical, ``-j 1``, extracted, third pass
-stability, one corner              720 s                       slow, schematic, third pass
 startup, one corner                58 s                        typical, extracted, third pass
 sequencer                          about 1 s                   third pass
 flow                               1 min 20 s                  third pass
 make hold_margin                   5.6 s                       second circuit
-make forced_seed                   1,968 s                     ``-j 2`` on a loaded machine, fifth pass
 make forced_seed                   639 s                       ``-j 3``, seventh pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
 CI, ``.ci/run``                    4,529 s                     spec 3,566 s, faults 936 s, commit 5628292
-CI, ``.ci/run``                    3,885 s                     spec 3,007 s, faults 858 s, commit d68850e
-CI, ``.ci/run``                    3,794 s                     spec 2,946 s, faults 828 s, commit 3ec768b
 =================================  ==========================  ================================================
-
-The stability bench with the follower extracted reached its 20-minute limit at slow on a machine running
-ten other jobs (fourth pass). In the CI run of 3ec768b each of the ten retention runs (five corners, five
-seeds, each with its 1.5 us standby) took 1,014 to 1,122 s, from the times of its folder's files.

@@ -44,8 +44,8 @@ First review
        the array netlist.
      - Covered. The stability deck runs every code with no load, full load and the zero net load, at
        every corner, and prints the lowest margin, its code and the measured VVSS capacitance. Every point
-       now keeps the array (R12), and phase_margin is met at every corner (54.5 degrees at slow, code 10, in
-       the design run of the third pass).
+       now keeps the array (R12). phase_margin is judged at the five corners, and make phase_margin_extremes
+       at typical, slow and fast devices at both supply and temperature ends (R44).
    * - R4
      - A retention bench that clocks through the wait and the hold costs 30 to 65 minutes a run, and ten such
        runs push CI past its limit.
@@ -77,11 +77,10 @@ First review
        corner.
      - medium
      - A die is rejected below c_min, read from a recorded sweep of retention current against code.
-     - Covered. make retention_sweep CORNER=fast records retention current against code
-       (tables/retention_code_fast.csv): with the follower of the fourth pass 3.36 uA at code 0, 3.01 uA
-       at code 1 and 2.79 uA at code 2, so c_min is 2 (it was 1 with the smaller follower of the third
-       pass). trim_search.C_MIN holds it, a test holds the two equal, and the known-answer tables fail_at_5
-       (code 2, kept) and fail_at_4 (code 1, rejected) run in both orders.
+     - Covered. make retention_sweep CORNER=fast records retention current against code with VDD off in the
+       hold (tables/retention_code_fast.csv), and c_min is 1 (R45). trim_search.C_MIN holds it, a test holds
+       the two equal, and the known-answer tables fail_at_4 (code 1, kept) and fail_at_3 (code 0, rejected)
+       run in both orders.
    * - R8
      - The retention budget had no bitline line, and the follower's current was given for no corner.
      - medium
@@ -102,9 +101,9 @@ First review
      - medium
      - Whole-amplifier budget of 8 mV, input pair at L of 0.26 um or more and about 1 um2 from repeated
        instances, latch pairs of 0.3 um2 or more.
-     - Covered by the sense_offset row over 30 seeds (7.82 mV). make offset300 ran 300 seeds and gave
-       9.73 mV (tables/sense_offset_300.csv), under the 12 mV limit and over the 8 mV design budget, which
-       stays open.
+     - Covered by the sense_offset row over 30 seeds at every corner, with the input applied as a read
+       applies it (R43). make offset300 gives 9.07 mV at typical (tables/sense_offset_300.csv), under the
+       12 mV limit and over the 8 mV design budget, which stays open.
 
 Second review
 -------------
@@ -437,3 +436,37 @@ listed here.
      - Give the model the footer's off current at the code's VVSS from a block run, and put the model's
        terms beside the retention bench's branches in the datasheet, branch by branch.
      - Open. The model's footer term and the branch table in the datasheet are not done.
+
+Findings of the eighth pass
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - The offset bench split its input 70 mV below precharge, while a read leaves one bitline at VDDARRAY.
+     - medium
+     - Bench holds one bitline at VDDARRAY; weak tail, 1.3/0.2 um input pair, doubled PMOS pair.
+     - sense_offset at five corners.
+   * - R44
+     - Phase margin 39.5 degrees at ff, 1.08 V, -40 C: a narrow tail-mirror copy lost its ratio.
+     - high
+     - Equal-unit tail mirror, 8/4 um summing sources, 0.115 pF Miller.
+     - make phase_margin_extremes.
+   * - R45
+     - c_min came from a sweep with VDD on. With VDD off, code 0 draws 3.11 uA at fast.
+     - low
+     - The sweep switches VDD off; c_min is 1 (3.10 uA at code 0).
+     - make retention_sweep; the C_MIN test.
+   * - R46
+     - The model figure predated the longer pull-ups. Active current holds for the access data only;
+       all-flip writes and reads exceed 180 uA at typical.
+     - low
+     - Figures from the named CI run; the data named.
+     - Datasheet text; not run.
