@@ -242,13 +242,13 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0 errors
      - 0
      - 0
-     - slow, fs and typical hold and read back at code 15, 1.08 V, 125 C (make trim checks, this pass); the
-       five corners at code 13 in CI of 5628292
+     - every corner holds at code 15, 1.08 V, 125 C (make trim checks, this pass), slow at code 13 (retention,
+       this pass); the five corners at code 13 in CI of 5628292
      - core extracted
    * - retention_mismatch
      - 0 errors
-     - 0 at seeds 1 and 2
-     - open: seeds 3, 4 and 5 have no code
+     - 0 at seeds 1 to 5 (checks at code 15)
+     - 0
      - typical seeds 1 to 5
      - core extracted
    * - retention_current
@@ -273,7 +273,8 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - at most 25 %
      - 2.91 %
      - 22.09 %
-     - sf, seed 1 (CI of 5628292, seventh-pass netlist)
+     - sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; the model runs of make array_fault,
+       this pass)
      - model against core extracted
    * - sequencer_bench
      - 0 failures
@@ -339,26 +340,16 @@ table is in trim/tables/ and its check in trim/checks/.
      - Failing codes
      - Whole-macro check
      - Code
-   * - typical, slow, fs
+   * - typical, slow, fast, sf, fs
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - fast, sf
-     - none
-     - did not finish in 90 minutes
-     - none
-   * - typical seeds 1, 2
+   * - typical seeds 1, 2, 3, 4, 5
      - none
      - code 15, 0 errors, agrees
      - 13
-   * - typical seeds 3, 4, 5
-     - none
-     - did not finish in 90 minutes
-     - none
 
-No cell fails at any code on any die. The whole-macro checks of fast, sf and typical seeds 3, 4 and 5 ran past
-the trim bench's limit, so those dies have no code on the present netlist (design notes, Whole-macro checks
-past their 90 minutes).
+No cell fails at any code on any die. Every die keeps code 13.
 
 Failure point against the ladder's range
 ----------------------------------------
@@ -449,8 +440,9 @@ Model
 
 The model (model/) treats one cell's retention leakage as lognormal, fitted to 256 single cells with their
 own mismatch, and the array as the Gaussian sum of 256 such cells. Its agreement with the transistor array
-is the README's model_leakage row. The earlier figure and picture of one model run dated from before the
-pull-ups were lengthened and are withdrawn; tools/plots.py draws the picture again from a named model run.
+is the README's model_leakage row. At fast, code 13, sample 1 it gives 381.5 nA against 371.5 nA for the
+transistor array of the same run, 2.70 % apart (the model runs of make array_fault, this pass). The earlier
+picture of one model run dated from before the pull-ups were lengthened and is withdrawn.
 The retention failure probability at code 13 is 10^-869 from the hold-margin spread. The
 read error rate at the 90 mV differential that the specification allows is about 10^-28.7 per bit from
 the 7.87 mV offset sigma over 300 seeds at typical and 1.15 to 1.61 mV rms of bitline noise (an estimate

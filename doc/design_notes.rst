@@ -387,10 +387,8 @@ SAMPLES=5 JOBS=5``, side by side, core extracted, present netlist):
 ===============================  =====================  ===============================  ======
 Die                              failing codes          whole-macro check                code  
 ===============================  =====================  ===============================  ======
-typical, slow, fs                none                   code 15, 0 errors, agrees        13
-fast, sf                         none                   did not finish in 90 minutes     none
-typical seeds 1, 2               none                   code 15, 0 errors, agrees        13
-typical seeds 3, 4, 5            none                   did not finish in 90 minutes     none
+typical, slow, fast, sf, fs      none                   code 15, 0 errors, agrees        13
+typical seeds 1, 2, 3, 4, 5      none                   code 15, 0 errors, agrees        13
 ===============================  =====================  ===============================  ======
 
 No die fails at any code, and VVSS held within 5.74 mV of its code on the nominal dies and 8.56 mV on the
@@ -430,8 +428,9 @@ mismatch and the fit never sees the array's own draws. It sets abstol 1e-16, vnt
 ladder, selector, footer driver) come from a run of the core and 16 idle columns on nominal devices,
 because under mismatch the follower could not hold VVSS in that deck (see the note on model block terms).
 
-model_leakage is 2.91 % at worst (sf, sample 1, CI of 5628292, on the seventh-pass netlist; the model
-bench has not run on the present one). model/hold_failure.py takes the mean and sigma of one cell's hold
+model_leakage is 2.91 % at worst (sf, sample 1), and at fast, sample 1 the model gives 381.5 nA against
+371.5 nA for the array of the same run, 2.70 % apart (the model bench at the five corners inside make
+array_fault, this pass). model/hold_failure.py takes the mean and sigma of one cell's hold
 margin over the five seeds from tools/hold_margin.csv and gives log10 of the array's failure probability,
 -869 at code 13 (212.6 mV mean, 3.4 mV sigma). model/read_error.py combines the offset sigma of
 tables/sense_offset_300.csv (7.87 mV) with the bitline noise, 1.15 to 1.61 mV rms over the corners (an
@@ -648,11 +647,11 @@ Cells flipped at the VDD return
    The first retention run of typical seed 2 with VDD switched off read three bits of column 12 wrong
    (checkerboard, code forced to 13, 1.2 V, 25 C, core extracted, seventh pass). Cells 7_12, 9_12 and 15_12
    changed state within one step 70 ns into the VDD return, with their word lines at 0 V, both bitlines at
-   1.20 V and VVSS at 0.513 V, and the same deck with VDD held on kept every cell. Nothing connected to those
-   cells moved, so we take it as a wrong Newton solution in a long step. The whole-macro check of the same
-   seed also stalled where VDD came back and ran out of its 90 minutes. The retention deck now puts a PWL point
-   every 0.5 ns along each VDD edge, and the seed 2 run then held both patterns (0 errors, 11.5 minutes).
-   Its whole-macro check then agreed with its search at code 15 (make trim, this pass).
+   1.20 V and VVSS at 0.513 V, and the same deck with VDD held on kept every cell. Nothing connected to
+   those cells moved, so we take it as a wrong Newton solution in a long step. The whole-macro check of the
+   same seed also stalled where VDD came back and ran out of its 90 minutes. The retention deck now puts a
+   PWL point every 0.5 ns along each VDD edge, and the seed 2 run then held both patterns (0 errors, 11.5
+   minutes). Its whole-macro check then agreed with its search at code 15 (make trim, this pass).
 
 Follower short of code 1 on typical seed 4
    With the seventh-pass netlist the search of typical seed 4 could not judge code 1. VVSS rose to 18.8 mV
@@ -665,10 +664,9 @@ Follower short of code 1 on typical seed 4
    sources at 25 nA, the mirror at 1.5 to 2 times its area, a clamp on GN at the hand-over, a 67.5 nA PMOS
    tail) each broke the start-up bound or the phase margin (see the next note). The follower of the next
    note has 6.66 mV of sigma at code 1, and on the present netlist every code of seeds 1 to 5 holds, within
-   8.56 mV at worst (code 1), though only seeds 1 and 2 have a recorded code (make trim CORNER=typical
-   SAMPLES=5, core extracted). The kit draws each instance's mismatch afresh when the netlist changes, so
-   seed 4 passes on another draw, not because the offset fell much: the 15 mV band is only about 2.3 sigma
-   of it at code 1.
+   8.56 mV at worst (code 1), and all five keep code 13 (make trim CORNER=typical SAMPLES=5, core
+   extracted). The kit draws each instance's mismatch afresh when the netlist changes, so seed 4 passes on
+   another draw, not because the offset fell much: the 15 mV band is only about 2.3 sigma of it at code 1.
 
 Phase margin at fast MOS, cold
    make phase_margin_extremes read 39.5 degrees at ff, 1.08 V and -40 C (code 8), 45.9 degrees at 1.32 V and
@@ -798,9 +796,8 @@ Whole-macro checks past their 90 minutes
    bit at code 13 and drew 0.576 uA (``signoff sim signoff/baril.toml retention --corner slow -j 1``, core
    extracted). The cause of the slower runs is not found yet: the sense amplifier and the follower both
    changed since the seventh pass, and neither change was timed alone. The trim bench now has 150 minutes
-   and the retention bench 45. The checks of fast, sf and typical seeds 3, 4 and 5 were run again alone
-   from their finished searches and had not finished when this was written, so those dies have no code on
-   the present netlist.
+   and the retention bench 45. The checks that had reached the limit were run again alone from their
+   finished searches (make trim's check and record step) and agreed at code 15.
 
 Forced weak cell (R5)
    R5 asks for a die whose search records a lower code because a cell fails in the hot hold. No one-cell

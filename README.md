@@ -79,12 +79,12 @@ figure. A row whose status is open stands on signoff/pending with its reason.
 | phase_margin | at least 50 degrees | 55.89 degrees | sf (60.81 typical, 56.30 slow, 62.59 fast, 60.84 fs, present follower); 53.89 degrees at worst over typical, slow and fast devices at both supply and temperature ends (make phase_margin_extremes) | core extracted | met |
 | startup | at most 5 us | 2.96 us | slow (0.54 us fast, present follower) | core extracted | met |
 | startup_overshoot (project row) | at most 40 mV | 5.82 mV | worst of the five corners (present follower) | core extracted | met |
-| retention | 0 errors | 0 | slow, fs and typical hold and read back at code 15, 1.08 V, 125 C (make trim, this pass); every corner at code 13 in CI of 5628292 | core extracted | open |
-| retention_mismatch | 0 errors | 0 at seeds 1 and 2 | typical; seeds 3, 4 and 5 have no code on the present netlist | core extracted | open |
+| retention | 0 errors | 0 | every corner holds and reads back at code 15, 1.08 V, 125 C (make trim checks, this pass); slow at code 13 in its own supply and temperature (retention, this pass); every corner at code 13 in CI of 5628292 | core extracted | met where run |
+| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, whole-macro checks at code 15, 1.08 V, 125 C (make trim, this pass) | core extracted | met where run |
 | retention_current | at most 3 uA | 2.13 uA | fast, 1.32 V, 125 C, code 13, retention path with VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; make retention_sweep, this pass) | core extracted | met on the retention path |
 | retention_current_stretch | at most 1.5 uA | 2.13 uA | fast | core extracted | stretch, missed |
 | standby_ratio (project row) | at most 0.5 | 0.448 | fast, code 13 (CI of 5628292, before the follower change) | core extracted | not rerun |
-| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (CI of 5628292, seventh-pass netlist) | model against core extracted | not rerun |
+| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; model runs of make array_fault, this pass) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus (CI of 5628292) | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate (CI of 5628292) | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate (CI of 5628292) | routed gates | met |
@@ -93,8 +93,8 @@ figure. A row whose status is open stands on signoff/pending with its reason.
 
 The retention core configuration passed the kit's KLayout DRC and netgen LVS on all three drawn cells on
 the present follower. In CI of 5628292 the five planted faults (two in circuits, one in the model bench, one
-in the logic and one in the layout) were each caught; the array fault's patch must be remade after make
-trim.
+in the logic and one in the layout) were each caught; make array_fault has remade the array fault's patch
+for the present codes.
 
 No cell fails at any code on the ten dies searched, so every recorded die keeps code 13 (make trim). One
 cell's hold margin at 1.08 V and 125 C is still 181 mV at code 15 (make hold_margin, tools/hold_margin.csv),
@@ -191,11 +191,7 @@ Other targets, whose results are committed and which CI does not run:
 
 Each stands on signoff/pending, so CI prints it:
 
-- The whole-macro checks of make trim ran past their 90-minute limit at fast, sf and typical seeds 3, 4 and
-  5, so those dies have no code on the present netlist, and the retention rows that use them are open. The
-  cause of the slower checks is not found yet (design notes, Whole-macro checks past their 90 minutes).
-  Until fast and sf have codes, make array_fault cannot remake the planted array patch, and
-  tests/test_array_fault.py fails on the committed one.
+- The whole of CI has not run on the present netlist; the figures above name their runs.
 - The crossing of fast MOS with resistors and capacitors at wcs, -40 C and 1.08 V (design review R28). make
   crossings reads a VVSS error of 29.4 mV there against the 15 mV of vvss_error_corners, the only judged
   figure of its twelve runs that misses. The follower's bias is weakest at that point (9.6 nA).
