@@ -23,7 +23,10 @@ STARTUP_BOUND = 5e-6
 HOLD = STARTUP_BOUND + 2e-6
 QUIET_WINDOW = 1e-6  # currents are averaged over the last microsecond of each hold and standby
 STANDBY = 1.5e-6
-VDD_EDGE = 0.2e-6  # VDD falls after the start-up bound and rises at the hold's end over this long
+# VDD falls after the start-up bound and rises at the hold's end over this long. A 0.2 us edge cost about 1,800
+# timepoints an edge at the PWL points below, 40 % of a run; 20 ns costs a tenth of that and moves VDD ten times
+# faster past the word-line clamps and the sense amplifiers' gates.
+VDD_EDGE = 20e-9
 VDD_STEP = 0.5e-9  # a PWL point this often along each VDD edge, which bounds the time step there
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
@@ -129,8 +132,9 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     # as in the access deck. KLU is left out: it was 1.2 times faster, but stopped a typical run with
     # "timestep too small" where REG_EN rises. A 5 ns print step made the first steps too coarse at slow,
     # -40 C, and the clock buffer stopped at 0.77 ns. With a 20 ns step cap the placed runs at slow, sf and
-    # typical seed 1 stalled on FOOT_EN 0.36 to 0.85 us in, at the hand-over, so the cap is 5 ns.
-    lines += [f".options reltol={reltol} rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 5n uic",
+    # typical seed 1 stalled on FOOT_EN 0.36 to 0.85 us in, at the hand-over. The cap is the search deck's 8 ns,
+    # under which no cell flipped in a hold.
+    lines += [f".options reltol={reltol} rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 8n uic",
         ".control", "set filetype=binary", "save " + " ".join(saved), "run", f"write {raw}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -342,7 +342,7 @@ listed here.
        VSS while REG_EN is high, the retention pins are driven from the always-on domain at VDDARRAY's
        level, and Q is undefined while VDD is off.
      - spice/baril_wl_clamp.spice holds every word line at VSS from REG_EN on VDDARRAY. The retention bench
-       takes VDD to 0 V over 0.2 us once the start-up bound has passed and brings it back 1 us before the
+       takes VDD to 0 V over 20 ns once the start-up bound has passed and brings it back 1 us before the
        wake, holds and reads back both patterns, and prints VDD, VDDARRAY and VLADDER apart and the highest
        word line (wl_peak_mv). WEN and A now drive gates only, and the datasheet gives the pins received on
        VDDARRAY and Q undefined while VDD is off.

@@ -151,7 +151,7 @@ def test_vdd_off_falls_at_the_startup_bound_and_returns_before_the_wake(tmp_path
     assert min(off) == pytest.approx(search.VVSS_FROM + search.retention.VDD_EDGE)
     assert max(off) == pytest.approx(timing.vdd_return)
     # back and settled a microsecond ahead of the wake, which moves with it
-    assert timing.wake - (timing.vdd_return + search.retention.VDD_EDGE) == pytest.approx(0.8e-6)
+    assert timing.wake - (timing.vdd_return + search.retention.VDD_EDGE) == pytest.approx(0.98e-6)
     reg = [float(word) for word in re.search(r"vreg_src reg_src 0 pwl\((.*)\)", text)[1].replace("{vdd}", "1").split()]
     assert reg[0::2][3] == pytest.approx(timing.wake)
     assert re.search(r"\.tran 1n (\S+) ", text)[1] == f"{timing.stop:.10g}"
