@@ -394,15 +394,16 @@ typical seeds 1, 2, 3, 4, 5      none                   code 15, 0 errors, agree
 No die fails at any code, and VVSS held within 5.74 mV of its code on the nominal dies and 8.56 mV on the
 seeds through every search run, so the search acts as a screen and every die keeps the default 13. In CI
 the retention bench runs each die at its own corner on its recorded code. It places each pattern by ``.ic``
-and runs the two patterns side by side (``.tran 0.2n`` with a 5 ns step cap, every supply up from t = 0).
+and runs the two patterns side by side (``.tran 0.2n`` with an 8 ns step cap, every supply up from t = 0).
 The last word is placed inverted and written at the retention request, so the write in flight at entry
 must still flip it.
 
-Every hold of the retention bench and of the check takes VDD to 0 V over 0.2 us once the start-up bound has
-passed, and brings it back over 0.2 us at the hold's end, 1 us before the wake edge. VVSS is judged through
-both edges up to the wake edge, and the bench prints the highest word line over the same span (wl_peak_mv).
-Each VDD edge carries a PWL point every 0.5 ns, which bounds the time step there (see Cells flipped at the
-VDD return).
+Every hold of the retention bench and of the check takes VDD to 0 V over 20 ns once the start-up bound has
+passed, and brings it back over 20 ns at the hold's end, 1 us before the wake edge. VVSS is judged through
+both edges up to the wake edge, and the bench prints the highest word line over the same span (wl_peak_mv,
+0.42 mV at fast against 0.03 mV with the earlier 0.2 us edges, retention, core extracted, ninth pass). Each
+VDD edge carries a PWL point every 0.5 ns, which bounds the time step there (see Cells flipped at the VDD
+return). The whole-macro checks in trim/checks and the retention sweep tables were run with 0.2 us edges.
 
 Before entry each run stands by for 1.5 us with the clock stopped, the footer on, the regulator off and
 VDD on, and the bench averages every supply and branch over the last microsecond of that standby, as it
@@ -759,8 +760,9 @@ Whole-macro check stalled at slow (R23)
    benches/retention.py now retries a written program with the access bench's other ramps.
 
 Retention runs stalled at the hand-over
-   In CI of the fourth pass the placed runs at slow and sf stalled on FOOT_EN under a 20 ns step cap. The
-   cap is 5 ns, and both then met (retention, slow and sf, schematic, fourth pass).
+   In CI of the fourth pass the placed runs at slow and sf stalled on FOOT_EN under a 20 ns step cap. With
+   a 5 ns cap both met (retention, slow and sf, schematic, fourth pass), and with the search deck's 8 ns cap
+   every nominal die and typical seeds 1 and 2 ran through (retention, core extracted, ninth pass).
 
 Whole-array flips in the search (R24)
    With a 20 ns step cap the slow search lost every cell within one 11 ns step at codes 6 and 12, where
@@ -786,18 +788,29 @@ Whole-macro checks at seeds 4 and 5
    pass). benches/retention.py runs a stalled program last with reltol 1e-4, and the trim bench's limit is
    90 minutes (49 minutes each for seeds 4 and 5, sixth pass).
 
-Whole-macro checks past their 90 minutes
-   With the present follower and sense amplifier every whole-macro check of make trim ran far longer than
-   in the seventh pass, where the checks took about 30 minutes with ten jobs on 8 cores. Ten checks side by
-   side (with two sweeps and make crossings beside them for part of the time) took 89.9 minutes at slow and
-   88.7 at fs, and fast, sf and typical seeds 3 to 5 reached the trim bench's 90-minute limit, so make trim
-   recorded no code for them (make trim, core extracted). The retention bench at slow then took 25.7
-   minutes with nine jobs on 8 cores, against 17 to 19 minutes a run in the seventh pass's CI, held every
-   bit at code 13 and drew 0.576 uA (``signoff sim signoff/baril.toml retention --corner slow -j 1``, core
-   extracted). The cause of the slower runs is not found yet: the sense amplifier and the follower both
-   changed since the seventh pass, and neither change was timed alone. The trim bench now has 150 minutes
-   and the retention bench 45. The checks that had reached the limit were run again alone from their
-   finished searches (make trim's check and record step) and agreed at code 15.
+CI past its two hours
+   CI of the eighth pass was stopped at 7,200 s, after the retention bench at fast had run past its 45
+   minutes. Each retention run holds one of signoff's job slots and runs its two patterns side by side, so
+   up to 16 ngspice runs shared the 8 cores. One pattern at fast took 20.6 minutes of one core (29,226
+   Newton iterations, 78 % of the time in device load), and 3,527 of its 8,904 timepoints lay on the two
+   0.2 us VDD edges, where a PWL point every 0.5 ns restarts the step. The amplifier and follower of the
+   eighth pass were not the cause: the same deck with the earlier amplifier, or with either follower's
+   schematic in place of its extracted view, took 20.5 to 21.0 minutes, and the seventh pass's own deck ran
+   over 21 minutes on the same day (scratch decks, fast, code 13). The whole-macro checks of make trim had
+   slowed the same way. The VDD edges are now 20 ns with the same PWL points, and the step cap is the search
+   deck's 8 ns. Fast, sf, slow, typical and typical seeds 1 and 2 then held both patterns, at fast with the
+   same currents to four digits (2.131 uA) and at slow 0.574 uA against 0.576, in 32 to 33 minutes a bench
+   with twelve ngspice runs on 8 cores
+   (``signoff sim signoff/baril.toml retention``, core extracted, ninth pass). The retention bench has 90
+   minutes, the stability bench 45 and the regulator bench 20, because in CI they share the cores with the
+   retention runs' second patterns. The trim bench keeps 150 minutes.
+
+   The planted circuit fault that crossed column 5's write bitlines was caught only by the access bench,
+   whose one run took about half an hour alone after every other check had finished (936 s in the seventh
+   pass's CI, and each access run took about 35 minutes with eight runs on the 8 cores in CI of c9151cd).
+   tests/faults/wide_sense_tail.patch replaces it: the amplifier's tail typed 3 um wide instead of 0.3 um,
+   which sense_offset catches at fast with 12.42 mV against 12 (10.67 mV at fs, seeds 1 to 30, schematic,
+   ninth pass).
 
 Forced weak cell (R5)
    R5 asks for a die whose search records a lower code because a cell fails in the hot hold. No one-cell
@@ -907,8 +920,10 @@ Run                                wall time                   conditions
 =================================  ==========================  ================================================
 access, one corner and one temp    about 39 minutes            ``--at temp=T``, three at a time beside make
                                                                trim and other jobs, this pass
-retention, fast                    about 22 minutes            patterns one after the other, VDD off in the
-                                                               hold, about 10 jobs on 8 cores, seventh pass
+retention, one pattern             17.8 minutes                fast, alone beside two other runs, 20 ns VDD
+                                                               edges, 5 ns cap, ninth pass
+retention, one corner              32 to 33 minutes            patterns side by side, twelve runs on 8 cores,
+                                                               20 ns edges, 8 ns cap, ninth pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
 make trim, search of every die     about 85 minutes            32 runs a die of 2.3 to 3 minutes, five nominal
                                                                corners at ``-j 1`` and the seeds at ``JOBS=5``
