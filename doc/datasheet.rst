@@ -12,8 +12,8 @@ up to 15 fails (make trim), and one cell's hold margin at code 15 and 125 C is a
 hold_margin, typical, schematic), so the search gives every die the default code 13 and acts as a screen.
 
 VDD may be switched off in retention, because word-line clamps on VDDARRAY hold every word line low. At fast,
-code 13, the retention path draws 2.13 uA with VDD off (make retention_sweep, this pass), and the whole macro
-drew 2.22 uA in retention against 4.96 uA in standby, every supply counted, in CI of the seventh pass.
+code 13, the retention path draws 2.13 uA with VDD off (make retention_sweep, eighth pass), and the whole macro
+draws 2.131 uA in retention against 5.090 uA in standby, every supply counted (retention, CI of c9151cd).
 
 Every figure below names the run that made it and says whether it comes from the schematic, from an
 extracted layout or from the model. "CI" means the run of ``signoff run signoff/baril.toml`` inside
@@ -115,7 +115,7 @@ Timing
      - every access bench
    * - Read access, CLK to Q
      - 2.354 ns
-     - slow corner, 1.08 V, 125 C, core extracted (access, this pass; -40 C not run on this amplifier);
+     - slow corner, 1.08 V, 125 C, core extracted (access, CI of c9151cd; 2.284 ns at -40 C);
        1.426 ns at typical
    * - Retention entry, REG_EN to FOOT_EN low
      - 16 cycles
@@ -131,11 +131,12 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification with its figure and margin. The whole of CI has not run on the present
-netlist: the figures come from single-bench runs of this pass on it (named "this pass", with their commands
-in the design notes), from runs on the present follower before the sense amplifier changed, for benches
-that hold no sense amplifier ("present follower"), or from the CI run of commit 5628292 (seventh pass),
-where the row says so. The macro benches simulate the retention core's three drawn cells (ladder, footer
+Every row of the specification with its figure and margin. The whole of CI has not passed on the present
+netlist. The figures come from the finished runs of the spec step of CI of c9151cd (ninth pass), from
+single-bench runs on the present netlist (eighth or ninth pass, with their commands in the design notes),
+from runs on the present follower before the sense amplifier changed, for benches that hold no sense
+amplifier ("present follower"), or from the CI run of commit 5628292 (seventh pass), where the row says
+so. The macro benches simulate the retention core's three drawn cells (ladder, footer
 and follower) from their extracted layout ("core extracted"). core_vvss_error comes from
 signoff/baril_retention_core.toml with the drawn cells alone.
 
@@ -154,19 +155,18 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0
      - 0
      - typical
-     - core extracted, access, this pass
+     - core extracted, access, CI of c9151cd
    * - function
      - 0 errors
      - 0
      - 0
-     - typical, slow at 125 C and sf in this pass; fast, fs and slow at -40 C in CI of 5628292, before the
-       amplifier change
+     - every corner, and slow at 125 C (access, CI of c9151cd)
      - core extracted
    * - read_access
      - at most 4 ns
      - 2.354 ns
      - 1.646 ns
-     - slow, 1.08 V, 125 C (access, this pass); -40 C not run on this amplifier
+     - slow, 1.08 V, 125 C (2.284 ns at -40 C; access, CI of c9151cd)
      - core extracted
    * - read_access_stretch
      - at most 3 ns
@@ -178,19 +178,19 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - at least 90 mV
      - 225.3 mV
      - 135.3 mV
-     - sf (access, this pass)
+     - sf (access, CI of c9151cd)
      - core extracted
    * - sense_offset
      - sigma at most 12 mV
      - 8.35 mV
      - 3.65 mV
-     - fast, 30 seeds, one bitline at VDDARRAY and the other below it (sense_offset at each corner, this pass)
+     - fast, 30 seeds, one bitline at VDDARRAY and the other below it (sense_offset at each corner, eighth pass)
      - schematic
    * - active_current
      - at most 180 uA
      - 176.2 uA
      - 3.8 uA
-     - typical (access, this pass), for the access bench's data: each of the 16 words written and read back,
+     - typical (access, CI of c9151cd), for the access bench's data: each of the 16 words written and read back,
        successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all
        16 cells of their word and reads that turn all 16 Q outputs draw more than 180 uA (design review R46,
        not run)
@@ -242,39 +242,40 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0 errors
      - 0
      - 0
-     - every corner holds at code 15, 1.08 V, 125 C (make trim checks, this pass), slow at code 13 (retention,
-       this pass); the five corners at code 13 in CI of 5628292
+     - the five corners at code 13, VDD off in the hold (retention, CI of c9151cd); every corner also at
+       code 15, 1.08 V, 125 C (make trim checks, eighth pass)
      - core extracted
    * - retention_mismatch
      - 0 errors
-     - 0 at seeds 1 to 5 (checks at code 15)
+     - 0 at seeds 1 to 5
      - 0
-     - typical seeds 1 to 5
+     - typical seeds 1 to 5 at code 13 (retention, CI of c9151cd); also at code 15 in the make trim checks,
+       eighth pass
      - core extracted
    * - retention_current
      - at most 3 uA
-     - 2.13 uA
-     - 0.87 uA
-     - fast, code 13, retention path with VDD off (make retention_sweep, this pass)
+     - 2.131 uA
+     - 0.869 uA
+     - fast, code 13, VDD off (retention, CI of c9151cd)
      - core extracted
    * - retention_current_stretch
      - at most 1.5 uA
-     - 2.13 uA
-     - missed by 0.63 uA
+     - 2.131 uA
+     - missed by 0.631 uA
      - fast
      - core extracted
    * - standby_ratio (project row)
      - at most 0.5
-     - 0.448
-     - 0.052
-     - fast, code 13 (CI of 5628292, before the follower change)
+     - 0.419
+     - 0.081
+     - fast, code 13 (retention, CI of c9151cd)
      - core extracted
    * - model_leakage
      - at most 25 %
      - 2.91 %
      - 22.09 %
      - sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; the model runs of make array_fault,
-       this pass)
+       eighth pass)
      - model against core extracted
    * - sequencer_bench
      - 0 failures
@@ -333,7 +334,7 @@ runs of about 55 s with the follower, ladder and footer extracted), then one who
 125 C at the highest passing code, and records the code in trim/codes.csv only when the two agree. Each die's
 table is in trim/tables/ and its check in trim/checks/.
 
-.. list-table:: Recorded codes (make trim, drawn cells extracted, this pass)
+.. list-table:: Recorded codes (make trim, drawn cells extracted, eighth pass)
    :header-rows: 1
 
    * - Die
@@ -389,10 +390,8 @@ Standby against retention
 
 Each retention run first holds the die in standby for 1.5 us (clock stopped, footer on, regulator off, every
 supply on) and then in retention with VDD switched off, and prints both draws branch by branch. At fast and
-code 13 (``signoff sim signoff/baril.toml retention --corner fast``, core extracted, seventh pass, and the
-same figures in CI of 5628292). The follower has changed since: the retention sweep of this pass gives
-follower and bias 0.82 uA and the bitline path 0.20 uA at fast and code 13 (Retention current above), and
-the retention bench has not run on the present netlist:
+code 13 (``signoff sim signoff/baril.toml retention --corner fast``, core extracted, ninth pass, the same
+figures with 0.2 us and with 20 ns VDD edges):
 
 .. list-table::
    :header-rows: 1
@@ -405,10 +404,10 @@ the retention bench has not run on the present netlist:
      - 0.362
    * - bitline path (precharge)
      - 0.521
-     - 0.214
+     - 0.200
    * - follower and bias
      - 0.083
-     - 0.899
+     - 0.822
    * - ladder, from VLADDER
      - 0.0007
      - 0.675
@@ -416,24 +415,23 @@ the retention bench has not run on the present netlist:
      - 0.021
      - 0.020
    * - VDD periphery
-     - 3.297
-     - 0 (-0.166 measured)
+     - 3.424
+     - 0 (-0.130 measured)
    * - VDDARRAY and VLADDER
      - 1.666
-     - 2.222
+     - 2.131
    * - every supply
-     - 4.963
-     - 2.222
+     - 5.090
+     - 2.131
 
-Retention over standby, every supply, is 0.448 against the project row's 0.5. The footer's own branch is a
+Retention over standby, every supply, is 0.419 against the project row's 0.5. The footer's own branch is a
 path to VSS and not a supply term. In standby it carries the array and bitline current (1.48 uA), and in
 retention only its off current (0.087 uA). The ladder's feed switch is open in standby, so the ladder draws
-nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.17 uA in that
-run, 0.13 uA in this pass's sweep), which VDDARRAY pays for. VDD's negative draw counts as zero in the every-
-supply figure. The follower and its bias (0.90 uA then, 0.82 uA now) and the ladder (0.67 uA) are most of the
-retention draw. At 25 C and below the array leaks almost nothing on its footer, so there retention costs more
-than standby (0.79 against 0.03 uA at typical, same bench at typical, core extracted, seventh pass). The mode
-pays where leakage is largest.
+nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.13 uA),
+which VDDARRAY pays for. VDD's negative draw counts as zero in the every-supply figure. The follower and its
+bias (0.82 uA) and the ladder (0.67 uA) are most of the retention draw. At 25 C and below the array leaks
+almost nothing on its footer, so there retention costs more than standby (0.76 against 0.03 uA at typical,
+same bench at typical, core extracted, ninth pass). The mode pays where leakage is largest.
 
 Model
 -----
@@ -441,7 +439,7 @@ Model
 The model (model/) treats one cell's retention leakage as lognormal, fitted to 256 single cells with their
 own mismatch, and the array as the Gaussian sum of 256 such cells. Its agreement with the transistor array
 is the README's model_leakage row. At fast, code 13, sample 1 it gives 381.5 nA against 371.5 nA for the
-transistor array of the same run, 2.70 % apart (the model runs of make array_fault, this pass). The earlier
+transistor array of the same run, 2.70 % apart (the model runs of make array_fault, eighth pass). The earlier
 picture of one model run dated from before the pull-ups were lengthened and is withdrawn.
 The retention failure probability at code 13 is 10^-869 from the hold-margin spread. The
 read error rate at the 90 mV differential that the specification allows is about 10^-28.7 per bit from
@@ -454,8 +452,8 @@ Waveforms
 
 .. image:: plots/access_waveforms.png
 
-A write of word 3 and its read in the next cycle at typical (``signoff sim signoff/baril.toml access
---corner typical``, schematic, tools/plots.py).
+A write of word 3 and its read in the next cycle at typical (access at typical, core extracted, CI of
+c9151cd, drawn by tools/plots.py).
 
 Layout
 ------

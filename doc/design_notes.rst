@@ -7,16 +7,16 @@ for each block as it stands, then one short note for every design failure we met
 benches. Earlier versions of this file logged five design passes (first circuit, second circuit, third,
 fourth and fifth pass) one after the other, and git keeps them.
 
-Every figure names its run. A tag such as (startup, slow, extracted, fifth pass) stands for
-``signoff sim signoff/baril.toml startup --corner slow`` made in the fifth pass. "Schematic" means every
-block from its netlist, "extracted" means the follower, ladder and footer simulated from their extracted
-layout (capacitance only) with the other blocks as schematics, and "model" is the Python model. signoff's
-own table calls an extracted macro run "on the schematic", because the other cells have no layout. "CI"
-is ``.ci/run`` on a clean clone of the commit named beside it; the whole of CI has not run on the present
-netlist, whose figures come from single-bench runs tagged "this pass" (the eighth). "Present follower" marks
-runs on the present follower made before the last sense-amplifier change, of benches that hold no sense
-amplifier. A scratch deck is an ngspice deck run by hand and not kept. Wall times are of one core unless a
-note says otherwise.
+Every figure names its run. A tag such as (startup, slow, extracted, fifth pass) stands for ``signoff sim
+signoff/baril.toml startup --corner slow`` made in the fifth pass. "Schematic" means every block from its
+netlist, "extracted" means the follower, ladder and footer simulated from their extracted layout (capacitance
+only) with the other blocks as schematics, and "model" is the Python model. signoff's own table calls an
+extracted macro run "on the schematic", because the other cells have no layout. "CI" is ``.ci/run`` on a clean
+clone of the commit named beside it. CI has not passed on the present netlist, whose figures come from
+single-bench runs tagged "this pass" (the eighth) or "ninth pass", and from the finished runs of the spec step
+of CI of c9151cd, which was still in that step after 100 minutes. "Present follower" marks runs on the present
+follower made before the last sense-amplifier change, of benches that hold no sense amplifier. A scratch deck
+is an ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
 
 
 Blocks
@@ -405,18 +405,16 @@ both edges up to the wake edge, and the bench prints the highest word line over 
 VDD edge carries a PWL point every 0.5 ns, which bounds the time step there (see Cells flipped at the VDD
 return). The whole-macro checks in trim/checks and the retention sweep tables were run with 0.2 us edges.
 
-Before entry each run stands by for 1.5 us with the clock stopped, the footer on, the regulator off and
-VDD on, and the bench averages every supply and branch over the last microsecond of that standby, as it
-does over the last microsecond of the hold. standby_ratio is the draw of every supply in retention over the
-same in standby, so that the retention mode is judged against what a system gets without it. At fast, code
-13, retention drew 2.22 uA from VDDARRAY and VLADDER with VDD off against 4.96 uA in standby (array 0.99,
-bitline path 0.52, ladder 0.0007, VDD 3.30), a ratio of 0.448 (``signoff sim signoff/baril.toml retention
---corner fast -j 1``, core extracted, seventh pass, 22 minutes with the patterns one after the other). In
+Before entry each run stands by for 1.5 us with the clock stopped, the footer on, the regulator off and VDD
+on, and the bench averages every supply and branch over the last microsecond of that standby, as it does over
+the last microsecond of the hold. standby_ratio is the draw of every supply in retention over the same in
+standby, so that the retention mode is judged against what a system gets without it. At fast, code 13,
+retention draws 2.131 uA from VDDARRAY and VLADDER with VDD off against 5.090 uA in standby (array 0.99,
+bitline path 0.52, ladder 0.0007, VDD 3.42), a ratio of 0.419 (retention, core extracted, CI of c9151cd). In
 the sixth pass, with VDD on in retention, the ladder fed in standby and the minimum pull-ups, the ratio was
-0.83. At the other corners retention costs more than standby: 1.26 at fs, 26 at typical, 59 at sf and 70 at
-slow (``signoff sim signoff/baril.toml retention --corner NAME -j 1``, core extracted, seventh pass), because
-at 25 C and below the array leaks almost nothing on its footer while the follower and the ladder draw
-0.5 to 0.8 uA. The row is judged at fast, where leakage is largest.
+0.83. At the other corners retention costs more than standby: 1.15 at fs, 25 at typical, 56 at sf and 71 at
+slow (same CI), because at 25 C and below the array leaks almost nothing on its footer while the follower and
+the ladder draw 0.5 to 0.8 uA. The row is judged at fast, where leakage is largest.
 
 Model
 ~~~~~
@@ -947,4 +945,5 @@ make hold_margin                   5.6 s                       second circuit
 make forced_seed                   639 s                       ``-j 3``, seventh pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
 CI, ``.ci/run``                    4,529 s                     spec 3,566 s, faults 936 s, commit 5628292
+CI, ``.ci/run``                    more than 100 minutes       still in its spec step at 100 minutes, c9151cd
 =================================  ==========================  ================================================

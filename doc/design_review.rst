@@ -52,8 +52,9 @@ First review
      - high
      - CLK stops once retention is reported, and the bench holds for the start-up bound plus 2 us with no
        edges.
-     - Covered. The retention bench stops CLK after the footer opens. One written run took 43 minutes of
-       one core, and the cuts of R13 bring a die to 15.5 minutes (design notes).
+     - Open. The retention bench stops CLK after the footer opens, but a placed pattern still takes about
+       20 minutes of one core, and CI of c9151cd was still in its spec step after 100 minutes (design notes,
+       CI past its two hours; ci_time on signoff/pending).
    * - R5
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high

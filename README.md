@@ -51,27 +51,29 @@ rate.
 
 ## Results
 
-The whole of CI has not run on the present netlist. The last run of `.ci/run` (`signoff run` on
+The whole of CI has not passed on the present netlist. The last passing run of `.ci/run` (`signoff run` on
 signoff/baril.toml and signoff/baril_retention_core.toml) on a clean clone was of commit 5628292, seventh
-pass, on the 8-core machine: its spec step took 3,566 s and the whole run exited 0 after 4,529 s (75 minutes),
-with SIGNOFF OPEN on baril and SIGNOFF PASS on the core's configuration. Since then the follower and the sense
-amplifier have changed, and the figures below come from single-bench runs on the present netlist ("this
-pass"), from runs on the present follower before the amplifier changed, for benches that hold no sense
-amplifier ("present follower"), or from that CI run where the row says so. "Core extracted" means the
-netlists as written with the retention core's three drawn cells (ladder, footer and follower) simulated from
-their extracted layout (capacitance only) in every macro bench; signoff's own table calls such a run "on the
+pass: its spec step took 3,566 s and the whole run exited 0 after 4,529 s, with SIGNOFF OPEN on baril and
+SIGNOFF PASS on the core's configuration. `.ci/run` on a clean clone of c9151cd (ninth pass, the present
+netlist) was still in its spec step after 100 minutes on the 8-core machine, with the planted faults still to
+run after it, so CI does not yet fit its two hours (ci_time on signoff/pending). The rows below marked "CI of
+c9151cd" come from the finished runs of that spec step. Other figures come from single-bench runs on the present netlist (eighth or ninth pass), from runs on
+the present follower before the amplifier changed, for benches that hold no sense amplifier ("present
+follower"), or from the CI run of 5628292 where the row says so. "Core extracted" means the netlists as
+written with the retention core's three drawn cells (ladder, footer and follower) simulated from their
+extracted layout (capacitance only) in every macro bench; signoff's own table calls such a run "on the
 schematic", because the other cells have no layout. "Extracted" means the drawn cells alone, in the core's
 configuration. "Model" is the Python model. doc/design_notes.rst gives the single-bench runs behind each
 figure. A row whose status is open stands on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where and run | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, function | 0 errors | 0 | typical, slow at 125 C and sf (access, this pass); fast, fs, slow at -40 C in CI of 5628292 | core extracted | met where run |
-| read_access | at most 4 ns | 2.354 ns | slow, 1.08 V, 125 C (access, this pass); -40 C not run on this amplifier | core extracted | met where run |
-| read_access_stretch | at most 3 ns | 2.354 ns | slow, 125 C | core extracted | stretch, met where run |
-| bitline_differential | at least 90 mV | 225.3 mV | sf (access, this pass) | core extracted | met where run |
-| sense_offset | sigma at most 12 mV | 8.35 mV | fast, 30 seeds, one bitline at VDDARRAY and the other below it (7.74 fs, 6.87 typical, 6.03 slow, 6.15 sf; 7.87 mV over 300 seeds at typical, make offset300) | schematic | met |
-| active_current | at most 180 uA | 176.2 uA | typical (access, this pass), for the access bench's data: each word written and read back, successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all 16 cells and reads that turn all 16 Q outputs draw more than 180 uA (not run) | core extracted | met for that data |
+| function_typical, function | 0 errors | 0 | every corner, and slow at 125 C (access, CI of c9151cd) | core extracted | met |
+| read_access | at most 4 ns | 2.354 ns | slow, 1.08 V, 125 C (2.284 ns at -40 C; access, CI of c9151cd) | core extracted | met |
+| read_access_stretch | at most 3 ns | 2.354 ns | slow, 125 C | core extracted | stretch, met |
+| bitline_differential | at least 90 mV | 225.3 mV | sf (access, CI of c9151cd) | core extracted | met |
+| sense_offset | sigma at most 12 mV | 8.35 mV | fast, 30 seeds, one bitline at VDDARRAY and the other below it (7.74 fs, 6.87 typical, 6.03 slow, 6.15 sf; 7.87 mV over 300 seeds at typical, make offset300; eighth pass) | schematic | met |
+| active_current | at most 180 uA | 176.2 uA | typical (access, CI of c9151cd), for the access bench's data: each word written and read back, successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all 16 cells and reads that turn all 16 Q outputs draw more than 180 uA (not run) | core extracted | met for that data |
 | vvss_accuracy | at most 15 mV | 6.25 mV | typical, -40 C, 1.08 V (regulator, present follower) | core extracted | met |
 | vvss_error_corners (project row) | at most 15 mV | 6.19 mV | slow (5.19 to 6.19 mV over the five corners, present follower) | core extracted | met |
 | ladder_current (project row) | 0.36 to 0.44 uA | 0.400 uA | typical (present follower) | core extracted | met |
@@ -79,12 +81,12 @@ figure. A row whose status is open stands on signoff/pending with its reason.
 | phase_margin | at least 50 degrees | 55.89 degrees | sf (60.81 typical, 56.30 slow, 62.59 fast, 60.84 fs, present follower); 53.89 degrees at worst over typical, slow and fast devices at both supply and temperature ends (make phase_margin_extremes) | core extracted | met |
 | startup | at most 5 us | 2.96 us | slow (0.54 us fast, present follower) | core extracted | met |
 | startup_overshoot (project row) | at most 40 mV | 5.82 mV | worst of the five corners (present follower) | core extracted | met |
-| retention | 0 errors | 0 | every corner holds and reads back at code 15, 1.08 V, 125 C (make trim checks, this pass); slow at code 13 in its own supply and temperature (retention, this pass); every corner at code 13 in CI of 5628292 | core extracted | met where run |
-| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, whole-macro checks at code 15, 1.08 V, 125 C (make trim, this pass) | core extracted | met where run |
-| retention_current | at most 3 uA | 2.13 uA | fast, 1.32 V, 125 C, code 13, retention path with VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; make retention_sweep, this pass) | core extracted | met on the retention path |
-| retention_current_stretch | at most 1.5 uA | 2.13 uA | fast | core extracted | stretch, missed |
-| standby_ratio (project row) | at most 0.5 | 0.448 | fast, code 13 (CI of 5628292, before the follower change) | core extracted | not rerun |
-| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; model runs of make array_fault, this pass) | model against core extracted | met |
+| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd); every corner also at code 15, 1.08 V, 125 C (make trim checks, eighth pass) | core extracted | met |
+| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, code 13 (retention, CI of c9151cd); also at code 15, 1.08 V, 125 C (make trim checks, eighth pass) | core extracted | met |
+| retention_current | at most 3 uA | 2.131 uA | fast, 1.32 V, 125 C, code 13, VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; retention, CI of c9151cd) | core extracted | met |
+| retention_current_stretch | at most 1.5 uA | 2.131 uA | fast | core extracted | stretch, missed |
+| standby_ratio (project row) | at most 0.5 | 0.419 | fast, code 13 (retention, CI of c9151cd) | core extracted | met |
+| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; model runs of make array_fault, eighth pass) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus (CI of 5628292) | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate (CI of 5628292) | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate (CI of 5628292) | routed gates | met |
@@ -139,7 +141,7 @@ synthesised with Yosys), runs pytest and then `signoff run` on every configurati
 | Command | What it does | Time |
 |---|---|---|
 | `python3 -m pip install -r requirements.txt && make all` | installs the Python packages, synthesises the sequencer and draws the retention core into build/ | about a minute (`make all` alone, 1.3 s) |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ | about 75 minutes on 8 cores |
+| `make test` | pytest, then `signoff run` on every configuration in signoff/ | more than two hours on 8 cores (75 minutes for commit 5628292, seventh pass; see Results) |
 
 The project needs these tools of the machine:
 
