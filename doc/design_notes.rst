@@ -806,9 +806,10 @@ CI past its two hours
    The planted circuit fault that crossed column 5's write bitlines was caught only by the access bench,
    whose one run took about half an hour alone after every other check had finished (936 s in the seventh
    pass's CI, and each access run took about 35 minutes with eight runs on the 8 cores in CI of c9151cd).
-   tests/faults/wide_sense_tail.patch replaces it: the amplifier's tail typed 3 um wide instead of 0.3 um,
-   which sense_offset catches at fast with 12.42 mV against 12 (10.67 mV at fs, seeds 1 to 30, schematic,
-   ninth pass).
+   tests/faults/single_sense_devices.patch replaces it: every repeated device of the amplifier drawn once,
+   which sense_offset catches at typical, the corner of its mismatch samples, with 17.01 mV against 12 (seeds
+   1 to 30, schematic, ninth pass). A tail typed 3 um wide instead of 0.3 um missed the row at fast (12.42 mV)
+   but not at typical (9.62 mV), so it could not serve.
 
 Forced weak cell (R5)
    R5 asks for a die whose search records a lower code because a cell fails in the hot hold. No one-cell

@@ -96,9 +96,9 @@ figure. A row whose status is open stands on signoff/pending with its reason.
 The retention core configuration passed the kit's KLayout DRC and netgen LVS on all three drawn cells on
 the present follower. In CI of 5628292 the five planted faults of that commit (two in circuits, one in the
 model bench, one in the logic and one in the layout) were each caught. The circuit fault on the access bench
-has since been replaced by tests/faults/wide_sense_tail.patch, aimed at the short offset bench, which misses
-at fast with it (12.42 mV, sense_offset over seeds 1 to 30 on a patched copy, ninth pass); no CI has run
-with it. make array_fault has remade the array fault's patch for the present codes.
+has since been replaced by tests/faults/single_sense_devices.patch, aimed at the short offset bench, which
+misses at typical with it (17.01 mV, sense_offset over seeds 1 to 30 on a patched copy, ninth pass); no CI
+has run with it. make array_fault has remade the array fault's patch for the present codes.
 
 No cell fails at any code on the ten dies searched, so every recorded die keeps code 13 (make trim). One
 cell's hold margin at 1.08 V and 125 C is still 181 mV at code 15 (make hold_margin, tools/hold_margin.csv),
