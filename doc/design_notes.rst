@@ -14,9 +14,9 @@ only) with the other blocks as schematics, and "model" is the Python model. sign
 extracted macro run "on the schematic", because the other cells have no layout. "CI" is ``.ci/run`` on a clean
 clone of the commit named beside it. CI has not passed on the present netlist, whose figures come from
 single-bench runs tagged "this pass" (the eighth) or "ninth pass", and from the finished runs of the spec step
-of CI of c9151cd, which was still in that step after 100 minutes. "Present follower" marks runs on the present
-follower made before the last sense-amplifier change, of benches that hold no sense amplifier. A scratch deck
-is an ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
+of CI of c9151cd, which passed its 23 rows in 6,637 s. "Present follower" marks runs on the present follower
+made before the last sense-amplifier change, of benches that hold no sense amplifier. A scratch deck is an
+ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
 
 
 Blocks
@@ -946,5 +946,5 @@ make hold_margin                   5.6 s                       second circuit
 make forced_seed                   639 s                       ``-j 3``, seventh pass
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
 CI, ``.ci/run``                    4,529 s                     spec 3,566 s, faults 936 s, commit 5628292
-CI, ``.ci/run``                    more than 100 minutes       still in its spec step at 100 minutes, c9151cd
+CI, ``.ci/run``                    spec step 6,637 s           23 of 23 rows, faults unfinished, c9151cd
 =================================  ==========================  ================================================

@@ -53,8 +53,8 @@ First review
      - CLK stops once retention is reported, and the bench holds for the start-up bound plus 2 us with no
        edges.
      - Open. The retention bench stops CLK after the footer opens, but a placed pattern still takes about
-       20 minutes of one core, and CI of c9151cd was still in its spec step after 100 minutes (design notes,
-       CI past its two hours; ci_time on signoff/pending).
+       20 minutes of one core, and the spec step of CI of c9151cd took 6,637 s (design notes, CI past its
+       two hours; ci_time on signoff/pending).
    * - R5
      - A 2 us hold cannot show a statically unstable cell unless it is hot.
      - high

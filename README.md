@@ -55,9 +55,9 @@ The whole of CI has not passed on the present netlist. The last passing run of `
 signoff/baril.toml and signoff/baril_retention_core.toml) on a clean clone was of commit 5628292, seventh
 pass: its spec step took 3,566 s and the whole run exited 0 after 4,529 s, with SIGNOFF OPEN on baril and
 SIGNOFF PASS on the core's configuration. `.ci/run` on a clean clone of c9151cd (ninth pass, the present
-netlist) was still in its spec step after 100 minutes on the 8-core machine, with the planted faults still to
-run after it, so CI does not yet fit its two hours (ci_time on signoff/pending). The rows below marked "CI of
-c9151cd" come from the finished runs of that spec step. Other figures come from single-bench runs on the present netlist (eighth or ninth pass), from runs on
+netlist) passed all 23 rows of its spec step in 6,637 s on the 8-core machine, and that commit's planted
+faults (among them a 30-minute access run) were still running at the stop, so CI has not been shown to fit
+its two hours (ci_time on signoff/pending). The rows below marked "CI of c9151cd" come from that spec step. Other figures come from single-bench runs on the present netlist (eighth or ninth pass), from runs on
 the present follower before the amplifier changed, for benches that hold no sense amplifier ("present
 follower"), or from the CI run of 5628292 where the row says so. "Core extracted" means the netlists as
 written with the retention core's three drawn cells (ladder, footer and follower) simulated from their
