@@ -28,6 +28,7 @@ STANDBY = 1.5e-6
 # faster past the word-line clamps and the sense amplifiers' gates.
 VDD_EDGE = 20e-9
 VDD_STEP = 0.5e-9  # a PWL point this often along each VDD edge, which bounds the time step there
+STEP_CAP = "8n"  # the macro and search decks' time-step cap
 LEVELS = ["spice/baril_array.spice", "spice/baril_retention_core.spice"]
 SEQUENCER = "build/sequencer/baril_sequencer_gates.spice"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -134,7 +135,8 @@ def deck(program, code, header, netlist, raw="retention.raw", ramp=access.RAMPS[
     # -40 C, and the clock buffer stopped at 0.77 ns. With a 20 ns step cap the placed runs at slow, sf and
     # typical seed 1 stalled on FOOT_EN 0.36 to 0.85 us in, at the hand-over. The cap is the search deck's 8 ns,
     # under which no cell flipped in a hold.
-    lines += [f".options reltol={reltol} rshunt=1e12", f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 8n uic",
+    lines += [f".options reltol={reltol} rshunt=1e12",
+              f".tran 0.2n {program.edges[-1] + stimulus.PERIOD:.10g} 0 {STEP_CAP} uic",
         ".control", "set filetype=binary", "save " + " ".join(saved), "run", f"write {raw}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -119,7 +119,7 @@ def deck(code, inverse, header, netlist, method=METHODS[0], timing=None):
     # and 14 and jumped every cell of the inverse pattern over in one step at codes 6 and 12, and trap did the
     # same to the fs checkerboard at code 15, while nothing in the circuit switches there. With an 8 ns cap
     # those six decks hold every cell with either method, at 55 s a run (5 ns: 82 s, the same result).
-    lines += [f".options reltol=1e-3 rshunt=1e12 method={method}", f".tran 1n {timing.stop:.10g} 0 8n uic",
+    lines += [f".options reltol=1e-3 rshunt=1e12 method={method}", f".tran 1n {timing.stop:.10g} 0 {retention.STEP_CAP} uic",
               ".control", "set filetype=binary", "save " + " ".join(saved), "run", "write search.raw",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
