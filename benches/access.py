@@ -22,6 +22,7 @@ MACRO_NETS = (["clk", "cen_n", "wen_n", "a0", "a1", "a2", "a3"] + [f"d{bit}" for
               + [f"q{bit}" for bit in BITS]
               + ["foot_en", "reg_en", "trim0", "trim1", "trim2", "trim3", "vdd", "vddarray", "vladder", "0"])
 SUPPLIES = ("vdd", "vddarray", "vladder")
+Q_WIRE = "10f"  # wire on each Q beside its standard-cell load
 TRIM_CODE = 13  # held in active mode, where the footer ties VVSS to ground
 # supply ramps tried in turn after a stall
 # With the kit's mismatch draws the whole macro stalled on the clock net partway up most ramps from 0.05 to
@@ -78,7 +79,10 @@ def deck(header, netlist, macro_text, stop="{t_stop}", options="reltol=1e-3 rshu
 
     body, pins = macro_body(macro_text)
     lines += body
+    # Each Q drives one standard-cell input and 10 fF of wire, the load the Q buffer is sized for. The wire
+    # is charged from the macro's VDD on every rising Q, so it is part of the active current.
     lines += [f"xload{bit} qn{bit} q{bit} vio 0 sg13g2_inv_1" for bit in BITS]
+    lines += [f"cwire{bit} q{bit} 0 {Q_WIRE}" for bit in BITS]
     lines += [f".probe i({instance},{position})" for instance, position, _ in pins]
 
     saved = ["v(clk)", "v(sae)"] + [f"i(v{name})" for name in SUPPLIES] + [f"v(q{bit})" for bit in BITS]

@@ -113,6 +113,15 @@ def test_deck_probes_every_supply_pin_of_the_macro():
     assert "xcontrol:vdd#branch" in text
 
 
+def test_deck_loads_each_q_with_a_cell_input_and_its_wire():
+    lines = access.deck("header.spice", "cells.spice",
+                        (access.ROOT / "spice" / "baril_macro.spice").read_text()).splitlines()
+    for bit in range(16):
+        assert f"xload{bit} qn{bit} q{bit} vio 0 sg13g2_inv_1" in lines
+        assert f"cwire{bit} q{bit} 0 10f" in lines
+    assert len([line for line in lines if re.match(r"c\S* q\d+ ", line)]) == 16
+
+
 def test_stall_time_reads_the_first_stall():
     log = ("doAnalyses: TRAN:  Timestep too small; time = 1.392e-09, timestep = 2.5e-22: trouble with node \"clk\"\n"
            "doAnalyses: TRAN:  Timestep too small; time = 6.2e-09, timestep = 2.5e-22\n")
