@@ -114,9 +114,9 @@ Timing
      - 100 MHz
      - every access bench
    * - Read access, CLK to Q
-     - 2.354 ns
-     - slow corner, 1.08 V, 125 C, core extracted (access, CI of c9151cd; 2.284 ns at -40 C);
-       1.426 ns at typical
+     - 2.356 ns
+     - slow corner, 1.08 V, 125 C, core extracted (access, tenth pass; 2.298 ns at -40 C);
+       1.436 ns at typical
    * - Retention entry, REG_EN to FOOT_EN low
      - 16 cycles
      - rtl/baril_sequencer.sv
@@ -131,9 +131,12 @@ Timing
 Electrical characteristics
 --------------------------
 
-Every row of the specification with its figure and margin. The whole of CI has not passed on the present
-netlist. The figures come from the finished runs of the spec step of CI of c9151cd (ninth pass), from
-single-bench runs on the present netlist (eighth or ninth pass, with their commands in the design notes),
+Every row of the specification with its figure and margin. The whole of CI has not run on the present
+netlist; CI of cca3f31 (ninth pass) passed in 6,369 s with two PMOS instances a side in the sense amplifier
+and no wire on the access bench's Q outputs. The figures come from single-bench runs on the present netlist
+(tenth pass for the access and offset rows), from the finished runs of the spec step of CI of c9151cd
+(ninth pass, the netlist of cca3f31), from single-bench runs (eighth or ninth pass, with their commands in
+the design notes),
 from runs on the present follower before the sense amplifier changed, for benches that hold no sense
 amplifier ("present follower"), or from the CI run of commit 5628292 (seventh pass), where the row says
 so. The macro benches simulate the retention core's three drawn cells (ladder, footer
@@ -155,42 +158,44 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0
      - 0
      - typical
-     - core extracted, access, CI of c9151cd
+     - core extracted, access, tenth pass
    * - function
      - 0 errors
      - 0
      - 0
-     - every corner, and slow at 125 C (access, CI of c9151cd)
+     - typical, slow at -40 and 125 C, and sf (access, tenth pass); fast and fs in CI of c9151cd
      - core extracted
    * - read_access
      - at most 4 ns
-     - 2.354 ns
-     - 1.646 ns
-     - slow, 1.08 V, 125 C (2.284 ns at -40 C; access, CI of c9151cd)
+     - 2.356 ns
+     - 1.644 ns
+     - slow, 1.08 V, 125 C (2.298 ns at -40 C; access, tenth pass)
      - core extracted
    * - read_access_stretch
      - at most 3 ns
-     - 2.354 ns
-     - 0.646 ns
+     - 2.356 ns
+     - 0.644 ns
      - slow, 1.08 V, 125 C
      - core extracted
    * - bitline_differential
      - at least 90 mV
-     - 225.3 mV
-     - 135.3 mV
-     - sf (access, CI of c9151cd)
+     - 229.4 mV
+     - 139.4 mV
+     - sf (access at sf, slow and typical, tenth pass; 225.3 mV at sf in CI of c9151cd)
      - core extracted
    * - sense_offset
      - sigma at most 12 mV
-     - 8.35 mV
-     - 3.65 mV
-     - fast, 30 seeds, one bitline at VDDARRAY and the other below it (sense_offset at each corner, eighth pass)
+     - 7.98 mV
+     - 4.02 mV
+     - fast, 30 seeds, one bitline at VDDARRAY and the other below it (sense_offset at each corner, tenth
+       pass); 8.18 mV over 300 seeds at typical (make offset300)
      - schematic
    * - active_current
      - at most 180 uA
-     - 176.2 uA
-     - 3.8 uA
-     - typical (access, CI of c9151cd), for the access bench's data: each of the 16 words written and read back,
+     - 176.7 uA
+     - 3.3 uA
+     - typical, each Q on one standard-cell input and 10 fF of wire (access, tenth pass), for the access
+       bench's data: each of the 16 words written and read back,
        successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all
        16 cells of their word and reads that turn all 16 Q outputs draw more than 180 uA (design review R46,
        not run)
@@ -243,14 +248,14 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0
      - 0
      - the five corners at code 13, VDD off in the hold (retention, CI of c9151cd); every corner also at
-       code 15, 1.08 V, 125 C (make trim checks, eighth pass)
+       code 15, 1.08 V, 125 C (make trim checks, tenth pass)
      - core extracted
    * - retention_mismatch
      - 0 errors
      - 0 at seeds 1 to 5
      - 0
      - typical seeds 1 to 5 at code 13 (retention, CI of c9151cd); also at code 15 in the make trim checks,
-       eighth pass
+       tenth pass
      - core extracted
    * - retention_current
      - at most 3 uA
@@ -275,7 +280,7 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 2.91 %
      - 22.09 %
      - sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; the model runs of make array_fault,
-       eighth pass)
+       tenth pass)
      - model against core extracted
    * - sequencer_bench
      - 0 failures
@@ -334,7 +339,7 @@ runs of about 55 s with the follower, ladder and footer extracted), then one who
 125 C at the highest passing code, and records the code in trim/codes.csv only when the two agree. Each die's
 table is in trim/tables/ and its check in trim/checks/.
 
-.. list-table:: Recorded codes (make trim, drawn cells extracted, eighth pass)
+.. list-table:: Recorded codes (make trim, drawn cells extracted, tenth pass)
    :header-rows: 1
 
    * - Die
@@ -439,21 +444,23 @@ Model
 The model (model/) treats one cell's retention leakage as lognormal, fitted to 256 single cells with their
 own mismatch, and the array as the Gaussian sum of 256 such cells. Its agreement with the transistor array
 is the README's model_leakage row. At fast, code 13, sample 1 it gives 381.5 nA against 371.5 nA for the
-transistor array of the same run, 2.70 % apart (the model runs of make array_fault, eighth pass). The earlier
+transistor array of the same run, 2.70 % apart (the model runs of make array_fault, tenth pass). The earlier
 picture of one model run dated from before the pull-ups were lengthened and is withdrawn.
 The retention failure probability at code 13 is 10^-869 from the hold-margin spread. The
-read error rate at the 90 mV differential that the specification allows is about 10^-28.7 per bit from
-the 7.87 mV offset sigma over 300 seeds at typical and 1.15 to 1.61 mV rms of bitline noise (an estimate
-from .noise, third pass), and about 10^-25.8 with the 8.35 mV of the fast corner (model/read_error.py by
-hand on those figures; the model bench prints the same estimate from the committed offset table).
+read error rate at the 90 mV differential that the specification allows is about 10^-26.8 per bit from
+the 8.18 mV offset sigma over 300 seeds at typical and 1.15 to 1.61 mV rms of bitline noise (an estimate
+from .noise, third pass), and about 10^-27.9 with the 7.98 mV of the fast corner over 30 seeds
+(model/read_error.py by hand on those figures, tenth pass). From the committed offset table and each
+corner's noise estimate the model bench prints 10^-26.8 to 10^-27.3 (the model runs of make array_fault,
+tenth pass).
 
 Waveforms
 ---------
 
 .. image:: plots/access_waveforms.png
 
-A write of word 3 and its read in the next cycle at typical (access at typical, core extracted, CI of
-c9151cd, drawn by tools/plots.py).
+A write of word 3 and its read in the next cycle at typical, Q0 on one standard-cell input and 10 fF of
+wire (access at typical, core extracted, tenth pass, drawn by tools/plots.py).
 
 Layout
 ------

@@ -12,10 +12,12 @@ signoff/baril.toml startup --corner slow`` made in the fifth pass. "Schematic" m
 netlist, "extracted" means the follower, ladder and footer simulated from their extracted layout (capacitance
 only) with the other blocks as schematics, and "model" is the Python model. signoff's own table calls an
 extracted macro run "on the schematic", because the other cells have no layout. "CI" is ``.ci/run`` on a clean
-clone of the commit named beside it. CI has not passed on the present netlist, whose figures come from
-single-bench runs tagged "this pass" (the eighth) or "ninth pass", and from the finished runs of the spec step
-of CI of c9151cd, which passed its 23 rows in 6,637 s. "Present follower" marks runs on the present follower
-made before the last sense-amplifier change, of benches that hold no sense amplifier. A scratch deck is an
+clone of the commit named beside it. CI has not run on the present netlist. CI of cca3f31 passed in 6,369 s,
+with two PMOS instances a side in the sense amplifier and no wire on the access bench's Q outputs. Figures
+come from single-bench runs tagged "this pass" (the eighth), "ninth pass" or "tenth pass", and from the
+finished runs of the spec step of CI of c9151cd, the netlist of cca3f31, which passed its 23 rows in
+6,637 s. "Present follower" marks runs on the present follower made before the last sense-amplifier change,
+of benches that hold no sense amplifier. A scratch deck is an
 ngspice deck run by hand and not kept. Wall times are of one core unless a note says otherwise.
 
 
@@ -44,7 +46,7 @@ Pull-up length
    against 2.26 nA at 0.13 um, so each cell's off pull-up costs 1.83 nA less at full drain voltage.
    Going on to 0.5 um would save only another 0.19 nA a cell and would cost read margin at fast.
 
-      In the cell the lifted rail has already taken part of that: one cell draws 1.60 nA from VDDARRAY at
+   In the cell the lifted rail has already taken part of that: one cell draws 1.60 nA from VDDARRAY at
    0.52 V on VVSS against 2.54 nA with the minimum pull-ups (one-cell scratch deck, fast, 1.32 V, 125 C,
    schematic), about 0.24 uA over the array at code 13.
 
@@ -120,27 +122,29 @@ devices a side, which raise that gain at the 1.04 um2 of the earlier 1.0/0.26 um
 charges the pair's gate-channel capacitance from VDD. The kit draws width and length errors once per
 instance, so each pair is split. The NMOS cross pair is two 1.2/0.3 um instances a side (0.72 um2), the
 length with the least offset (0.2 um gave 13.3 mV and 0.5 um 14.3 mV at fast against 11.8 mV, same deck),
-and the PMOS pair two 1.0/0.26 um instances a side. The set-reset latch outputs sit at the bottom of the NAND
-stacks, so their load does not follow the stored bit.
+and the PMOS pair one 1.0/0.26 um instance a side, which conducts only late in the decision. The set-reset
+latch outputs sit at the bottom of the NAND stacks, so their load does not follow the stored bit.
 
 The offset bench (benches/sense_offset.sp) applies its input as a read does. Precharge stays off, both
 bitlines start at VDDARRAY, one is discharged by a test current for 0.4 ns and the other stays at VDDARRAY.
 SAE comes from a kit buffer loaded with 40 fF, like the macro's SAE net, and the set-reset latch starts
 holding a 0. The difference where Q turns is found by bisection to about 0.1 mV. The sigma over seeds 1 to
-30 is 6.87 mV at typical, 6.03 mV at slow, 8.35 mV at fast, 6.15 mV at sf and 7.74 mV at
-fs, and 7.87 mV over 300 seeds at typical (``signoff sim signoff/baril.toml sense_offset --corner NAME``
-and make offset300, tables/sense_offset_300.csv, schematic). With nominal devices the latch's last state
-moves the threshold by 0.69 mV either way (typical).
+30 is 6.62 mV at typical, 5.89 mV at slow, 7.98 mV at fast, 5.98 mV at sf and 7.46 mV at
+fs, and 8.18 mV over 300 seeds at typical (``signoff sim signoff/baril.toml sense_offset --corner NAME``
+and make offset300, tables/sense_offset_300.csv, schematic, tenth pass). With nominal devices the latch's
+last state moves the threshold by 0.58 mV either way (the offset deck of tests/test_sense_offset.py, typical,
+tenth pass).
 
 When VDD came back after a retention hold, every set-reset latch sat at its metastable point (0.63 V on hold
 and holdb) and the sense amplifiers drew 1.1 mA until the first read (retention deck at fast with the VDD
 edges and a probe on each block, schematic, seventh pass). A noiseless, matched latch has no reason to leave
 that point in simulation, so XSBP2 is twice as wide and the latch wakes with Q low. With VDD at 0 V each input
 gate leaks 4.78 nA from its held bitline at fast (one amplifier, operating point, ff, 1.32 V, 125 C,
-schematic). With this amplifier the access bench read every word back with 1.426 ns and 176.2 uA at typical,
-2.354 ns at slow and 125 C and 225.3 mV of bitline differential at sf, and the amplifiers draw 52.7 uA of
-the active current at typical, 3.7 uA more than with the single PMOS pair (access at each corner's own
-supply and temperature, core extracted; CI gives every corner).
+schematic). With this amplifier and each Q on one standard-cell input and 10 fF of wire, the access bench
+read every word back with 1.436 ns and 176.69 uA at typical, 2.356 ns at slow and 125 C (2.298 ns at
+-40 C) and 229.4 mV of bitline differential at sf, and the amplifiers draw 52.59 uA of the active current
+at typical (access at typical, slow and sf at their own supply and temperature, core extracted, tenth
+pass; fast and fs not run on this amplifier).
 
 Row decoder
 ~~~~~~~~~~~
@@ -429,12 +433,12 @@ because under mismatch the follower could not hold VVSS in that deck (see the no
 
 model_leakage is 2.91 % at worst (sf, sample 1), and at fast, sample 1 the model gives 381.5 nA against
 371.5 nA for the array of the same run, 2.70 % apart (the model bench at the five corners inside make
-array_fault, this pass). model/hold_failure.py takes the mean and sigma of one cell's hold
+array_fault, tenth pass). model/hold_failure.py takes the mean and sigma of one cell's hold
 margin over the five seeds from tools/hold_margin.csv and gives log10 of the array's failure probability,
 -869 at code 13 (212.6 mV mean, 3.4 mV sigma). model/read_error.py combines the offset sigma of
-tables/sense_offset_300.csv (7.87 mV) with the bitline noise, 1.15 to 1.61 mV rms over the corners (an
-estimate from .noise, third pass), and gives about 10^-28.7 a bit against a 90 mV differential
-(read_error_log10 by hand on those figures).
+tables/sense_offset_300.csv (8.18 mV) with the bitline noise, 1.15 to 1.61 mV rms over the corners (an
+estimate from .noise, third pass), and gives about 10^-26.8 a bit against a 90 mV differential
+(read_error_log10 by hand on those figures, tenth pass).
 
 Layout
 ~~~~~~
@@ -528,14 +532,15 @@ Offset measured at the wrong bitline level
       VDDARRAY on 20 fF and SAE from an sg13g2_buf_4 with 40 fF read this amplifier at 12.02 mV at fast (the
       old one at 14.5 mV), a miss.
    3. On that scratch copy at fast, a 0.3/0.5 um tail gave 11.0 mV, a doubled PMOS cross pair 9.87 mV and both
-      9.27 mV. The doubled PMOS pair was kept, because the longer tail slows every decision.
+      9.27 mV. The doubled PMOS pair was kept then, because the longer tail slows every decision; it has
+      since been undone (Active current with the Q wire, below).
 
    The bench now holds the bitlines at VDDARRAY and drives SAE as the scratch copy did. Its first runs left the
    set-reset latch at its metastable operating point, which gave -3.1 mV with nominal devices and moved the
    threshold by 21.2 and -13.0 mV for a known 20 mV shift on BL and on BLB (tests/test_sense_offset.py). With
-   the latch started at a 0 the same cases read -0.69, 19.38 and -20.76 mV, 20.07 mV either side.
-   Over seeds 1 to 30 the row then reads 8.35 mV at fast and 7.74 mV at fs, the worst corners (see the
-   sense amplifier).
+   the latch started at a 0 the same cases read -0.58, 19.49 and -20.65 mV with the present amplifier,
+   20.07 mV either side (tenth pass). Over seeds 1 to 30 the row reads 7.98 mV at fast and 7.46 mV at fs,
+   the worst corners (see the sense amplifier).
 
 Precharge and write-pulse order
    WLEN rose before PCB, and WP fell only just before PCB (first circuit). PCB is now a NOR and one large
@@ -568,6 +573,29 @@ Active current over its limit (R18)
    decoder, 33 uA through precharge and 3.6 uA into the retention core. The amplifier was shrunk, the read
    word line ended with SAE, the SAE and WP drivers made smaller and the core's current traced (next
    section), which gave 168.9 uA (acc_typ2, second circuit).
+
+Active current with the Q wire
+   The access bench loaded each Q with one standard-cell input and no wire, while the Q buffer is sized for
+   that input and 10 fF of wire, which every read of a complementary word charges from VDD. With the wire
+   the bench read 179.98 uA at typical, 0.02 uA inside the limit, the amplifiers 56.20 uA of it (access,
+   typical, core extracted, tenth pass, two PMOS instances a side). The doubled PMOS cross pair of the
+   eighth pass had added about 3.7 uA. Attempts on a scratch deck of one amplifier (ideal bitlines, one of
+   them 200 mV below VDDARRAY at SAE with the side alternating, a read every 20 ns, SAE from a kit buffer
+   with 40 fF, Q on an inverter input and 10 fF, typical, schematic, tenth pass), which gives 58.16 uA for
+   16 amplifiers as drawn then and 53.22 uA without the wire, each with sense_offset at fast over seeds 1
+   to 30 (8.35 mV as drawn then):
+
+   1. One PMOS instance a side: 54.91 uA and 7.98 mV.
+   2. Two 0.5/0.52 um PMOS instances a side, the same gate area with less drain: 57.18 uA and 9.14 mV.
+   3. Three input devices a side: 52.55 uA and 9.72 mV.
+   4. No reset devices on sidea and sideb: 54.67 uA and 11.00 mV.
+
+   The first was kept. Over seeds 1 to 30 it reads lower than two instances at every corner (see the sense
+   amplifier), but over 300 seeds at typical it reads 8.18 mV against 7.87 mV (make offset300, eighth and
+   tenth pass), so the second instance took about 4 % off the sigma, far less than the eighth pass's scratch
+   copy showed at fast (12.02 mV with one instance, 9.87 mV with two). The access bench now reads 176.69 uA
+   at typical, the amplifiers 52.59 uA of it, and 1.436 ns of read access (access, typical, core extracted,
+   tenth pass).
 
 Follower and core
 ~~~~~~~~~~~~~~~~~
@@ -924,14 +952,14 @@ retention, one pattern             17.8 minutes                fast, alone besid
 retention, one corner              32 to 33 minutes            patterns side by side, twelve runs on 8 cores,
                                                                20 ns edges, 8 ns cap, ninth pass
 trim_search, one run               about 55 s                  six runs side by side, fifth pass
-make trim, search of every die     about 85 minutes            32 runs a die of 2.3 to 3 minutes, five nominal
-                                                               corners at ``-j 1`` and the seeds at ``JOBS=5``
-                                                               side by side with other jobs, this pass
-trim, whole-macro check            88.7 to 89.9 minutes        slow and fs, ten side by side with other jobs;
-                                                               the others reached the 90-minute limit
+make trim, search of every die     46 minutes                  five nominal corners at ``-j 1`` and the seeds
+                                                               at ``-j 4`` side by side, 36 minutes for a
+                                                               nominal die, tenth pass
+trim, whole-macro check            about 35 minutes            each of the ten side by side, the seeds after
+                                                               three stalled ramps, tenth pass
 make retention_sweep               about 83 minutes            fast, ``-j 2`` beside the ten checks, VDD off,
                                                                this pass
-sense_offset, 30 seeds, one corner about 16 minutes            ``-j 1``, five corners side by side beside make
+sense_offset, 30 seeds, a corner   about 16 minutes            ``-j 1``, five corners side by side beside make
                                                                trim, this pass
 make offset300                     40 minutes                  ``-j 3`` beside make trim, this pass
 make crossings                     about 20 minutes            ``JOBS=2`` beside make trim, 183 to 256 s a
@@ -947,4 +975,6 @@ make forced_seed                   639 s                       ``-j 3``, seventh
 core configuration, signoff run    20.3 s                      ``-j 1``, third pass
 CI, ``.ci/run``                    4,529 s                     spec 3,566 s, faults 936 s, commit 5628292
 CI, ``.ci/run``                    spec step 6,637 s           23 of 23 rows, faults unfinished, c9151cd
+CI, ``.ci/run``                    6,369 s                     passed, commit cca3f31 (its printed output is
+                                                               not at hand)
 =================================  ==========================  ================================================

@@ -453,7 +453,7 @@ Findings of the eighth pass
    * - R43
      - The offset bench split its input 70 mV below precharge, while a read leaves one bitline at VDDARRAY.
      - medium
-     - Bench holds one bitline at VDDARRAY; weak tail, 1.3/0.2 um input pair, doubled PMOS pair.
+     - Bench holds one bitline at VDDARRAY; weak tail, 1.3/0.2 um input pair.
      - sense_offset at five corners.
    * - R44
      - Phase margin 39.5 degrees at ff, 1.08 V, -40 C: a narrow tail-mirror copy lost its ratio.
@@ -471,3 +471,21 @@ Findings of the eighth pass
      - low
      - Figures from the named CI run; the data named.
      - Datasheet text; not run.
+
+Findings of the tenth pass
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R47
+     - With each Q's 10 fF of wire, a review run with kit-buffered inputs read 181.1 uA at typical.
+     - low
+     - Access bench loads Q with its wire; PMOS cross pair one instance a side.
+     - active_current on the access bench.

@@ -32,13 +32,12 @@ XLNA1 outa outb sidea VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd
 XLNA2 outa outb sidea VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
 XLNB1 outb outa sideb VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
 XLNB2 outb outa sideb VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 ad=0.228p as=0.228p pd=1.58u ps=1.58u
-* The PMOS pair is two 1.0 um x 0.26 um instances a side (0.52 um2). With the bitlines at VDDARRAY
-* the single 0.26 um2 pair left 12.0 mV of sigma at fast, and two instances gave 9.9 mV; they add
-* about 3 fF to outa and outb, which each read charges from VDD.
-XLPA1 outa outb VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLPA2 outa outb VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLPB1 outb outa VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLPB2 outb outa VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The PMOS pair is one 1.0 um x 0.26 um instance a side. Its gates start at VDD, so it conducts
+* only once outa or outb has fallen a threshold, late in the decision, and its mismatch weighs
+* little: a second instance a side took 4 % off the sigma and cost 3.3 uA of active current,
+* because every read charges its gate and drain capacitance on outa and outb from VDD.
+XLPA outa outb VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLPB outb outa VDD VDD sg13_lv_pmos w=1.0u l=0.26u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Reset while SAE is low. Minimum width, because these gates load SAE in all 16 columns.
 XRSA outa SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

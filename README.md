@@ -51,29 +51,31 @@ rate.
 
 ## Results
 
-The whole of CI has not passed on the present netlist. The last passing run of `.ci/run` (`signoff run` on
-signoff/baril.toml and signoff/baril_retention_core.toml) on a clean clone was of commit 5628292, seventh
-pass: its spec step took 3,566 s and the whole run exited 0 after 4,529 s, with SIGNOFF OPEN on baril and
-SIGNOFF PASS on the core's configuration. `.ci/run` on a clean clone of c9151cd (ninth pass, the present
-netlist) passed all 23 rows of its spec step in 6,637 s on the 8-core machine, and that commit's planted
-faults (among them a 30-minute access run) were still running at the stop, so CI has not been shown to fit
-its two hours (ci_time on signoff/pending). The rows below marked "CI of c9151cd" come from that spec step. Other figures come from single-bench runs on the present netlist (eighth or ninth pass), from runs on
-the present follower before the amplifier changed, for benches that hold no sense amplifier ("present
-follower"), or from the CI run of 5628292 where the row says so. "Core extracted" means the netlists as
-written with the retention core's three drawn cells (ladder, footer and follower) simulated from their
-extracted layout (capacitance only) in every macro bench; signoff's own table calls such a run "on the
-schematic", because the other cells have no layout. "Extracted" means the drawn cells alone, in the core's
-configuration. "Model" is the Python model. doc/design_notes.rst gives the single-bench runs behind each
-figure. A row whose status is open stands on signoff/pending with its reason.
+The whole of CI has not run on the present netlist. The last `.ci/run` on a clean clone that passed was of
+commit cca3f31 (ninth pass), in 6,369 s; its printed output is not at hand here. Its netlist differs from
+the present one only in the sense amplifier's PMOS cross pair (two instances a side then, one now), and its
+access bench loaded each Q with an inverter input alone, without the 10 fF of wire that the Q buffer is sized
+for. `.ci/run` on a clean clone of c9151cd, the same netlist as cca3f31, passed all 23 rows of its spec step
+in 6,637 s on the 8-core machine, and the rows below marked "CI of c9151cd" come from that spec step, with
+the earlier PMOS pair, which carries no current while SAE is low or VDD is off. The access and offset rows
+come from single-bench runs on the present netlist (tenth pass). Other figures come from single-bench runs
+(eighth or ninth pass), from runs on the present follower before the amplifier changed, for benches that
+hold no sense amplifier ("present follower"), or from the CI run of 5628292 where the row says so. The
+whole of CI has not been shown to fit its aim of 30 minutes (ci_time on signoff/pending). "Core extracted"
+means the netlists as written with the retention core's three drawn cells (ladder, footer and follower)
+simulated from their extracted layout (capacitance only) in every macro bench; signoff's own table calls
+such a run "on the schematic", because the other cells have no layout. "Extracted" means the drawn cells
+alone, in the core's configuration. "Model" is the Python model. doc/design_notes.rst gives the single-bench
+runs behind each figure. A row whose status is open stands on signoff/pending with its reason.
 
 | Row | Limit | Worst figure | Where and run | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, function | 0 errors | 0 | every corner, and slow at 125 C (access, CI of c9151cd) | core extracted | met |
-| read_access | at most 4 ns | 2.354 ns | slow, 1.08 V, 125 C (2.284 ns at -40 C; access, CI of c9151cd) | core extracted | met |
-| read_access_stretch | at most 3 ns | 2.354 ns | slow, 125 C | core extracted | stretch, met |
-| bitline_differential | at least 90 mV | 225.3 mV | sf (access, CI of c9151cd) | core extracted | met |
-| sense_offset | sigma at most 12 mV | 8.35 mV | fast, 30 seeds, one bitline at VDDARRAY and the other below it (7.74 fs, 6.87 typical, 6.03 slow, 6.15 sf; 7.87 mV over 300 seeds at typical, make offset300; eighth pass) | schematic | met |
-| active_current | at most 180 uA | 176.2 uA | typical (access, CI of c9151cd), for the access bench's data: each word written and read back, successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all 16 cells and reads that turn all 16 Q outputs draw more than 180 uA (not run) | core extracted | met for that data |
+| function_typical, function | 0 errors | 0 | typical, slow at -40 and 125 C, and sf (access, tenth pass); fast and fs in CI of c9151cd | core extracted | met |
+| read_access | at most 4 ns | 2.356 ns | slow, 1.08 V, 125 C (2.298 ns at -40 C, 1.436 ns at typical; access, tenth pass) | core extracted | met |
+| read_access_stretch | at most 3 ns | 2.356 ns | slow, 125 C | core extracted | stretch, met |
+| bitline_differential | at least 90 mV | 229.4 mV | sf (265.1 slow, 291.9 typical; access, tenth pass); 225.3 mV at sf in CI of c9151cd | core extracted | met |
+| sense_offset | sigma at most 12 mV | 7.98 mV | fast, 30 seeds, one bitline at VDDARRAY and the other below it (7.46 fs, 6.62 typical, 5.89 slow, 5.98 sf; 8.18 mV over 300 seeds at typical, make offset300; tenth pass) | schematic | met |
+| active_current | at most 180 uA | 176.7 uA | typical, each Q on one standard-cell input and 10 fF of wire (access, tenth pass), for the access bench's data: each word written and read back, successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all 16 cells and reads that turn all 16 Q outputs draw more than 180 uA (not run) | core extracted | met for that data |
 | vvss_accuracy | at most 15 mV | 6.25 mV | typical, -40 C, 1.08 V (regulator, present follower) | core extracted | met |
 | vvss_error_corners (project row) | at most 15 mV | 6.19 mV | slow (5.19 to 6.19 mV over the five corners, present follower) | core extracted | met |
 | ladder_current (project row) | 0.36 to 0.44 uA | 0.400 uA | typical (present follower) | core extracted | met |
@@ -81,12 +83,12 @@ figure. A row whose status is open stands on signoff/pending with its reason.
 | phase_margin | at least 50 degrees | 55.89 degrees | sf (60.81 typical, 56.30 slow, 62.59 fast, 60.84 fs, present follower); 53.89 degrees at worst over typical, slow and fast devices at both supply and temperature ends (make phase_margin_extremes) | core extracted | met |
 | startup | at most 5 us | 2.96 us | slow (0.54 us fast, present follower) | core extracted | met |
 | startup_overshoot (project row) | at most 40 mV | 5.82 mV | worst of the five corners (present follower) | core extracted | met |
-| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd); every corner also at code 15, 1.08 V, 125 C (make trim checks, eighth pass) | core extracted | met |
-| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, code 13 (retention, CI of c9151cd); also at code 15, 1.08 V, 125 C (make trim checks, eighth pass) | core extracted | met |
+| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd); every corner also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
+| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, code 13 (retention, CI of c9151cd); also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
 | retention_current | at most 3 uA | 2.131 uA | fast, 1.32 V, 125 C, code 13, VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; retention, CI of c9151cd) | core extracted | met |
 | retention_current_stretch | at most 1.5 uA | 2.131 uA | fast | core extracted | stretch, missed |
 | standby_ratio (project row) | at most 0.5 | 0.419 | fast, code 13 (retention, CI of c9151cd) | core extracted | met |
-| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; model runs of make array_fault, eighth pass) | model against core extracted | met |
+| model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; model runs of make array_fault, tenth pass) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus (CI of 5628292) | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate (CI of 5628292) | routed gates | met |
 | flow_hold | at least 0 ns | 0.095 ns | fast, 5 % derate (CI of 5628292) | routed gates | met |
@@ -96,9 +98,10 @@ figure. A row whose status is open stands on signoff/pending with its reason.
 The retention core configuration passed the kit's KLayout DRC and netgen LVS on all three drawn cells on
 the present follower. In CI of 5628292 the five planted faults of that commit (two in circuits, one in the
 model bench, one in the logic and one in the layout) were each caught. The circuit fault on the access bench
-has since been replaced by tests/faults/single_sense_devices.patch, aimed at the short offset bench, which
-misses at typical with it (17.01 mV, sense_offset over seeds 1 to 30 on a patched copy, ninth pass); no CI
-has run with it. make array_fault has remade the array fault's patch for the present codes.
+has since been replaced by tests/faults/single_sense_devices.patch, aimed at the short offset bench. CI of
+cca3f31, which passed, ran it on the earlier amplifier; on the present one a patched copy reads 17.01 mV
+against 12 (sense_offset at typical over seeds 1 to 30, tenth pass). make array_fault has remade the array
+fault's patch for the present codes.
 
 No cell fails at any code on the ten dies searched, so every recorded die keeps code 13 (make trim). One
 cell's hold margin at 1.08 V and 125 C is still 181 mV at code 15 (make hold_margin, tools/hold_margin.csv),
@@ -141,7 +144,7 @@ synthesised with Yosys), runs pytest and then `signoff run` on every configurati
 | Command | What it does | Time |
 |---|---|---|
 | `python3 -m pip install -r requirements.txt && make all` | installs the Python packages, synthesises the sequencer and draws the retention core into build/ | about a minute (`make all` alone, 1.3 s) |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ | more than two hours on 8 cores (75 minutes for commit 5628292, seventh pass; see Results) |
+| `make test` | pytest, then `signoff run` on every configuration in signoff/ | about 110 minutes (the whole CI run of cca3f31 took 6,369 s, ninth pass; 75 minutes for commit 5628292, seventh pass; see Results) |
 
 The project needs these tools of the machine:
 
