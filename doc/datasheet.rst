@@ -13,7 +13,7 @@ hold_margin, typical, schematic), so the search gives every die the default code
 
 VDD may be switched off in retention, because word-line clamps on VDDARRAY hold every word line low. At fast,
 code 13, the retention path draws 2.13 uA with VDD off (make retention_sweep, eighth pass), and the whole macro
-draws 2.131 uA in retention against 5.090 uA in standby, every supply counted (retention, CI of c9151cd).
+draws 2.129 uA in retention against 5.090 uA in standby, every supply counted (retention at fast, tenth pass).
 
 Every figure below names the run that made it and says whether it comes from the schematic, from an
 extracted layout or from the model. "CI" means the run of ``signoff run signoff/baril.toml`` inside
@@ -247,7 +247,8 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0 errors
      - 0
      - 0
-     - the five corners at code 13, VDD off in the hold (retention, CI of c9151cd); every corner also at
+     - the five corners at code 13, VDD off in the hold (retention, CI of c9151cd; fast again in the tenth
+       pass); every corner also at
        code 15, 1.08 V, 125 C (make trim checks, tenth pass)
      - core extracted
    * - retention_mismatch
@@ -259,21 +260,21 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - core extracted
    * - retention_current
      - at most 3 uA
-     - 2.131 uA
-     - 0.869 uA
-     - fast, code 13, VDD off (retention, CI of c9151cd)
+     - 2.129 uA
+     - 0.871 uA
+     - fast, code 13, VDD off (retention at fast, tenth pass)
      - core extracted
    * - retention_current_stretch
      - at most 1.5 uA
-     - 2.131 uA
-     - missed by 0.631 uA
+     - 2.129 uA
+     - missed by 0.629 uA
      - fast
      - core extracted
    * - standby_ratio (project row)
      - at most 0.5
-     - 0.419
-     - 0.081
-     - fast, code 13 (retention, CI of c9151cd)
+     - 0.418
+     - 0.082
+     - fast, code 13 (retention at fast, tenth pass)
      - core extracted
    * - model_leakage
      - at most 25 %
@@ -395,8 +396,7 @@ Standby against retention
 
 Each retention run first holds the die in standby for 1.5 us (clock stopped, footer on, regulator off, every
 supply on) and then in retention with VDD switched off, and prints both draws branch by branch. At fast and
-code 13 (``signoff sim signoff/baril.toml retention --corner fast``, core extracted, ninth pass, the same
-figures with 0.2 us and with 20 ns VDD edges):
+code 13 (``signoff sim signoff/baril.toml retention --corner fast``, core extracted, tenth pass):
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +409,7 @@ figures with 0.2 us and with 20 ns VDD edges):
      - 0.362
    * - bitline path (precharge)
      - 0.521
-     - 0.200
+     - 0.198
    * - follower and bias
      - 0.083
      - 0.822
@@ -421,18 +421,18 @@ figures with 0.2 us and with 20 ns VDD edges):
      - 0.020
    * - VDD periphery
      - 3.424
-     - 0 (-0.130 measured)
+     - 0 (-0.125 measured)
    * - VDDARRAY and VLADDER
      - 1.666
-     - 2.131
+     - 2.129
    * - every supply
      - 5.090
-     - 2.131
+     - 2.129
 
-Retention over standby, every supply, is 0.419 against the project row's 0.5. The footer's own branch is a
+Retention over standby, every supply, is 0.418 against the project row's 0.5. The footer's own branch is a
 path to VSS and not a supply term. In standby it carries the array and bitline current (1.48 uA), and in
 retention only its off current (0.087 uA). The ladder's feed switch is open in standby, so the ladder draws
-nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.13 uA),
+nothing there. With VDD off the sense amplifiers' input gates leak from the bitlines into VDD (0.125 uA),
 which VDDARRAY pays for. VDD's negative draw counts as zero in the every-supply figure. The follower and its
 bias (0.82 uA) and the ladder (0.67 uA) are most of the retention draw. At 25 C and below the array leaks
 almost nothing on its footer, so there retention costs more than standby (0.76 against 0.03 uA at typical,

@@ -405,16 +405,18 @@ must still flip it.
 Every hold of the retention bench and of the check takes VDD to 0 V over 20 ns once the start-up bound has
 passed, and brings it back over 20 ns at the hold's end, 1 us before the wake edge. VVSS is judged through
 both edges up to the wake edge, and the bench prints the highest word line over the same span (wl_peak_mv,
-0.42 mV at fast against 0.03 mV with the earlier 0.2 us edges, retention, core extracted, ninth pass). Each
+0.44 mV at fast against 0.03 mV with the earlier 0.2 us edges, retention, core extracted, tenth and ninth
+pass). Each
 VDD edge carries a PWL point every 0.5 ns, which bounds the time step there (see Cells flipped at the VDD
-return). The whole-macro checks in trim/checks and the retention sweep tables were run with 0.2 us edges.
+return). The whole-macro checks in trim/checks were run with 20 ns edges (make trim, tenth pass), the
+retention sweep tables with 0.2 us edges.
 
 Before entry each run stands by for 1.5 us with the clock stopped, the footer on, the regulator off and VDD
 on, and the bench averages every supply and branch over the last microsecond of that standby, as it does over
 the last microsecond of the hold. standby_ratio is the draw of every supply in retention over the same in
 standby, so that the retention mode is judged against what a system gets without it. At fast, code 13,
-retention draws 2.131 uA from VDDARRAY and VLADDER with VDD off against 5.090 uA in standby (array 0.99,
-bitline path 0.52, ladder 0.0007, VDD 3.42), a ratio of 0.419 (retention, core extracted, CI of c9151cd). In
+retention draws 2.129 uA from VDDARRAY and VLADDER with VDD off against 5.090 uA in standby (array 0.99,
+bitline path 0.52, ladder 0.0007, VDD 3.42), a ratio of 0.418 (retention, fast, core extracted, tenth pass). In
 the sixth pass, with VDD on in retention, the ladder fed in standby and the minimum pull-ups, the ratio was
 0.83. At the other corners retention costs more than standby: 1.15 at fs, 25 at typical, 56 at sf and 71 at
 slow (same CI), because at 25 C and below the array leaks almost nothing on its footer while the follower and

@@ -83,11 +83,11 @@ runs behind each figure. A row whose status is open stands on signoff/pending wi
 | phase_margin | at least 50 degrees | 55.89 degrees | sf (60.81 typical, 56.30 slow, 62.59 fast, 60.84 fs, present follower); 53.89 degrees at worst over typical, slow and fast devices at both supply and temperature ends (make phase_margin_extremes) | core extracted | met |
 | startup | at most 5 us | 2.96 us | slow (0.54 us fast, present follower) | core extracted | met |
 | startup_overshoot (project row) | at most 40 mV | 5.82 mV | worst of the five corners (present follower) | core extracted | met |
-| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd); every corner also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
+| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd; fast again in the tenth pass); every corner also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
 | retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, code 13 (retention, CI of c9151cd); also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
-| retention_current | at most 3 uA | 2.131 uA | fast, 1.32 V, 125 C, code 13, VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; retention, CI of c9151cd) | core extracted | met |
-| retention_current_stretch | at most 1.5 uA | 2.131 uA | fast | core extracted | stretch, missed |
-| standby_ratio (project row) | at most 0.5 | 0.419 | fast, code 13 (retention, CI of c9151cd) | core extracted | met |
+| retention_current | at most 3 uA | 2.129 uA | fast, 1.32 V, 125 C, code 13, VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; retention at fast, tenth pass) | core extracted | met |
+| retention_current_stretch | at most 1.5 uA | 2.129 uA | fast | core extracted | stretch, missed |
+| standby_ratio (project row) | at most 0.5 | 0.418 | fast, code 13 (retention at fast, tenth pass; 1.15 fs, 25 typical, 56 sf, 71 slow in CI of c9151cd) | core extracted | met |
 | model_leakage | at most 25 % | 2.91 % | sf, seed 1 (0.06 to 2.91 % over five corners and two seeds; model runs of make array_fault, tenth pass) | model against core extracted | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failures, 0 unknowns | Icarus (CI of 5628292) | RTL | met |
 | flow_setup | at least 0 ns | 5.51 ns | slow, 5 % derate (CI of 5628292) | routed gates | met |
