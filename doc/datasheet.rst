@@ -134,7 +134,7 @@ Electrical characteristics
 Every row of the specification with its figure and margin. The whole of CI has not run on the present
 netlist; CI of cca3f31 (ninth pass) passed in 6,369 s with two PMOS instances a side in the sense amplifier
 and no wire on the access bench's Q outputs. The figures come from single-bench runs on the present netlist
-(tenth pass for the access and offset rows), from the finished runs of the spec step of CI of c9151cd
+(tenth pass for the access, offset and fast retention rows), from the finished runs of the spec step of CI of c9151cd
 (ninth pass, the netlist of cca3f31), from single-bench runs (eighth or ninth pass, with their commands in
 the design notes),
 from runs on the present follower before the sense amplifier changed, for benches that hold no sense
@@ -163,7 +163,7 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0 errors
      - 0
      - 0
-     - typical, slow at -40 and 125 C, and sf (access, tenth pass); fast and fs in CI of c9151cd
+     - every corner, and slow at 125 C (access, tenth pass)
      - core extracted
    * - read_access
      - at most 4 ns
@@ -181,7 +181,7 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - at least 90 mV
      - 229.4 mV
      - 139.4 mV
-     - sf (access at sf, slow and typical, tenth pass; 225.3 mV at sf in CI of c9151cd)
+     - sf (access at every corner, tenth pass)
      - core extracted
    * - sense_offset
      - sigma at most 12 mV

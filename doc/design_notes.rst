@@ -143,8 +143,10 @@ gate leaks 4.78 nA from its held bitline at fast (one amplifier, operating point
 schematic). With this amplifier and each Q on one standard-cell input and 10 fF of wire, the access bench
 read every word back with 1.436 ns and 176.69 uA at typical, 2.356 ns at slow and 125 C (2.298 ns at
 -40 C) and 229.4 mV of bitline differential at sf, and the amplifiers draw 52.59 uA of the active current
-at typical (access at typical, slow and sf at their own supply and temperature, core extracted, tenth
-pass; fast and fs not run on this amplifier).
+at typical (access at each corner's own supply and temperature, core extracted, tenth pass). Every corner
+read every word back; the smallest differentials elsewhere are 265.1 mV at slow and 291.9 to 303.6 mV at
+typical, fast and fs, and at sf and 125 C, a point outside the corner's own, 206.4 mV (access --corner sf
+--at temp=125, tenth pass).
 
 Row decoder
 ~~~~~~~~~~~

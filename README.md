@@ -57,8 +57,8 @@ the present one only in the sense amplifier's PMOS cross pair (two instances a s
 access bench loaded each Q with an inverter input alone, without the 10 fF of wire that the Q buffer is sized
 for. `.ci/run` on a clean clone of c9151cd, the same netlist as cca3f31, passed all 23 rows of its spec step
 in 6,637 s on the 8-core machine, and the rows below marked "CI of c9151cd" come from that spec step, with
-the earlier PMOS pair, which carries no current while SAE is low or VDD is off. The access and offset rows
-come from single-bench runs on the present netlist (tenth pass). Other figures come from single-bench runs
+the earlier PMOS pair, which carries no current while SAE is low or VDD is off. The access, offset and
+fast retention rows come from single-bench runs on the present netlist (tenth pass). Other figures come from single-bench runs
 (eighth or ninth pass), from runs on the present follower before the amplifier changed, for benches that
 hold no sense amplifier ("present follower"), or from the CI run of 5628292 where the row says so. The
 whole of CI has not been shown to fit its aim of 30 minutes (ci_time on signoff/pending). "Core extracted"
@@ -70,10 +70,10 @@ runs behind each figure. A row whose status is open stands on signoff/pending wi
 
 | Row | Limit | Worst figure | Where and run | Source | Status |
 |---|---|---|---|---|---|
-| function_typical, function | 0 errors | 0 | typical, slow at -40 and 125 C, and sf (access, tenth pass); fast and fs in CI of c9151cd | core extracted | met |
+| function_typical, function | 0 errors | 0 | every corner, and slow at 125 C (access, tenth pass) | core extracted | met |
 | read_access | at most 4 ns | 2.356 ns | slow, 1.08 V, 125 C (2.298 ns at -40 C, 1.436 ns at typical; access, tenth pass) | core extracted | met |
 | read_access_stretch | at most 3 ns | 2.356 ns | slow, 125 C | core extracted | stretch, met |
-| bitline_differential | at least 90 mV | 229.4 mV | sf (265.1 slow, 291.9 typical; access, tenth pass); 225.3 mV at sf in CI of c9151cd | core extracted | met |
+| bitline_differential | at least 90 mV | 229.4 mV | sf (265.1 slow, 291.9 typical, 301.3 fast, 303.6 fs; access, tenth pass) | core extracted | met |
 | sense_offset | sigma at most 12 mV | 7.98 mV | fast, 30 seeds, one bitline at VDDARRAY and the other below it (7.46 fs, 6.62 typical, 5.89 slow, 5.98 sf; 8.18 mV over 300 seeds at typical, make offset300; tenth pass) | schematic | met |
 | active_current | at most 180 uA | 176.7 uA | typical, each Q on one standard-cell input and 10 fF of wire (access, tenth pass), for the access bench's data: each word written and read back, successive words complementary in pairs (0x0000, 0xFFFF, 0x1111, 0xEEEE and on). Writes that flip all 16 cells and reads that turn all 16 Q outputs draw more than 180 uA (not run) | core extracted | met for that data |
 | vvss_accuracy | at most 15 mV | 6.25 mV | typical, -40 C, 1.08 V (regulator, present follower) | core extracted | met |
