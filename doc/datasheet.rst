@@ -134,10 +134,9 @@ Electrical characteristics
 Every row of the specification with its figure and margin. The whole of CI has not run on the present
 netlist; CI of cca3f31 (ninth pass) passed in 6,369 s with two PMOS instances a side in the sense amplifier
 and no wire on the access bench's Q outputs. The figures come from single-bench runs on the present netlist
-(tenth pass for the access, offset and fast retention rows), from the finished runs of the spec step of CI of c9151cd
-(ninth pass, the netlist of cca3f31), from single-bench runs (eighth or ninth pass, with their commands in
-the design notes),
-from runs on the present follower before the sense amplifier changed, for benches that hold no sense
+(tenth pass for the access and offset rows and the retention rows at fast and typical), from the finished
+runs of the spec step of CI of c9151cd (ninth pass, the netlist of cca3f31), from single-bench runs (eighth
+or ninth pass, with their commands in the design notes), from runs on the present follower before the sense amplifier changed, for benches that hold no sense
 amplifier ("present follower"), or from the CI run of commit 5628292 (seventh pass), where the row says
 so. The macro benches simulate the retention core's three drawn cells (ladder, footer
 and follower) from their extracted layout ("core extracted"). core_vvss_error comes from
@@ -247,15 +246,15 @@ signoff/baril_retention_core.toml with the drawn cells alone.
      - 0 errors
      - 0
      - 0
-     - the five corners at code 13, VDD off in the hold (retention, CI of c9151cd; fast again in the tenth
-       pass); every corner also at
+     - the five corners at code 13, VDD off in the hold (retention, CI of c9151cd; fast and typical again in
+       the tenth pass); every corner also at
        code 15, 1.08 V, 125 C (make trim checks, tenth pass)
      - core extracted
    * - retention_mismatch
      - 0 errors
      - 0 at seeds 1 to 5
      - 0
-     - typical seeds 1 to 5 at code 13 (retention, CI of c9151cd); also at code 15 in the make trim checks,
+     - typical seeds 1 to 5 at code 13 (retention, tenth pass); also at code 15 in the make trim checks,
        tenth pass
      - core extracted
    * - retention_current

@@ -57,9 +57,9 @@ the present one only in the sense amplifier's PMOS cross pair (two instances a s
 access bench loaded each Q with an inverter input alone, without the 10 fF of wire that the Q buffer is sized
 for. `.ci/run` on a clean clone of c9151cd, the same netlist as cca3f31, passed all 23 rows of its spec step
 in 6,637 s on the 8-core machine, and the rows below marked "CI of c9151cd" come from that spec step, with
-the earlier PMOS pair, which carries no current while SAE is low or VDD is off. The access, offset and
-fast retention rows come from single-bench runs on the present netlist (tenth pass). Other figures come from single-bench runs
-(eighth or ninth pass), from runs on the present follower before the amplifier changed, for benches that
+the earlier PMOS pair, which carries no current while SAE is low or VDD is off. The access and offset rows
+and the retention rows at fast and typical come from single-bench runs on the present netlist (tenth
+pass). Other figures come from single-bench runs (eighth or ninth pass), from runs on the present follower before the amplifier changed, for benches that
 hold no sense amplifier ("present follower"), or from the CI run of 5628292 where the row says so. The
 whole of CI has not been shown to fit its aim of 30 minutes (ci_time on signoff/pending). "Core extracted"
 means the netlists as written with the retention core's three drawn cells (ladder, footer and follower)
@@ -83,8 +83,8 @@ runs behind each figure. A row whose status is open stands on signoff/pending wi
 | phase_margin | at least 50 degrees | 55.89 degrees | sf (60.81 typical, 56.30 slow, 62.59 fast, 60.84 fs, present follower); 53.89 degrees at worst over typical, slow and fast devices at both supply and temperature ends (make phase_margin_extremes) | core extracted | met |
 | startup | at most 5 us | 2.96 us | slow (0.54 us fast, present follower) | core extracted | met |
 | startup_overshoot (project row) | at most 40 mV | 5.82 mV | worst of the five corners (present follower) | core extracted | met |
-| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd; fast again in the tenth pass); every corner also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
-| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, code 13 (retention, CI of c9151cd); also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
+| retention | 0 errors | 0 | every corner at code 13 in its own supply and temperature, VDD off in the hold (retention, CI of c9151cd; fast and typical again in the tenth pass); every corner also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
+| retention_mismatch | 0 errors | 0 at seeds 1 to 5 | typical, code 13 (retention, tenth pass); also at code 15, 1.08 V, 125 C (make trim checks, tenth pass) | core extracted | met |
 | retention_current | at most 3 uA | 2.129 uA | fast, 1.32 V, 125 C, code 13, VDD off (array 0.36, bitline path 0.20, follower and bias 0.82, ladder 0.67 uA; retention at fast, tenth pass) | core extracted | met |
 | retention_current_stretch | at most 1.5 uA | 2.129 uA | fast | core extracted | stretch, missed |
 | standby_ratio (project row) | at most 0.5 | 0.418 | fast, code 13 (retention at fast, tenth pass; 1.15 fs, 25 typical, 56 sf, 71 slow in CI of c9151cd) | core extracted | met |
